@@ -1,0 +1,42 @@
+RTL := rtl/rivel_pkg.sv rtl/rivel_ctrl.sv
+IVERILOG := iverilog -g2012
+PYTHON ?= python3
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
+.PHONY: all check signoff test pwm pending clean
+
+all: build/rivel_cosim.vvp build/rivel_ctrl_tb.vvp
+
+build:
+	mkdir -p build
+
+build/rivel_cosim.vvp: $(RTL) benches/rivel_cosim.sv | build
+	$(IVERILOG) -o $@ $^
+
+build/rivel_ctrl_tb.vvp: $(RTL) tests/rtl/rivel_ctrl_tb.sv | build
+	$(IVERILOG) -o $@ $^
+
+check: all
+	$(PYTHON) -m pytest -q tests
+	vvp -n build/rivel_ctrl_tb.vvp | tee build/rivel_ctrl_tb.log
+	grep -q '^[0-9]* passed, 0 failed$$' build/rivel_ctrl_tb.log
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: check signoff
+
+pwm: all
+	signoff sim signoff/rivel.toml pwm --corner tt
+
+clean:
+	rm -rf build

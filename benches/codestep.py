@@ -1,0 +1,75 @@
+"""codestep bench: four periods stepping the on-time by 15 elements, across a coarse boundary and by 1."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rivel import deck, measure  # noqa: E402
+
+CORE_PORTS = "clk_ref q_hs q_ls clk_dco run arm " + " ".join(f"tcode{k}" for k in range(16))
+CORE_PORTS += " free pulse_en hold vdd 0"
+FIRST_SET = 250e-9
+RUNT_NS = 1.0
+
+# with the word 2047 the scaled duty equals the duty code for codes below 1024
+WORD = 2047
+STEPS = [0, 15, 16, 17]
+
+
+def main():
+    env = deck.environment()
+    offset = deck.k_off()
+    duties = [offset + step for step in STEPS]
+    changes = [(0, duties[0])] + [
+        (FIRST_SET + k * deck.T_CLK + 10e-9, duty) for k, duty in enumerate(duties[1:])
+    ]
+    duty_lines, duty_nodes = deck.stepped_nodes("duty", changes, 11)
+    lines = deck.preamble(env, "codestep bench, whole circuit")
+    lines += deck.clock()
+    lines += deck.driven("rst_n", deck.steps([(0, 0), (20e-9, 1)]))
+    lines += deck.driven("en", deck.steps([(0, 0), (30e-9, 1)]))
+    lines += duty_lines
+    lines += deck.logic(
+        duty_nodes=duty_nodes, cal_set="d_hi", cal_in_nodes=deck.constant_nodes("cal_in", WORD, 11)
+    )
+    lines += [f"xcore {CORE_PORTS} rivel_core"]
+    lines += deck.loads()
+    end = FIRST_SET + (len(STEPS) - 0.5) * deck.T_CLK
+    lines += [
+        ".control",
+        f"tran 100p {end:.6g}",
+        "meas tran t_release when v(hold)={vdd/2} fall=1",
+        "wrdata codestep_outputs.txt v(q_hs) v(q_ls)",
+        ".endc",
+    ]
+    log = deck.run(env, "codestep", lines)
+    try:
+        time, (q_hs, q_ls) = measure.read_table(env["dir"] / "codestep_outputs.txt", 2)
+        half = env["vdd"] / 2
+        release = deck.measured(log, "t_release")
+        found = [
+            runt
+            for wave in (q_hs, q_ls)
+            for runt in measure.runts(time, wave, half, RUNT_NS * 1e-9)
+            if runt[0] >= release
+        ]
+        sets = [FIRST_SET + k * deck.T_CLK for k in range(len(STEPS))]
+        widths = measure.on_times(time, q_hs, half, sets, deck.T_CLK)
+    except measure.MeasureError as error:
+        sys.exit(f"codestep: {error}")
+    step = (widths[1] - widths[0]) / (STEPS[1] - STEPS[0])
+    if step <= 0:
+        sys.exit(f"codestep: on-time does not grow with the fine code ({step:g} s)")
+    boundary = max(
+        abs((widths[k + 1] - widths[k]) / step - (STEPS[k + 1] - STEPS[k])) for k in (1, 2)
+    )
+    for start, end_time, polarity in found:
+        print(f"runt at {start * 1e9:.3f} ns, {(end_time - start) * 1e12:.0f} ps, {'high' if polarity > 0 else 'low'}")
+    print(f"runts = {len(found)}")
+    print(f"boundary_error_lsb = {boundary:.4g}")
+    print(f"codestep_step_ps = {step * 1e12:.4g}")
+
+
+if __name__ == "__main__":
+    main()

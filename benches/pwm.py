@@ -1,0 +1,102 @@
+"""pwm bench: a DCO calibration with the latch present, then the whole circuit from that word."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rivel import deck, measure  # noqa: E402
+
+CORE_PORTS = "clk_ref q_hs q_ls clk_dco run arm " + " ".join(f"tcode{k}" for k in range(16))
+CORE_PORTS += " free pulse_en hold vdd 0"
+DUTIES = [205, 1024, 1843]
+LABELS = ["10", "50", "90"]
+FIRST_SET = 250e-9
+
+
+def calibration(env):
+    lines = deck.preamble(env, "pwm bench, calibration with the latch present")
+    lines += deck.clock()
+    lines += deck.driven("rst_n", deck.steps([(0, 0), (20e-9, 1)]))
+    lines += deck.driven("en", deck.steps([(0, 0), (30e-9, 1)]))
+    lines += deck.driven("line_idle", deck.steps([(0, 1)]))
+    lines += deck.logic(duty_nodes=deck.constant_nodes("duty", 1024, 11), cal_set="d_lo",
+                        driven=["free", "pulse_en", "hold"])
+    lines += [
+        "xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco",
+        "xlatch clk_ref line_idle pulse_en hold q_hs q_ls vdd 0 latch",
+    ]
+    lines += deck.loads()
+    lines += [
+        ".control",
+        "tran 100p 1150n",
+        "meas tran t_en when v(en)={vdd/2} rise=1",
+        "meas tran t_done when v(cal_done)={vdd/2} rise=1",
+    ]
+    lines += [f"meas tran word{k} find v(cal_word{k}) at=1140n" for k in range(11)]
+    lines += ["wrdata calibration_outputs.txt v(q_hs) v(q_ls)", ".endc"]
+    log = deck.run(env, "calibration", lines)
+    word = sum((1 << k) for k in range(11) if deck.measured(log, f"word{k}") > env["vdd"] / 2)
+    t_done = deck.measured(log, "t_done")
+    time, (q_hs, q_ls) = measure.read_table(env["dir"] / "calibration_outputs.txt", 2)
+    high = measure.time_high(time, [q_hs, q_ls], env["vdd"] / 2, 0.0, t_done + deck.T_CLK)
+    return word, high
+
+
+def whole_circuit(env, word):
+    changes = [(0, DUTIES[0])] + [
+        (FIRST_SET + k * deck.T_CLK + 10e-9, duty) for k, duty in enumerate(DUTIES[1:])
+    ]
+    duty_lines, duty_nodes = deck.stepped_nodes("duty", changes, 11)
+    lines = deck.preamble(env, "pwm bench, whole circuit")
+    lines += deck.clock()
+    lines += deck.driven("rst_n", deck.steps([(0, 0), (20e-9, 1)]))
+    lines += deck.driven("en", deck.steps([(0, 0), (30e-9, 1)]))
+    lines += duty_lines
+    lines += deck.logic(
+        duty_nodes=duty_nodes, cal_set="d_hi", cal_in_nodes=deck.constant_nodes("cal_in", word, 11)
+    )
+    lines += [f"xcore {CORE_PORTS} rivel_core"]
+    lines += deck.loads()
+    end = FIRST_SET + len(DUTIES) * deck.T_CLK
+    middle = FIRST_SET + deck.T_CLK
+    lines += [
+        ".control",
+        f"tran 100p {end:.6g}",
+        "meas tran t_release when v(hold)={vdd/2} fall=1",
+        f"meas tran supply avg i(vcore) from={middle:.6g} to={middle + deck.T_CLK:.6g}",
+        "wrdata pwm_outputs.txt v(q_hs) v(q_ls)",
+        ".endc",
+    ]
+    log = deck.run(env, "whole", lines)
+    time, (q_hs, q_ls) = measure.read_table(env["dir"] / "pwm_outputs.txt", 2)
+    half = env["vdd"] / 2
+    sets = [FIRST_SET + k * deck.T_CLK for k in range(len(DUTIES))]
+    widths = measure.on_times(time, q_hs, half, sets, deck.T_CLK)
+    programmed = [duty / 2048 * deck.T_CLK for duty in DUTIES]
+    error, _ = measure.worst_error(widths, programmed)
+    release = deck.measured(log, "t_release")
+    return {
+        "ontime_error_ns": error * 1e9,
+        "deadtime_ns": measure.dead_time(time, q_hs, q_ls, half) * 1e9,
+        "power_mw": -deck.measured(log, "supply") * env["vdd"] * 1e3,
+        "hold_high_ns": measure.time_high(time, [q_hs, q_ls], half, 0.0, release) * 1e9,
+        **{f"ontime_{label}_ns": width * 1e9 for label, width in zip(LABELS, widths)},
+    }
+
+
+def main():
+    env = deck.environment()
+    try:
+        word, cal_high = calibration(env)
+        figures = whole_circuit(env, word)
+    except measure.MeasureError as error:
+        sys.exit(f"pwm: {error}")
+    print(f"cal_word = {word}")
+    print(f"cal_high_ns = {cal_high * 1e9:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,27 @@
+`timescale 1ps / 1ps
+
+// d_cosim maps one input and one output vector, most significant bit first in the deck
+module rivel_cosim (
+    input  logic [27:0] in,
+    output logic [31:0] out
+);
+
+  rivel_ctrl ctrl (
+      .clk_ref (in[0]),
+      .rst_n   (in[1]),
+      .en      (in[2]),
+      .cal_set (in[3]),
+      .clk_dco (in[4]),
+      .run     (in[5]),
+      .duty    (in[16:6]),
+      .cal_in  (in[27:17]),
+      .arm     (out[0]),
+      .tcode   (out[16:1]),
+      .free    (out[17]),
+      .pulse_en(out[18]),
+      .hold    (out[19]),
+      .cal_done(out[20]),
+      .cal_word(out[31:21])
+  );
+
+endmodule

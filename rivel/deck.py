@@ -1,0 +1,175 @@
+"""Deck text shared by the command benches: sources through kit inverters, the logic in d_cosim, runs."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["cells/dcdl.spice", "cells/dco.spice", "cells/rivel_core.spice"]
+COSIM = ROOT / "build" / "rivel_cosim.vvp"
+T_CLK = 100e-9
+
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    try:
+        return {
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        }
+    except KeyError as error:
+        sys.exit(f"not run by signoff: {error} is not set")
+
+
+def k_off():
+    """The reset-path offset of the logic, read from its one definition."""
+    text = (ROOT / "rtl" / "rivel_ctrl.sv").read_text()
+    match = re.search(r"parameter\s+int\s+K_OFF\s*=\s*(\d+)", text)
+    if not match:
+        sys.exit("K_OFF not found in rtl/rivel_ctrl.sv")
+    return int(match.group(1))
+
+
+def preamble(env, title):
+    # klu: the default sparse solver spends a third of a whole-circuit run factoring
+    lines = [f"* {title}", ".option klu", f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += [f".param vdd={env['vdd']}", "vbench vbench 0 {vdd}", "vcore vdd 0 {vdd}"]
+    return lines
+
+
+def driven(name, pwl, node=None):
+    """A bench signal through two kit inverters, so it reaches the block with real edges."""
+    node = node or name
+    return [
+        f"v{name} {name}_src 0 pwl({pwl})",
+        f"x{name}_a {name}_src 0 0 vbench vbench {name}_b sky130_fd_sc_hd__inv_1",
+        f"x{name}_b {name}_b 0 0 vbench vbench {node} sky130_fd_sc_hd__inv_2",
+    ]
+
+
+def clock(name="clk_ref", delay=50e-9, period=T_CLK, ramp=200e-12):
+    high = period / 2 - ramp
+    return [
+        f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.6g} {ramp:.3g} {ramp:.3g} {high:.6g} {period:.6g})",
+        f"x{name}_a {name}_src 0 0 vbench vbench {name}_b sky130_fd_sc_hd__inv_2",
+        f"x{name}_b {name}_b 0 0 vbench vbench {name} sky130_fd_sc_hd__clkinv_4",
+    ]
+
+
+def steps(changes, vdd_text="{vdd}", ramp=100e-12):
+    """PWL text of a level that switches at the given (time, level) pairs."""
+    points, level = [f"0 {vdd_text if changes[0][1] else 0}"], changes[0][1]
+    for time, new in changes[1:]:
+        if new != level:
+            points.append(f"{time:.6g} {vdd_text if level else 0}")
+            points.append(f"{time + ramp:.6g} {vdd_text if new else 0}")
+            level = new
+    return " ".join(points)
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+DRIVEN = ["arm", "free", "pulse_en", "hold"] + [f"tcode{k}" for k in range(16)]
+
+
+def logic(run_node="run", clk_dco="clk_dco", duty_nodes=None, cal_set="d_hi", cal_in_nodes=None,
+          driven=DRIVEN):
+    """rivel_ctrl in d_cosim; outputs reach the core through kit inverters from bridge nodes.
+
+    Bridge delays are 1 ps, far below a DCO half period. An unknown hold reads as asserted,
+    so the latches start reset whatever the operating point gives.
+    """
+    duty_nodes = duty_nodes or ["d_lo"] * 11
+    cal_in_nodes = cal_in_nodes or ["d_lo"] * 11
+    inputs = list(reversed(cal_in_nodes)) + list(reversed(duty_nodes))
+    inputs += ["d_run", "d_clk_dco", cal_set, "d_en", "d_rst_n", "d_clk_ref"]
+    outputs = [f"d_cal_word{k}" for k in range(10, -1, -1)]
+    outputs += ["d_cal_done", "d_hold", "d_pulse_en", "d_free"]
+    outputs += [f"d_tcode{k}" for k in range(15, -1, -1)] + ["d_arm"]
+    lines = [
+        ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p)",
+        ".model hold_from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=20p t_fall=20p)",
+        f'.model rivel_logic d_cosim simulation="ivlng" sim_args=["{COSIM.name}"]',
+        "vlo lo 0 0",
+        "vhi hi 0 {vdd}",
+        "abridge_const [lo hi] [d_lo d_hi] to_logic",
+        f"abridge_in [clk_ref rst_n en {clk_dco} {run_node}] [d_clk_ref d_rst_n d_en d_clk_dco d_run] to_logic",
+        f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] rivel_logic",
+        "abridge_hold [d_hold] [hold_l] hold_from_logic",
+        "abridge_out [d_arm d_free d_pulse_en d_cal_done "
+        + " ".join(f"d_tcode{k}" for k in range(16))
+        + "] [arm_l free_l pulse_en_l cal_done "
+        + " ".join(f"tcode{k}_l" for k in range(16))
+        + "] from_logic",
+        "abridge_word [" + " ".join(f"d_cal_word{k}" for k in range(11)) + "] ["
+        + " ".join(f"cal_word{k}" for k in range(11)) + "] from_logic",
+    ]
+    for name in driven:
+        lines.append(f"x{name}_a {name}_l 0 0 vbench vbench {name}_b sky130_fd_sc_hd__inv_1")
+        lines.append(f"x{name}_b {name}_b 0 0 vbench vbench {name} sky130_fd_sc_hd__inv_1")
+    return lines
+
+
+def constant_nodes(prefix, value, width):
+    """Digital nodes of a constant code, from the shared low and high nodes."""
+    return ["d_hi" if bit else "d_lo" for bit in bits(value, width)]
+
+
+def stepped_nodes(prefix, changes, width):
+    """Analog PWL bits of a code that changes at the given times, bridged into the logic."""
+    lines, nodes = [], []
+    for k in range(width):
+        pwl = steps([(t, (code >> k) & 1) for t, code in changes])
+        lines.append(f"v{prefix}{k} {prefix}{k} 0 pwl({pwl})")
+        nodes.append(f"d_{prefix}{k}")
+    lines.append(
+        f"abridge_{prefix} [{' '.join(f'{prefix}{k}' for k in range(width))}] [{' '.join(nodes)}] to_logic"
+    )
+    return lines, nodes
+
+
+def loads():
+    """Next stages of the core outputs: gate-driver inputs and the logic's clock tree."""
+    return [
+        "xload_hs q_hs 0 0 vbench vbench q_hs_driver sky130_fd_sc_hd__inv_16",
+        "xload_ls q_ls 0 0 vbench vbench q_ls_driver sky130_fd_sc_hd__inv_16",
+        "cwire_hs q_hs 0 10f",
+        "cwire_ls q_ls 0 10f",
+        "xclock_tree clk_dco 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6",
+        "xrun_load run 0 0 vbench vbench run_b sky130_fd_sc_hd__inv_1",
+    ]
+
+
+def run(env, name, lines):
+    """Write the deck in the run folder and simulate it; a failed simulation ends the bench."""
+    folder = env["dir"]
+    link = folder / COSIM.name
+    if not COSIM.exists():
+        sys.exit(f"{COSIM} is missing: run make first")
+    if not link.exists():
+        link.symlink_to(COSIM)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "fatal" in result.stdout.lower():
+        sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return result.stdout
+
+
+def measured(log, name):
+    """A value that the deck printed as 'name = value'; missing or failed measures end the bench."""
+    match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not match:
+        sys.exit(f"measure {name} missing from the simulation output")
+    return float(match.group(1))

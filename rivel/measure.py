@@ -1,0 +1,161 @@
+"""Measurements of the RIVEL benches: line linearity, output pulses, on-time and runts."""
+
+import math
+
+
+class MeasureError(ValueError):
+    """The waveform or table cannot give the figure asked for."""
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file of (time, value) column pairs into one time list and value lists."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    width = 2 * columns
+    time, values = [], [[] for _ in range(columns)]
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(x) for x in row):
+            raise MeasureError(f"{path}:{number}: not a number")
+        if time and row[0] < time[-1]:
+            raise MeasureError(f"{path}:{number}: time runs backwards")
+        time.append(row[0])
+        for k in range(columns):
+            values[k].append(row[2 * k + 1])
+    return time, values
+
+
+def crossings(time, value, level):
+    """Times where value crosses level, as (time, +1 rising or -1 falling), interpolated linearly."""
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("waveform needs at least two points and one value per time")
+    found = []
+    for k in range(1, len(time)):
+        a, b = value[k - 1] - level, value[k] - level
+        if a < 0 <= b or a >= 0 > b:
+            t = time[k - 1] + (time[k] - time[k - 1]) * a / (a - b)
+            found.append((t, 1 if b >= 0 else -1))
+    return found
+
+
+def pulses(time, value, level, polarity=1):
+    """Whole pulses (start, end) of the given polarity; a pulse cut by either end of the record is left out."""
+    edges = crossings(time, value, level)
+    result, start = [], None
+    for t, direction in edges:
+        if direction == polarity:
+            start = t
+        elif start is not None:
+            result.append((start, t))
+            start = None
+    return result
+
+
+def line_linearity(delays):
+    """Best-fit step, INL and lowest DNL (both in LSB) of delays ordered by code."""
+    if len(delays) < 3:
+        raise MeasureError(f"{len(delays)} codes, at least 3 needed")
+    if not all(isinstance(d, (int, float)) and math.isfinite(d) for d in delays):
+        raise MeasureError("a delay is missing or not a number")
+    n = len(delays)
+    mean_code = (n - 1) / 2
+    mean_delay = sum(delays) / n
+    slope = sum((k - mean_code) * (d - mean_delay) for k, d in enumerate(delays))
+    slope /= sum((k - mean_code) ** 2 for k in range(n))
+    if slope <= 0:
+        raise MeasureError(f"delay does not grow with code (slope {slope:g})")
+    offset = mean_delay - slope * mean_code
+    inl = max(abs(d - (offset + slope * k)) for k, d in enumerate(delays)) / slope
+    dnl = min((delays[k + 1] - delays[k]) / slope - 1 for k in range(n - 1))
+    return slope, inl, dnl
+
+
+def on_times(time, value, level, set_times, period):
+    """Width of the first high pulse that starts within each period after a set edge."""
+    found = pulses(time, value, level, 1)
+    widths = []
+    for start in set_times:
+        inside = [p for p in found if start <= p[0] < start + period]
+        if not inside:
+            raise MeasureError(f"no pulse in the period from {start:g} s")
+        widths.append(inside[0][1] - inside[0][0])
+    return widths
+
+
+def worst_error(measured, programmed):
+    """Largest magnitude of measured less programmed, with its index."""
+    if len(measured) != len(programmed) or not measured:
+        raise MeasureError("measured and programmed values do not pair up")
+    errors = [m - p for m, p in zip(measured, programmed)]
+    index = max(range(len(errors)), key=lambda k: abs(errors[k]))
+    return abs(errors[index]), index
+
+
+def runts(time, value, level, width):
+    """Pulses of either polarity narrower than width, as (start, end, polarity)."""
+    narrow = []
+    for polarity in (1, -1):
+        for start, end in pulses(time, value, level, polarity):
+            if end - start < width:
+                narrow.append((start, end, polarity))
+    return sorted(narrow)
+
+
+def dead_time(time, first, second, level):
+    """Least time from one output falling to the other rising; an overlap counts as its negative length."""
+    edges = {0: crossings(time, first, level), 1: crossings(time, second, level)}
+    gaps = []
+    for rising, other in ((0, 1), (1, 0)):
+        for t_rise, direction in edges[rising]:
+            if direction < 0:
+                continue
+            before = [(t, d) for t, d in edges[other] if t <= t_rise]
+            other_high = before[-1][1] > 0 if before else (first, second)[other][0] > level
+            if before and not other_high:
+                gaps.append(t_rise - before[-1][0])
+            elif other_high:
+                after = [t for t, d in edges[other] if t > t_rise and d < 0]
+                gaps.append(-(after[0] - t_rise) if after else -math.inf)
+    if not gaps:
+        raise MeasureError("no output rises after the other has switched")
+    return min(gaps)
+
+
+def time_high(time, values, level, start, end):
+    """Time within [start, end] during which any of the waveforms is above level."""
+    if end <= start:
+        raise MeasureError("empty window")
+    if not values or any(len(v) != len(time) for v in values) or len(time) < 2:
+        raise MeasureError("waveforms do not match the time points")
+    if time[0] > start or time[-1] < end:
+        raise MeasureError("the record does not cover the window")
+    total = 0.0
+    for k in range(1, len(time)):
+        t0, t1 = max(time[k - 1], start), min(time[k], end)
+        if t1 <= t0:
+            continue
+        span = time[k] - time[k - 1]
+        # the part of the interval where the highest waveform is above level, linearly
+        share = 0.0
+        for v in values:
+            a, b = v[k - 1] - level, v[k] - level
+            if a > 0 and b > 0:
+                part = (t0, t1)
+            elif a <= 0 and b <= 0:
+                continue
+            else:
+                t_cross = time[k - 1] + span * a / (a - b)
+                part = (max(t0, t_cross), t1) if b > 0 else (t0, min(t1, t_cross))
+            share = max(share, max(0.0, part[1] - part[0]))
+        total += share
+    return total

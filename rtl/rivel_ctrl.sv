@@ -1,0 +1,175 @@
+`timescale 1ps / 1ps
+
+module rivel_ctrl #(
+    // reset-path offset in fine steps, first DCO period included (see doc/design_notes.md)
+    parameter int K_OFF = 24,
+    parameter int GUARD = 32
+) (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic [10:0] duty,
+    input  logic        cal_set,
+    input  logic [10:0] cal_in,
+    input  logic        clk_dco,
+    input  logic        run,
+    output logic        arm,
+    output logic [15:0] tcode,
+    output logic        free,
+    output logic        pulse_en,
+    output logic        hold,
+    output logic        cal_done,
+    output logic [10:0] cal_word
+);
+
+  typedef enum logic [2:0] {
+    IDLE,
+    MEASURE,
+    START,
+    ACTIVE,
+    STOP
+  } state_t;
+
+  state_t      state;
+  logic        en_rise_sync;
+  logic        en_sync;
+  logic        run_rise_sync;
+  logic        overrun;
+  logic        count_clear;
+  logic [3:0]  window;
+  logic [9:0]  rise_count;
+  logic [9:0]  fall_count;
+  logic [10:0] limit;
+  logic [6:0]  coarse;
+  logic [10:0] on_steps;
+
+  // enable synchroniser, rising then falling edge
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) en_rise_sync <= 1'b0;
+    else en_rise_sync <= en;
+
+  always_ff @(negedge clk_ref or negedge rst_n)
+    if (!rst_n) en_sync <= 1'b0;
+    else en_sync <= en_rise_sync;
+
+  // ring still running at a reference edge means the on-time limit is too long
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) run_rise_sync <= 1'b0;
+    else run_rise_sync <= run;
+
+  always_ff @(negedge clk_ref or negedge rst_n)
+    if (!rst_n) overrun <= 1'b0;
+    else overrun <= run_rise_sync && state == ACTIVE;
+
+  // START takes the new word's full limit, one falling edge before the first set
+  assign on_steps = rivel_pkg::on_steps(duty, cal_word,
+                                        state == START ? cal_word - 11'(GUARD) : limit, K_OFF);
+
+  // reference domain, falling edge
+  always_ff @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      state       <= IDLE;
+      hold        <= 1'b1;
+      free        <= 1'b0;
+      pulse_en    <= 1'b0;
+      count_clear <= 1'b1;
+      window      <= '0;
+      cal_done    <= 1'b0;
+      cal_word    <= '0;
+      limit       <= '0;
+      coarse      <= '0;
+      tcode       <= rivel_pkg::t_code(4'd0);
+    end else begin
+      case (state)
+        IDLE: begin
+          hold     <= 1'b1;
+          pulse_en <= 1'b0;
+          if (en_sync && cal_set) begin
+            cal_word <= cal_in;
+            cal_done <= 1'b1;
+            state    <= START;
+          end else if (en_sync) begin
+            count_clear <= 1'b0;
+            free        <= 1'b1;
+            window      <= '0;
+            cal_done    <= 1'b0;
+            state       <= MEASURE;
+          end
+        end
+
+        // the ring runs from the rising edge after free rises to the rising edge after it falls
+        MEASURE: begin
+          window <= window + 4'd1;
+          if (!en_sync) begin
+            free        <= 1'b0;
+            count_clear <= 1'b1;
+            state       <= IDLE;
+          end else if (window == 4'd7) begin
+            free <= 1'b0;
+          end else if (window == 4'd8) begin
+            cal_word    <= {1'b0, rise_count} + {1'b0, fall_count};
+            cal_done    <= 1'b1;
+            count_clear <= 1'b1;
+            state       <= START;
+          end
+        end
+
+        START: begin
+          limit    <= cal_word - 11'(GUARD);
+          coarse   <= on_steps[10:4];
+          tcode    <= rivel_pkg::t_code(on_steps[3:0]);
+          hold     <= 1'b0;
+          pulse_en <= duty != '0 && en_sync;
+          if (en_sync) state <= ACTIVE;
+          else state <= STOP;
+        end
+
+        ACTIVE: begin
+          coarse   <= on_steps[10:4];
+          tcode    <= rivel_pkg::t_code(on_steps[3:0]);
+          pulse_en <= duty != '0 && en_sync;
+          if (overrun && limit > 11'(K_OFF + 16)) limit <= limit - 11'd16;
+          if (!en_sync) state <= STOP;
+        end
+
+        // pulse_en fell one period ago, so no pulse is running when hold rises
+        STOP: begin
+          hold     <= 1'b1;
+          pulse_en <= 1'b0;
+          state    <= IDLE;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  // edge counters, cleared by the reference domain outside the window
+  always_ff @(posedge clk_dco or posedge count_clear)
+    if (count_clear) rise_count <= '0;
+    else if (rise_count != '1) rise_count <= rise_count + 10'd1;
+
+  always_ff @(negedge clk_dco or posedge count_clear)
+    if (count_clear) fall_count <= '0;
+    else if (fall_count != '1) fall_count <= fall_count + 10'd1;
+
+  // coarse counter, DCO domain; the first edge of a run loads it
+  logic       loaded;
+  logic [6:0] count;
+
+  always_ff @(posedge clk_dco or negedge run) begin
+    if (!run) begin
+      loaded <= 1'b0;
+      count  <= '0;
+      arm    <= 1'b0;
+    end else if (!loaded) begin
+      loaded <= 1'b1;
+      count  <= coarse;
+      arm    <= coarse == '0 && !free;
+    end else begin
+      count <= count - 7'd1;
+      arm   <= count == 7'd1 && !free;
+    end
+  end
+
+endmodule

@@ -1,0 +1,157 @@
+import math
+
+import pytest
+
+from rivel import measure
+
+
+def square(edges, start_level, end, step=1e-12, vdd=1.8, ramp=20e-12):
+    """Trapezoid waveform switching at the given times."""
+    time, value = [0.0], [vdd if start_level else 0.0]
+    level = start_level
+    for t in edges:
+        time += [t - ramp / 2, t + ramp / 2]
+        value += [value[-1], 0.0 if level else vdd]
+        level = not level
+    time.append(end)
+    value.append(value[-1])
+    return time, value
+
+
+def test_linearity_of_an_ideal_line():
+    delays = [200e-12 + 120e-12 * k for k in range(16)]
+    step, inl, dnl = measure.line_linearity(delays)
+    assert step == pytest.approx(120e-12, rel=1e-9)
+    assert inl == pytest.approx(0, abs=1e-9)
+    assert dnl == pytest.approx(0, abs=1e-9)
+
+
+def test_linearity_finds_a_bowed_line_and_a_short_step():
+    delays = [100e-12 * k + 2e-12 * (k - 7.5) ** 2 for k in range(16)]
+    step, inl, dnl = measure.line_linearity(delays)
+    assert step == pytest.approx(100e-12, rel=1e-9)
+    # fit residual of a parabola of 2 ps per code squared, at the ends
+    assert inl == pytest.approx((2 * 7.5**2 - 2 * 21.25) / 100, rel=1e-6)
+    short = [100e-12 * k for k in range(16)]
+    short[9] -= 60e-12
+    _, _, dnl = measure.line_linearity(short)
+    assert -0.7 < dnl < -0.55
+
+
+def test_linearity_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.line_linearity([1e-10, 2e-10])
+    with pytest.raises(measure.MeasureError):
+        measure.line_linearity([1e-10, float("nan"), 3e-10])
+    with pytest.raises(measure.MeasureError):
+        measure.line_linearity([3e-10, 2e-10, 1e-10])
+    with pytest.raises(measure.MeasureError):
+        measure.line_linearity([1e-10, None, 3e-10])
+
+
+def test_on_time_of_known_pulses_and_worst_error():
+    period = 100e-9
+    sets = [0.0, period, 2 * period]
+    widths = [10e-9, 50e-9, 90e-9]
+    edges = []
+    for s, w in zip(sets, widths):
+        edges += [s + 1e-9, s + 1e-9 + w]
+    time, value = square(edges, False, 3 * period)
+    measured = measure.on_times(time, value, 0.9, sets, period)
+    assert measured == pytest.approx(widths, abs=1e-12)
+    # a swapped edge or a halved width is far outside a 1.5 ns limit
+    error, index = measure.worst_error(measured, [10e-9, 50e-9, 45e-9])
+    assert error == pytest.approx(45e-9, abs=1e-12) and index == 2
+    error, index = measure.worst_error([10e-9, 52e-9, 89e-9], [10e-9, 50e-9, 90e-9])
+    assert error == pytest.approx(2e-9) and index == 1
+    error, index = measure.worst_error([10e-9, 51e-9, 87e-9], [10e-9, 50e-9, 90e-9])
+    assert error == pytest.approx(3e-9) and index == 2
+
+
+def test_on_time_fails_without_a_pulse():
+    time, value = square([1e-9, 11e-9], False, 200e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.on_times(time, value, 0.9, [0.0, 100e-9], 100e-9)
+
+
+def test_runts_of_either_polarity():
+    # a 0.4 ns high glitch, then a 0.3 ns low dip inside a long pulse
+    edges = [10e-9, 10.4e-9, 20e-9, 30e-9, 30.3e-9, 40e-9]
+    time, value = square(edges, False, 50e-9)
+    found = measure.runts(time, value, 0.9, 1e-9)
+    assert len(found) == 2
+    assert found[0][2] == 1 and found[0][1] - found[0][0] == pytest.approx(0.4e-9, abs=1e-12)
+    assert found[1][2] == -1 and found[1][1] - found[1][0] == pytest.approx(0.3e-9, abs=1e-12)
+    clean = square([10e-9, 20e-9], False, 50e-9)
+    assert measure.runts(*clean, 0.9, 1e-9) == []
+
+
+def test_dead_time_both_orders_and_overlap():
+    high_side = square([10e-9, 20e-9], False, 40e-9)
+    low_side = square([9.5e-9, 20.8e-9], True, 40e-9)
+    # resample the low side on the high side's time grid
+    def sample(tv, t):
+        times, values = tv
+        for k in range(1, len(times)):
+            if times[k] >= t:
+                a = (t - times[k - 1]) / (times[k] - times[k - 1]) if times[k] > times[k - 1] else 1
+                return values[k - 1] + a * (values[k] - values[k - 1])
+        return values[-1]
+    grid = [k * 10e-12 for k in range(4001)]
+    hs = [sample(high_side, t) for t in grid]
+    ls = [sample(low_side, t) for t in grid]
+    assert measure.dead_time(grid, hs, ls, 0.9) == pytest.approx(0.5e-9, abs=2e-12)
+    assert measure.dead_time(grid, ls, hs, 0.9) == pytest.approx(0.5e-9, abs=2e-12)
+    # turn-off gap of 0.8 ns against turn-on gap of 0.5 ns: the least is picked either way
+    low_side = square([9.2e-9, 20.5e-9], True, 40e-9)
+    ls = [sample(low_side, t) for t in grid]
+    assert measure.dead_time(grid, hs, ls, 0.9) == pytest.approx(0.5e-9, abs=2e-12)
+    low_side = square([9.5e-9, 20.8e-9], True, 40e-9)
+    ls = [sample(low_side, t) for t in grid]
+    assert measure.dead_time(grid, ls, hs, 0.9) == pytest.approx(0.5e-9, abs=2e-12)
+    # the low side falls 0.3 ns after the high side rises
+    low_side = square([10.3e-9, 20.8e-9], True, 40e-9)
+    ls = [sample(low_side, t) for t in grid]
+    assert measure.dead_time(grid, hs, ls, 0.9) == pytest.approx(-0.3e-9, abs=2e-12)
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0.0 0.0 0.0 1.8\n 1e-9 1.8 1e-9 0.0\n")
+    time, values = measure.read_table(good, 2)
+    assert time == [0.0, 1e-9] and values == [[0.0, 1.8], [1.8, 0.0]]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 0.0 0.0 0.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled, 2)
+    text = tmp_path / "text.txt"
+    text.write_text(" 0.0 abc 0.0 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(text, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "missing.txt", 2)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(empty, 2)
+
+
+def test_time_high_of_either_output():
+    grid = [k * 0.1e-9 for k in range(1001)]
+    first = [1.8 if 10e-9 <= t < 13e-9 else 0.0 for t in grid]
+    second = [1.8 if 50e-9 <= t < 51e-9 else 0.0 for t in grid]
+    quiet = [0.0 for _ in grid]
+    assert measure.time_high(grid, [quiet, quiet], 0.9, 0, 100e-9) == 0.0
+    assert measure.time_high(grid, [first, quiet], 0.9, 0, 100e-9) == pytest.approx(3e-9, abs=0.11e-9)
+    assert measure.time_high(grid, [quiet, second], 0.9, 0, 100e-9) == pytest.approx(1e-9, abs=0.11e-9)
+    both = measure.time_high(grid, [first, second], 0.9, 0, 100e-9)
+    assert both == pytest.approx(4e-9, abs=0.2e-9)
+    assert measure.time_high(grid, [first, second], 0.9, 20e-9, 100e-9) == pytest.approx(1e-9, abs=0.11e-9)
+
+
+def test_time_high_rejects_a_short_record():
+    grid = [k * 1e-9 for k in range(11)]
+    with pytest.raises(measure.MeasureError):
+        measure.time_high(grid, [[0.0] * 11], 0.9, 0, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.time_high(grid, [[0.0] * 10], 0.9, 0, 5e-9)
