@@ -25,7 +25,7 @@ def main():
     lines += [line for line in deck.loads() if "q_" not in line]
     lines += [
         ".control",
-        f"tran 100p {END:.6g}",
+        f"tran 20p {END:.6g}",
         "meas tran t_en when v(en)={vdd/2} rise=1",
         "meas tran t_done when v(cal_done)={vdd/2} rise=1",
         "meas tran t_start when v(clk_dco)={vdd/2} rise=20",

@@ -21,8 +21,8 @@ def main():
     lines = deck.preamble(env, "line bench, dco and dcdl")
     lines += deck.clock(delay=10e-9, period=PERIOD)
 
-    # free run from the first reference edge to the second, then one restart per code
-    lines += deck.driven("free", deck.steps([(0, 1), (16e-9, 0)]))
+    # one restart per code; the first two DCO edges of each run give the period too
+    lines += deck.driven("free", deck.steps([(0, 0)]))
     lines += deck.driven("hold", deck.steps([(0, 1), (27e-9, 0)]))
     lines += deck.driven("pulse_en", deck.steps([(0, 0), (27e-9, 1)]))
     for index in range(CODES):
@@ -35,35 +35,27 @@ def main():
         "xarm clk_dco vbench run 0 0 vbench vbench arm sky130_fd_sc_hd__dfrtp_1",
         "xdco clk_ref line_out free pulse_en hold clk_dco run vdd 0 dco",
         "xline clk_dco arm clk_ref " + " ".join(f"tcode{k}" for k in range(CODES)) + " line_out vdd 0 dcdl",
-        "xlatch clk_ref line_out pulse_en hold q_hs q_ls vdd 0 latch",
+        "xreset_load line_out line_out 0 0 vbench vbench reset_b sky130_fd_sc_hd__nand2_1",
         "cw_line_out line_out 0 4f",
     ]
-    lines += deck.loads()
+    lines += [line for line in deck.loads() if "q_" not in line]
     end = FIRST_CODE + CODES * PERIOD
-    lines += [".control", f"tran 100p {end:.6g}"]
-    lines += [
-        "meas tran t_first when v(clk_dco)={vdd/2} rise=2",
-        "meas tran t_last when v(clk_dco)={vdd/2} rise=5",
-    ]
-    for code in range(CODES):
-        start = FIRST_CODE + code * PERIOD - 1e-9
-        lines.append(
-            f"meas tran delay{code} trig v(clk_dco) val={{vdd/2}} rise=2 td={start:.6g} "
-            f"targ v(line_out) val={{vdd/2}} fall=1 td={start:.6g}"
-        )
+    lines += [".control", f"tran 20p {end:.6g}"]
+    lines.append("wrdata line_edges.txt v(clk_dco) v(line_out)")
     lines.append(".endc")
     log = deck.run(env, "line", lines)
 
-    t_first, t_last = deck.measured(log, "t_first"), deck.measured(log, "t_last")
-    if t_last > 22e-9:
-        sys.exit("line: fewer than five DCO edges in the free run")
-    t_dco = (t_last - t_first) / 3
-    delays = [deck.measured(log, f"delay{code}") for code in range(CODES)]
+    half = env["vdd"] / 2
     try:
+        time, (clk_dco, line_out) = measure.read_table(env["dir"] / "line_edges.txt", 2)
+        starts = [FIRST_CODE + code * PERIOD - 1e-9 for code in range(CODES)]
+        delays = [measure.edge_delay(time, clk_dco, line_out, half, start, 2) for start in starts]
+        periods = [measure.edge_period(time, clk_dco, half, start) for start in starts]
         step, inl, dnl = measure.line_linearity(delays)
     except measure.MeasureError as error:
         sys.exit(f"line: {error}")
     print(f"step_ps = {step * 1e12:.4g}")
+    t_dco = sum(periods) / len(periods)
     print(f"span_error_lsb = {abs(t_dco - 16 * step) / step:.4g}")
     print(f"inl_lsb = {inl:.4g}")
     print(f"dnl_min_lsb = {dnl:.4g}")

@@ -29,7 +29,7 @@ def calibration(env):
     lines += deck.loads()
     lines += [
         ".control",
-        "tran 100p 1150n",
+        "tran 20p 1150n",
         "meas tran t_en when v(en)={vdd/2} rise=1",
         "meas tran t_done when v(cal_done)={vdd/2} rise=1",
     ]
@@ -62,7 +62,7 @@ def whole_circuit(env, word):
     middle = FIRST_SET + deck.T_CLK
     lines += [
         ".control",
-        f"tran 100p {end:.6g}",
+        f"tran 20p {end:.6g}",
         "meas tran t_release when v(hold)={vdd/2} fall=1",
         f"meas tran supply avg i(vcore) from={middle:.6g} to={middle + deck.T_CLK:.6g}",
         "wrdata pwm_outputs.txt v(q_hs) v(q_ls)",

@@ -58,7 +58,7 @@ cw_clk_dco clk_dco VSS 0.5f
 cw_arm arm VSS 0.5f
 cw_clk_ref clk_ref VSS 0.5f
 cw_in0 in0 VSS 1.0f
-cw_load clk_chain VSS 12f
+cw_clk_chain clk_chain VSS 12f
 cw_outb outb VSS 0.5f
 cw_nout nout VSS 0.2f
 cw_out out VSS 1.5f

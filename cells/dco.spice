@@ -27,7 +27,7 @@ xnl_a feedback line_out loaded_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 xnl_b loaded_mid VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.18 as=0.24 pd=2.10 ps=2.26
 
 * feedback load: start gate, enable clock, run gate and three dummy inputs, about 2.5 node loads,
-* so this nand takes two nand delays and T_DCO = 16 t_R within 0.1 t_R over the corners
+* so this nand takes two nand delays and T_DCO is within 0.12 t_R of 16 t_R at every corner
 xpd1a dummy1 feedback VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd1b dummy1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnd1a dummy1 feedback dummy1_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.18 pd=2.26 ps=2.10
@@ -48,12 +48,22 @@ xnt tap line_in VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xclk1 tap VSS VSS VDD VDD clk_mid sky130_fd_sc_hd__inv_4
 xclk2 clk_mid VSS VSS VDD VDD clk_dco sky130_fd_sc_hd__clkinv_16
 
-* start pulse and free flip-flop
+* start pulse
 xdelay clk_ref VSS VSS VDD VDD clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
 xlate clk_late VSS VSS VDD VDD clk_late_b sky130_fd_sc_hd__inv_1
 xok hold pulse_en VSS VSS VDD VDD start_ok sky130_fd_sc_hd__nor2b_1
+
+* free flip-flop
+* a calibration run starts about 0.8 T_DCO after free_q rises but stops without that delay,
+* which centres the window's edge count on 16 T_CLK / T_DCO; without it the count reads 1 to 3 high
 xfree clk_ref free VSS VSS VDD VDD free_q sky130_fd_sc_hd__dfxtp_1
-xstart clk_ref clk_late_b start_ok free_q VSS VSS VDD VDD start_b sky130_fd_sc_hd__a31oi_1
+xfree_delay1 free_q VSS VSS VDD VDD free_delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xfree_delay2 free_delay1 VSS VSS VDD VDD free_delay2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xfree_delay3 free_delay2 VSS VSS VDD VDD free_delay3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xfree_delay4 free_delay3 VSS VSS VDD VDD free_late sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* start
+xstart clk_ref clk_late_b start_ok free_q free_late VSS VSS VDD VDD start_b sky130_fd_sc_hd__a32oi_1
 
 * run latch, set wins so free_q overrides hold and stop
 xclear hold stop VSS VSS VDD VDD clear_b sky130_fd_sc_hd__nor2b_1
@@ -79,6 +89,10 @@ cw_clk_late clk_late VSS 0.5f
 cw_clk_late_b clk_late_b VSS 0.5f
 cw_start_ok start_ok VSS 0.5f
 cw_free_q free_q VSS 0.5f
+cw_free_delay1 free_delay1 VSS 0.5f
+cw_free_delay2 free_delay2 VSS 0.5f
+cw_free_delay3 free_delay3 VSS 0.5f
+cw_free_late free_late VSS 0.5f
 cw_start_b start_b VSS 1.0f
 cw_clear_b clear_b VSS 0.5f
 cw_request request VSS 0.8f

@@ -159,3 +159,23 @@ def time_high(time, values, level, start, end):
             share = max(share, max(0.0, part[1] - part[0]))
         total += share
     return total
+
+
+def edge_delay(time, trigger, target, level, start, rise_count=1):
+    """From the rise_count-th rising trigger edge after start to the next falling target edge."""
+    rises = [t for t, d in crossings(time, trigger, level) if d > 0 and t >= start]
+    if len(rises) < rise_count:
+        raise MeasureError(f"fewer than {rise_count} trigger edges after {start:g} s")
+    begin = rises[rise_count - 1]
+    falls = [t for t, d in crossings(time, target, level) if d < 0 and t >= begin]
+    if not falls:
+        raise MeasureError(f"no target edge after {begin:g} s")
+    return falls[0] - begin
+
+
+def edge_period(time, wave, level, start):
+    """Time from the first rising edge after start to the second."""
+    rises = [t for t, d in crossings(time, wave, level) if d > 0 and t >= start]
+    if len(rises) < 2:
+        raise MeasureError(f"fewer than two rising edges after {start:g} s")
+    return rises[1] - rises[0]

@@ -155,3 +155,33 @@ def test_time_high_rejects_a_short_record():
         measure.time_high(grid, [[0.0] * 11], 0.9, 0, 20e-9)
     with pytest.raises(measure.MeasureError):
         measure.time_high(grid, [[0.0] * 10], 0.9, 0, 5e-9)
+
+
+def test_edge_delay_counts_trigger_edges_and_takes_the_next_target_fall():
+    clock = square([1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9], False, 10e-9)
+    line = square([3.4e-9, 4.4e-9], True, 10e-9)
+    grid = [k * 10e-12 for k in range(1001)]
+
+    def sample(tv, t):
+        times, values = tv
+        for k in range(1, len(times)):
+            if times[k] >= t:
+                a = (t - times[k - 1]) / (times[k] - times[k - 1]) if times[k] > times[k - 1] else 1
+                return values[k - 1] + a * (values[k] - values[k - 1])
+        return values[-1]
+
+    clk = [sample(clock, t) for t in grid]
+    out = [sample(line, t) for t in grid]
+    assert measure.edge_delay(grid, clk, out, 0.9, 0.5e-9, 2) == pytest.approx(0.4e-9, abs=2e-12)
+    assert measure.edge_delay(grid, clk, out, 0.9, 0.5e-9, 1) == pytest.approx(2.4e-9, abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delay(grid, clk, out, 0.9, 0.5e-9, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_delay(grid, clk, out, 0.9, 5.5e-9, 1)
+
+
+def test_edge_period():
+    time, wave = square([1e-9, 1.9e-9, 2.9e-9, 3.9e-9], False, 10e-9)
+    assert measure.edge_period(time, wave, 0.9, 0.5e-9) == pytest.approx(1.9e-9, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_period(time, wave, 0.9, 2e-9)

@@ -1,7 +1,9 @@
 # Design notes
 
-Each note records a design failure met while building RIVEL, with its cause and fix, and the figures that
-decided a size. Figures name the run that made them.
+These notes record the figures that decided the sizes of each block and every design failure met while
+building RIVEL, with its cause and fix. Figures marked "block bench" come from the block's own development
+decks, which were run outside the project and are not kept; figures from the project's benches name the
+bench and corner.
 
 ## Delay element
 
@@ -10,16 +12,81 @@ The element's four NANDs are own gates on nfet_01v8 and pfet_01v8. Every signal 
 every NAND output two full inputs to drive. The return NAND carries the edge on both inputs, so both of its
 pull-ups are full size.
 
-A six-element chain with ideal code sources and kit-inverter input (no wire beyond the cell's own estimates,
-run `/tmp/t1/gen.py` while sizing, not kept) gave these steps:
+Schematic step with estimated wire loads, before layout:
 
-| Corner | t_R (ps) | t_min (ps) |
+| Corner | t_R (ps) | Source |
 |---|---|---|
-| tt | 120 | 163 |
-| ss_cold | 177 | 239 |
-| ss_hot | 176 | 237 |
-| ff_cold | 91 | 127 |
+| tt | 119.8 | line bench, `signoff sim signoff/rivel.toml line --corner tt` |
+| ss_cold | 176.9 | block bench of the line with its chain |
+| ss_hot | 175.1 | block bench of the line with its chain |
+| ff_cold | 91.5 | block bench of the line with its chain |
 
-The slow corners sit inside the schematic budget of 155 to 250 ps, and the fast corner well above 50 ps.
-The kit's slow-to-fast ratio is about 1.95 for this gate at these corners, not the 3.1 of the plan's
-estimate, which leaves more room at both ends than the plan assumed.
+Both slow corners sit inside the schematic budget of 155 to 250 ps, and the fast corner well above 50 ps.
+The slow-to-fast ratio of this gate is about 1.95 at these corners, not the 3.1 of the plan's estimate,
+which leaves room at both ends of the resolution row for layout parasitics.
+
+## Driving chain
+
+Each control element holds t_i in a kit flip-flop (dfxbp_1). Its inverted output (tb_fast) and a copy two
+NANDs later (tb_slow) feed t_i = nand(tb_slow, tb_fast), and s_i = t_i OR t_(i-1) is made in an o21ai_0
+whose fast input is the previous element's tb_fast.
+
+The rise of t must be the fast edge. Going from pass to turn, the return-entry NAND x3 = nand(x2, s) dips if
+s rises before x2 = nand(in, t) has fallen, so t must rise before s. Going from turn to pass the same gate
+dips if t falls before s, so t must fall late. The extracted text of the reference thesis (section 4.4.2)
+gives the three-NAND delay to the rise of t in its subscripts, but its sentence on the flip-flop's falling
+output bringing NAND3 high describes the same order as here. With a NAND as the last gate the fast edge of
+t can only be its rise.
+
+Block bench results, schematic with estimated wire loads, 20 ps time step:
+
+| | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Best-fit INL (LSB) | 0.028 | 0.029 | 0.021 | 0.042 |
+| DNL range (LSB) | -0.049 to 0.049 | -0.052 to 0.051 | -0.040 to 0.036 | -0.070 to 0.075 |
+| Chain settling after clk_ref (ns) | 0.82 | 1.38 | 1.24 | 0.59 |
+| Lowest line output over all 240 code changes (VDD) | 0.9999 | 0.9999 | 0.9999 | 0.9999 |
+| Thesis margins (4.4.6) to (4.4.9), worst (NAND delays) | 1.78 / 1.78 / 1.75 / 3.11 | 1.87 / 1.73 / 1.99 / 3.59 | 1.90 / 1.71 / 1.71 / 3.13 | 1.54 / 1.77 / 1.80 / 3.03 |
+
+The case (4.4.8) at ss_hot has its two competing edges only 15 ps apart at the delay element, although the
+line output stays clean. Layout wiring on s can eat that margin, so the drawn chain must be checked for it.
+
+Failures met:
+- A 100 ps time step gave a step of 131 ps at tt and DNL scattered by 0.27 LSB, all of it numerical. A 20 ps
+  step gives 119.8 ps and a clean odd/even pattern, and every bench now uses it.
+- Putting both inputs of the second delay NAND on the same node raised the (4.4.6) margin at ff_cold from
+  1.54 to 2.10 but cut (4.4.8) from 1.80 to 1.42, because the parallel pull-ups make tb_slow rise sooner.
+  The change was reverted.
+
+## Output latch
+
+The latch is own transistors with the delay element's NAND sizes. The set pulse is seven inverters long,
+the break-before-make stage is a pair of NAND3s, and each output driver (6 um / 2 um) drives the inv_16
+gate-driver input and 10 fF of wire.
+
+Block bench results, schematic with estimated wire loads:
+
+| | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Set delay, clk_ref to q_hs (ps) | 740 | 1082 | 1069 | 560 |
+| Reset delay, reset_n to q_hs (ps) | 345 | 496 | 491 | 266 |
+| Set less reset (NAND delays) | 6.49 | 6.50 | 6.50 | 6.34 |
+| Dead time, 50 % crossings (ps) | 353 | 523 | 507 | 269 |
+| hold to both outputs low (ps) | 264 | 371 | 373 | 200 |
+| Shortest reset pulse that resets (ps) | 145 | 223 | 198 | 128 |
+
+Failures met:
+- A 4 um output pull-up gave a 159 ps rise at tt and 219 ps at ss_cold. It is now 6 um (115 and 154 ps).
+- A set pulse of five inverters was 206 ps at tt and 160 ps at ff_cold, too thin against a slow clk_ref edge.
+  Seven inverters give 274 and 211 ps.
+- The first enable gate put about 2.3 um of gate width on the line output. At minimum size the latch loads
+  it with about 3.1 um (5 fF).
+
+## Simulation time
+
+The sky130 device models cost about 3 to 9 us per device and Newton iteration here, and a running ring keeps
+the time step near 13 ps, so 100 ns of DCO activity in the whole circuit (about 1,700 devices) takes minutes.
+Two settings were changed after measurement:
+- KLU in place of the default sparse solver cut a 40 ns slice of the line bench from 298 s to 120 s.
+- A relative tolerance of 1e-4 with a 100 ps step matched a 20 ps step on the first DCO design, but made a
+  later DCO design several times slower than the default tolerance with a 20 ps step, which the benches use.
