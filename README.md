@@ -23,7 +23,25 @@ unequal rise and fall paths, so that no code change can make a glitch at the lin
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic with estimated wire loads; no block is drawn yet. They come
+from `signoff run signoff/rivel.toml` on commit 543ef07, read from each bench run's output while the run was
+still going, so rows whose runs had not finished are marked as not yet measured.
+
+| Row (limit) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Fine step t_R (50 to 300 ps) | 119.9 ps | 177.1 ps | 175.4 ps | not yet measured |
+| Span error, T_DCO against 16 t_R (1 LSB) | 0.058 LSB | 0.023 LSB | 0.022 LSB | not yet measured |
+| DCO period T_DCO | 1.926 ns | 2.838 ns | 2.810 ns | not yet measured |
+| Best-fit INL, nominal (1.5 LSB) | 0.029 LSB | 0.028 LSB | 0.022 LSB | not yet measured |
+| Lowest DNL, nominal (above -1 LSB) | -0.056 LSB | -0.050 LSB | -0.040 LSB | not yet measured |
+| INL, worst of the mismatch samples finished (1.5 LSB) | 0.099 LSB (samples 1 and 3 to 10 of 20) | | | |
+| DNL, lowest of the mismatch samples finished (-1 LSB) | -0.156 LSB (samples 1 and 3 to 10 of 20) | | | |
+| On-time error at 10, 50 and 90 % (1.5 ns) | not yet measured | not yet measured | not yet measured | not yet measured |
+| Calibration cycles (12), calibration word error (2 counts) | not yet measured | not yet measured | not yet measured | not yet measured |
+| Runts across code steps (0), power at tt (0.8 mW) | not yet measured | not yet measured | not yet measured | not yet measured |
+
+The delay line with its driving chain was also run on its own block bench outside the project, over all 240
+ordered code changes at each corner: the line output never fell below 0.9999 VDD (doc/design_notes.md).
 
 ## Use
 

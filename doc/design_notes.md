@@ -90,3 +90,13 @@ Two settings were changed after measurement:
 - KLU in place of the default sparse solver cut a 40 ns slice of the line bench from 298 s to 120 s.
 - A relative tolerance of 1e-4 with a 100 ps step matched a 20 ps step on the first DCO design, but made a
   later DCO design several times slower than the default tolerance with a 20 ps step, which the benches use.
+
+## Offset of the reset path
+
+K_OFF in the logic is 24 steps, set from the plan's estimate (16 steps for the first DCO period and 20 to 28
+gate delays of reset path less set path) before the whole circuit first ran. The first restart of the line
+bench at tt, with the latch as the line's load, measured 21.8 steps from the set edge of q_hs to its reset
+edge at coarse 0 and fine 0 (set 0.73 ns after the reference edge, first DCO edge 0.66 ns after it, line
+and clock gate 0.40 ns, latch reset 0.35 ns, step 120 ps). The 2.2-step difference is a fixed on-time error
+of about 0.26 ns at tt, inside the on-time budget, and K_OFF is to be set from the pwm bench's own on-time
+at 10 % duty once that has run at every corner.
