@@ -43,14 +43,13 @@ module rivel_ctrl #(
   logic [6:0]  coarse;
   logic [10:0] on_steps;
 
-  // enable synchroniser, rising then falling edge
+  // enable synchroniser: the rising edge samples en, and the state register on the falling
+  // edge is the second stage, so the ring can start on the next rising edge
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) en_rise_sync <= 1'b0;
     else en_rise_sync <= en;
 
-  always_ff @(negedge clk_ref or negedge rst_n)
-    if (!rst_n) en_sync <= 1'b0;
-    else en_sync <= en_rise_sync;
+  assign en_sync = en_rise_sync;
 
   // ring still running at a reference edge means the on-time limit is too long
   always_ff @(posedge clk_ref or negedge rst_n)

@@ -100,3 +100,17 @@ edge at coarse 0 and fine 0 (set 0.73 ns after the reference edge, first DCO edg
 and clock gate 0.40 ns, latch reset 0.35 ns, step 120 ps). The 2.2-step difference is a fixed on-time error
 of about 0.26 ns at tt, inside the on-time budget, and K_OFF is to be set from the pwm bench's own on-time
 at 10 % duty once that has run at every corner.
+
+## Whole circuit at start-up
+
+The first codestep run at tt (before the synchroniser change below) showed two faults.
+- The reference domain acted on `en` one reference period late: the falling-edge synchroniser stage and the
+  state register were separate flip-flops, so the state machine saw the enable a period after the second
+  stage took it. The first pulse came at the fourth rising edge after `en` instead of the third, and the
+  calibration took 11.5 cycles instead of the planned 10.5. The state register is now the second stage.
+- q_ls starts high from the operating point and falls 1.37 ns into the run, because the logic's `hold`
+  output in d_cosim reaches the core only about 1 ns after time zero. The hold_outputs and
+  calibration_outputs rows therefore miss at start-up. Not mended yet.
+
+The same run measured on-times of 4.40, 4.52 and 4.65 ns at on_steps 15, 16 and 17, so the coarse boundary
+step is one fine step within 0.1 LSB and the true offset is 21.7 steps at tt.
