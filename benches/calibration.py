@@ -20,7 +20,7 @@ def main():
     lines += deck.driven("en", deck.steps([(0, 0), (ENABLE, 1)]))
     lines += deck.driven("line_idle", deck.steps([(0, 1)]))
     lines += deck.logic(duty_nodes=deck.constant_nodes("duty", 1024, 11), cal_set="d_lo",
-                        driven=["free", "pulse_en", "hold"])
+                        driven=["free", "pulse_en"])
     lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
     lines += [line for line in deck.loads() if "q_" not in line]
     lines += [

@@ -21,7 +21,7 @@ def calibration(env):
     lines += deck.driven("en", deck.steps([(0, 0), (30e-9, 1)]))
     lines += deck.driven("line_idle", deck.steps([(0, 1)]))
     lines += deck.logic(duty_nodes=deck.constant_nodes("duty", 1024, 11), cal_set="d_lo",
-                        driven=["free", "pulse_en", "hold"])
+                        driven=["free", "pulse_en"])
     lines += [
         "xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco",
         "xlatch clk_ref line_idle pulse_en hold q_hs q_ls vdd 0 latch",

@@ -6,6 +6,11 @@ module rivel_cosim (
     output logic [31:0] out
 );
 
+  logic hold;
+
+  // hold leaves inverted, so the bridge's start-up zero reads as asserted in the operating point
+  assign out[19] = !hold;
+
   rivel_ctrl ctrl (
       .clk_ref (in[0]),
       .rst_n   (in[1]),
@@ -19,7 +24,7 @@ module rivel_cosim (
       .tcode   (out[16:1]),
       .free    (out[17]),
       .pulse_en(out[18]),
-      .hold    (out[19]),
+      .hold    (hold),
       .cal_done(out[20]),
       .cal_word(out[31:21])
   );

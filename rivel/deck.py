@@ -77,34 +77,34 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-DRIVEN = ["arm", "free", "pulse_en", "hold"] + [f"tcode{k}" for k in range(16)]
+DRIVEN = ["arm", "free", "pulse_en"] + [f"tcode{k}" for k in range(16)]
 
 
 def logic(run_node="run", clk_dco="clk_dco", duty_nodes=None, cal_set="d_hi", cal_in_nodes=None,
           driven=DRIVEN):
     """rivel_ctrl in d_cosim; outputs reach the core through kit inverters from bridge nodes.
 
-    Bridge delays are 1 ps, far below a DCO half period. An unknown hold reads as asserted,
-    so the latches start reset whatever the operating point gives.
+    Bridge and logic delays are 1 to 20 ps, far below a DCO half period. hold crosses the bridge
+    inverted, so it is asserted in the operating point and the latches start reset.
     """
     duty_nodes = duty_nodes or ["d_lo"] * 11
     cal_in_nodes = cal_in_nodes or ["d_lo"] * 11
     inputs = list(reversed(cal_in_nodes)) + list(reversed(duty_nodes))
     inputs += ["d_run", "d_clk_dco", cal_set, "d_en", "d_rst_n", "d_clk_ref"]
     outputs = [f"d_cal_word{k}" for k in range(10, -1, -1)]
-    outputs += ["d_cal_done", "d_hold", "d_pulse_en", "d_free"]
+    outputs += ["d_cal_done", "d_hold_b", "d_pulse_en", "d_free"]
     outputs += [f"d_tcode{k}" for k in range(15, -1, -1)] + ["d_arm"]
     lines = [
         ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p)",
-        ".model hold_from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=20p t_fall=20p)",
-        f'.model rivel_logic d_cosim simulation="ivlng" sim_args=["{COSIM.name}"]',
+        f'.model rivel_logic d_cosim simulation="ivlng" sim_args=["{COSIM.name}"] delay=10p',
         "vlo lo 0 0",
         "vhi hi 0 {vdd}",
         "abridge_const [lo hi] [d_lo d_hi] to_logic",
         f"abridge_in [clk_ref rst_n en {clk_dco} {run_node}] [d_clk_ref d_rst_n d_en d_clk_dco d_run] to_logic",
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] rivel_logic",
-        "abridge_hold [d_hold] [hold_l] hold_from_logic",
+        "abridge_hold [d_hold_b] [hold_b] from_logic",
+        "xhold hold_b 0 0 vbench vbench hold sky130_fd_sc_hd__inv_2",
         "abridge_out [d_arm d_free d_pulse_en d_cal_done "
         + " ".join(f"d_tcode{k}" for k in range(16))
         + "] [arm_l free_l pulse_en_l cal_done "

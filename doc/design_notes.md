@@ -108,9 +108,11 @@ The first codestep run at tt (before the synchroniser change below) showed two f
   state register were separate flip-flops, so the state machine saw the enable a period after the second
   stage took it. The first pulse came at the fourth rising edge after `en` instead of the third, and the
   calibration took 11.5 cycles instead of the planned 10.5. The state register is now the second stage.
-- q_ls starts high from the operating point and falls 1.37 ns into the run, because the logic's `hold`
-  output in d_cosim reaches the core only about 1 ns after time zero. The hold_outputs and
-  calibration_outputs rows therefore miss at start-up. Not mended yet.
+- q_ls started high from the operating point and fell 1.37 ns into the run. d_cosim holds every output at
+  zero until its first evaluation and delays its outputs by 1 ns unless told otherwise, so `hold` was low in
+  the operating point. The benches now set the logic's delay to 10 ps, and the wrapper passes `hold`
+  inverted, so the bridge's start-up zero reads as asserted. A 30 ns start of the pwm bench's calibration
+  deck at tt then kept both outputs at 0 V with `hold` at 1.8 V from time zero.
 
 The same run measured on-times of 4.40, 4.52 and 4.65 ns at on_steps 15, 16 and 17, so the coarse boundary
 step is one fine step within 0.1 LSB and the true offset is 21.7 steps at tt.
