@@ -39,7 +39,8 @@ def calibration(env):
     word = sum((1 << k) for k in range(11) if deck.measured(log, f"word{k}") > env["vdd"] / 2)
     t_done = deck.measured(log, "t_done")
     time, (q_hs, q_ls) = measure.read_table(env["dir"] / "calibration_outputs.txt", 2)
-    high = measure.time_high(time, [q_hs, q_ls], env["vdd"] / 2, 0.0, t_done + deck.T_CLK)
+    # hold falls one reference period after cal_done, so the window closes half a period after it
+    high = measure.time_high(time, [q_hs, q_ls], env["vdd"] / 2, 0.0, t_done + deck.T_CLK / 2)
     return word, high
 
 
