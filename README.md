@@ -38,10 +38,14 @@ still going, so rows whose runs had not finished are marked as not yet measured.
 | DNL, lowest of the mismatch samples finished (-1 LSB) | -0.156 LSB (samples 1 and 3 to 10 of 20) | | | |
 | On-time error at 10, 50 and 90 % (1.5 ns) | not yet measured | not yet measured | not yet measured | not yet measured |
 | Calibration cycles (12), calibration word error (2 counts) | 10.49 cycles, 0.19 counts (word 832) (1) | not yet measured | not yet measured | not yet measured |
-| Runts across code steps (0), power at tt (0.8 mW) | not yet measured | not yet measured | not yet measured | not yet measured |
+| Runts across code steps of 15, across a coarse boundary and of 1 (0) | 0 (2) | not yet measured | not yet measured | not yet measured |
+| Coarse 0 to coarse 1 step against one fine step (1 LSB) | 0.043 LSB (2) | not yet measured | not yet measured | not yet measured |
+| Power at 50 % duty (0.8 mW) | not yet measured | | | |
 
 (1) `signoff sim signoff/rivel.toml calibration --corner tt` on commit 65d4be3, with the enable made just
 after a reference edge, the slowest case for the synchroniser.
+(2) `signoff sim signoff/rivel.toml codestep --corner tt` on commit 65d4be3: four periods at on_steps 0, 15,
+16 and 17, the first at coarse 0.
 
 The delay line with its driving chain was also run on its own block bench outside the project, over all 240
 ordered code changes at each corner: the line output never fell below 0.9999 VDD (doc/design_notes.md).
