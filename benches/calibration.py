@@ -9,7 +9,7 @@ from rivel import deck  # noqa: E402
 
 # the enable misses the edge at 50 ns, the slowest case for the synchroniser
 ENABLE = 51e-9
-END = 1250e-9
+END = 1150e-9
 
 
 def main():
@@ -25,7 +25,7 @@ def main():
     lines += [line for line in deck.loads() if "q_" not in line]
     lines += [
         ".control",
-        f"tran 20p {END:.6g}",
+        deck.tran(END),
         "meas tran t_en when v(en)={vdd/2} rise=1",
         "meas tran t_done when v(cal_done)={vdd/2} rise=1",
         "meas tran t_start when v(clk_dco)={vdd/2} rise=20",

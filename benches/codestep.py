@@ -38,7 +38,7 @@ def main():
     end = FIRST_SET + (len(STEPS) - 0.5) * deck.T_CLK
     lines += [
         ".control",
-        f"tran 20p {end:.6g}",
+        deck.tran(end),
         "meas tran t_release when v(hold)={vdd/2} fall=1",
         "wrdata codestep_outputs.txt v(q_hs) v(q_ls)",
         ".endc",

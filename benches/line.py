@@ -1,5 +1,6 @@
 """line bench: the DCO's period, then the line's delay at every fine code, each loaded through the chain."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -7,8 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rivel import deck, measure  # noqa: E402
 
-PERIOD = 12e-9
-FIRST_CODE = 34e-9
+# one restart per code: the ring runs three periods and the line's last edge leaves it about 4.1 DCO
+# periods after the reference edge (7.9 ns at tt, measured in this bench), so the window follows the
+# process corner's DCO period with about 1 ns to spare
+PERIODS = {"ss": 12e-9, "tt": 9e-9, "ff": 8e-9}
+FIRST_EDGE = 5e-9
 CODES = 16
 
 
@@ -18,16 +22,23 @@ def t_bit(index, code):
 
 def main():
     env = deck.environment()
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    if process not in PERIODS:
+        sys.exit(f"line: no restart window for process {process!r}")
+    period = PERIODS[process]
+    # the first reference edge finds hold asserted; the codes are measured from the second edge on
+    first_code = FIRST_EDGE + period
     lines = deck.preamble(env, "line bench, dco and dcdl")
-    lines += deck.clock(delay=10e-9, period=PERIOD)
+    lines += deck.clock(delay=FIRST_EDGE, period=period)
 
     # one restart per code; the first two DCO edges of each run give the period too
     lines += deck.driven("free", deck.steps([(0, 0)]))
-    lines += deck.driven("hold", deck.steps([(0, 1), (27e-9, 0)]))
-    lines += deck.driven("pulse_en", deck.steps([(0, 0), (27e-9, 1)]))
+    release = first_code - period / 3
+    lines += deck.driven("hold", deck.steps([(0, 1), (release, 0)]))
+    lines += deck.driven("pulse_en", deck.steps([(0, 0), (release, 1)]))
     for index in range(CODES):
         changes = [(0, t_bit(index, 0))]
-        changes += [(FIRST_CODE + code * PERIOD - PERIOD / 2, t_bit(index, code)) for code in range(1, CODES)]
+        changes += [(first_code + code * period - period / 2, t_bit(index, code)) for code in range(1, CODES)]
         lines += deck.driven(f"tcode{index}", deck.steps(changes))
 
     # the logic's arm for coarse 0: raised by the first DCO edge, so the second enters the line
@@ -39,8 +50,8 @@ def main():
         "cw_line_out line_out 0 4f",
     ]
     lines += [line for line in deck.loads() if "q_" not in line]
-    end = FIRST_CODE + CODES * PERIOD
-    lines += [".control", f"tran 20p {end:.6g}"]
+    end = first_code + CODES * period
+    lines += [".control", deck.tran(end)]
     lines.append("wrdata line_edges.txt v(clk_dco) v(line_out)")
     lines.append(".endc")
     log = deck.run(env, "line", lines)
@@ -48,7 +59,7 @@ def main():
     half = env["vdd"] / 2
     try:
         time, (clk_dco, line_out) = measure.read_table(env["dir"] / "line_edges.txt", 2)
-        starts = [FIRST_CODE + code * PERIOD - 1e-9 for code in range(CODES)]
+        starts = [first_code + code * period - 1e-9 for code in range(CODES)]
         delays = [measure.edge_delay(time, clk_dco, line_out, half, start, 2) for start in starts]
         periods = [measure.edge_period(time, clk_dco, half, start) for start in starts]
         step, inl, dnl = measure.line_linearity(delays)

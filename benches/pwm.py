@@ -12,6 +12,7 @@ CORE_PORTS += " free pulse_en hold vdd 0"
 DUTIES = [205, 1024, 1843]
 LABELS = ["10", "50", "90"]
 FIRST_SET = 250e-9
+CALIBRATION_END = 1080e-9
 
 
 def calibration(env):
@@ -29,11 +30,11 @@ def calibration(env):
     lines += deck.loads()
     lines += [
         ".control",
-        "tran 20p 1150n",
+        deck.tran(CALIBRATION_END),
         "meas tran t_en when v(en)={vdd/2} rise=1",
         "meas tran t_done when v(cal_done)={vdd/2} rise=1",
     ]
-    lines += [f"meas tran word{k} find v(cal_word{k}) at=1140n" for k in range(11)]
+    lines += [f"meas tran word{k} find v(cal_word{k}) at={CALIBRATION_END - 10e-9:.6g}" for k in range(11)]
     lines += ["wrdata calibration_outputs.txt v(q_hs) v(q_ls)", ".endc"]
     log = deck.run(env, "calibration", lines)
     word = sum((1 << k) for k in range(11) if deck.measured(log, f"word{k}") > env["vdd"] / 2)
@@ -63,7 +64,7 @@ def whole_circuit(env, word):
     middle = FIRST_SET + deck.T_CLK
     lines += [
         ".control",
-        f"tran 20p {end:.6g}",
+        deck.tran(end),
         "meas tran t_release when v(hold)={vdd/2} fall=1",
         f"meas tran supply avg i(vcore) from={middle:.6g} to={middle + deck.T_CLK:.6g}",
         "wrdata pwm_outputs.txt v(q_hs) v(q_ls)",

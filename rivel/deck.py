@@ -35,9 +35,23 @@ def k_off():
     return int(match.group(1))
 
 
+# klu: the default sparse solver spent a third of a whole-circuit run factoring.
+# trtol=1 with a 200 ps largest step: the step follows the truncation error, so the idle stretches of a
+# period cost little; against a fixed 20 ps step it ran the pwm bench's whole-circuit part at tt 1.6 times
+# faster, and on the line bench at tt it gave a step of 120.2 ps and a DCO period of 1.935 ns where a fixed
+# 10 ps step gives 119.2 ps and 1.915 ns (doc/design_notes.md, simulation time).
+# bypass=1 skips devices whose terminals did not move: 12 % faster, line delay within 0.05 ps.
+OPTIONS = ".option klu bypass=1 trtol=1"
+STEP, LARGEST_STEP = 20e-12, 200e-12
+
+
+def tran(end):
+    """The transient line of every bench."""
+    return f"tran {STEP:.3g} {end:.6g} 0 {LARGEST_STEP:.3g}"
+
+
 def preamble(env, title):
-    # klu: the default sparse solver spends a third of a whole-circuit run factoring
-    lines = [f"* {title}", ".option klu", f".include {env['header']}", f".include {env['netlist']}"]
+    lines = [f"* {title}", OPTIONS, f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
     lines += [f".param vdd={env['vdd']}", "vbench vbench 0 {vdd}", "vcore vdd 0 {vdd}"]
     return lines

@@ -1,8 +1,9 @@
 `timescale 1ps / 1ps
 
 module rivel_ctrl #(
-    // reset-path offset in fine steps, first DCO period included (see doc/design_notes.md)
-    parameter int K_OFF = 24,
+    // reset-path offset in fine steps, first DCO period included: the pwm bench at tt (commit 73bb25f,
+    // K_OFF 24) measured on-times 0.27 to 0.31 ns short at a 120 ps step, 2.4 steps (doc/design_notes.md)
+    parameter int K_OFF = 22,
     parameter int GUARD = 32
 ) (
     input  logic        clk_ref,

@@ -2,7 +2,7 @@
 
 module rivel_ctrl_tb;
 
-  localparam int K_OFF = 24;
+  localparam int K_OFF = 22;  // the value of rtl/rivel_ctrl.sv
   localparam int GUARD = 32;
   localparam time T_CLK = 100_000;
 

@@ -84,22 +84,44 @@ Failures met:
 
 ## Simulation time
 
-The sky130 device models cost about 3 to 9 us per device and Newton iteration here, and a running ring keeps
-the time step near 13 ps, so 100 ns of DCO activity in the whole circuit (about 1,700 devices) takes minutes.
-Two settings were changed after measurement:
+The sky130 device models cost about 3 to 9 us per device and Newton iteration here, the kit's continuous
+models give every device three body nodes (a whole-circuit deck has about 10,000 equations and needs 1.8 to
+2.2 GB), and a running ring keeps the time step near 13 ps, so 100 ns of DCO activity in the whole circuit
+(about 1,900 devices) takes minutes. A whole signoff run of the first benches did not finish inside CI's two
+hours. Settings and bench timing changed after measurement:
 - KLU in place of the default sparse solver cut a 40 ns slice of the line bench from 298 s to 120 s.
 - A relative tolerance of 1e-4 with a 100 ps step matched a 20 ps step on the first DCO design, but made a
-  later DCO design several times slower than the default tolerance with a 20 ps step, which the benches use.
+  later DCO design several times slower than the default tolerance.
+- The default truncation tolerance (trtol 7) with a 200 ps largest step is not accurate enough: the line
+  bench at tt gave a step of 132.1 ps, a DCO period of 2.066 ns and an INL of 0.72 LSB.
+- A fixed 20 ps step spends as much on the idle part of a period as on the running ring. With trtol 1 and a
+  200 ps largest step the step follows the truncation error instead; the whole-circuit part of the pwm bench
+  at tt took 13.9 minutes against 22 with the fixed step. Against a fixed 10 ps step, taken as the
+  reference, the line bench at tt (standalone decks of the line bench, commit 73bb25f) gave:
+
+  | Time step | Step (ps) | DCO period (ns) | INL (LSB) | DNL (LSB) | Minutes |
+  |---|---|---|---|---|---|
+  | fixed 10 ps | 119.2 | 1.915 | 0.028 | -0.050 | 20.0 |
+  | fixed 20 ps | 119.9 | 1.926 | 0.029 | -0.056 | 9.4 |
+  | trtol 1, up to 200 ps | 120.2 | 1.935 | 0.034 | -0.059 | 8.9 |
+
+  The 1 % slower ring is the same in the calibration and in operation, so it cancels in the on-time. All
+  benches now use trtol 1 with a 200 ps largest step.
+- bypass=1 (devices whose terminals did not move are not evaluated again) ran the first 32 ns of the line
+  bench at tt in 93 s against 106 s, with the code-0 delay within 0.05 ps and the DCO period within 0.1 ps.
+- The line bench's restart window follows the process corner (9 ns at tt, 12 ns at ss, 8 ns at ff) in place
+  of 12 ns at every corner, and the calibration decks end 50 to 70 ns after `cal_done`.
 
 ## Offset of the reset path
 
-K_OFF in the logic is 24 steps, set from the plan's estimate (16 steps for the first DCO period and 20 to 28
+K_OFF in the logic was first 24 steps, set from the plan's estimate (16 steps for the first DCO period and 20 to 28
 gate delays of reset path less set path) before the whole circuit first ran. The first restart of the line
 bench at tt, with the latch as the line's load, measured 21.8 steps from the set edge of q_hs to its reset
 edge at coarse 0 and fine 0 (set 0.73 ns after the reference edge, first DCO edge 0.66 ns after it, line
 and clock gate 0.40 ns, latch reset 0.35 ns, step 120 ps). The 2.2-step difference is a fixed on-time error
-of about 0.26 ns at tt, inside the on-time budget, and K_OFF is to be set from the pwm bench's own on-time
-at 10 % duty once that has run at every corner.
+of about 0.26 ns at tt, inside the on-time budget. The pwm bench at tt (commit 73bb25f, K_OFF 24) then
+measured on-times of 9.695, 49.704 and 89.726 ns for 10, 50 and 90 ns, all 0.27 to 0.31 ns short, 2.4 steps
+of 120 ps on average, and K_OFF is now 22. The other corners' on-time errors are read against it.
 
 ## Whole circuit at start-up
 
