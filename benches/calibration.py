@@ -1,47 +1,47 @@
-"""calibration bench: the DCO and the logic from enable to cal_done, enable just after a reference edge."""
+"""calibration bench: the DCO, the latch and the logic from enable to cal_done, enable just after a reference edge.
+
+Besides the calibration's own figures it prints cal_high_ns, the time either output is high while the
+calibration runs: the latch is present with its gate-driver loads, and the ring must run under hold.
+"""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rivel import deck  # noqa: E402
+from rivel import deck, measure  # noqa: E402
 
 # the enable misses the edge at 50 ns, the slowest case for the synchroniser
 ENABLE = 51e-9
-END = 1150e-9
+# cal_done comes about 10.5 periods after the enable, hold falls a period later
+END = 1160e-9
 
 
 def main():
     env = deck.environment()
-    lines = deck.preamble(env, "calibration bench, dco and logic")
-    lines += deck.clock()
-    lines += deck.driven("rst_n", deck.steps([(0, 0), (20e-9, 1)]))
-    lines += deck.driven("en", deck.steps([(0, 0), (ENABLE, 1)]))
-    lines += deck.driven("line_idle", deck.steps([(0, 1)]))
-    lines += deck.logic(duty_nodes=deck.constant_nodes("duty", 1024, 11), cal_set="d_lo",
-                        driven=["free", "pulse_en"])
-    lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
-    lines += [line for line in deck.loads() if "q_" not in line]
-    lines += [
-        ".control",
-        deck.tran(END),
-        "meas tran t_en when v(en)={vdd/2} rise=1",
-        "meas tran t_done when v(cal_done)={vdd/2} rise=1",
-        "meas tran t_start when v(clk_dco)={vdd/2} rise=20",
-        "meas tran t_stop when v(clk_dco)={vdd/2} rise=220",
-    ]
-    lines += [f"meas tran word{k} find v(cal_word{k}) at={END - 10e-9:.6g}" for k in range(11)]
-    lines += [".endc"]
-    log = deck.run(env, "calibration", lines)
-    word = sum((1 << k) for k in range(11) if deck.measured(log, f"word{k}") > env["vdd"] / 2)
+    log, word = deck.calibration(
+        env, "calibration bench, dco, latch and logic", ENABLE, END, latch=True,
+        measures=[
+            "meas tran t_en when v(en)={vdd/2} rise=1",
+            "meas tran t_start when v(clk_dco)={vdd/2} rise=20",
+            "meas tran t_stop when v(clk_dco)={vdd/2} rise=220",
+        ],
+    )
     t_dco = (deck.measured(log, "t_stop") - deck.measured(log, "t_start")) / 200
     expected = 16 * deck.T_CLK / t_dco
-    cycles = (deck.measured(log, "t_done") - deck.measured(log, "t_en")) / deck.T_CLK
+    t_done = deck.measured(log, "t_done")
+    cycles = (t_done - deck.measured(log, "t_en")) / deck.T_CLK
+    try:
+        time, (q_hs, q_ls) = measure.read_table(env["dir"] / "calibration_outputs.txt", 2)
+        # hold falls one reference period after cal_done, so the window closes half a period after it
+        high = measure.time_high(time, [q_hs, q_ls], env["vdd"] / 2, 0.0, t_done + deck.T_CLK / 2)
+    except measure.MeasureError as error:
+        sys.exit(f"calibration: {error}")
     print(f"cal_cycles = {cycles:.4g}")
     print(f"cal_word = {word}")
     print(f"cal_word_expected = {expected:.5g}")
     print(f"cal_word_error = {abs(word - expected):.4g}")
+    print(f"cal_high_ns = {high * 1e9:.4g}")
 
 
 if __name__ == "__main__":

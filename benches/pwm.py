@@ -1,4 +1,4 @@
-"""pwm bench: a DCO calibration with the latch present, then the whole circuit from that word."""
+"""pwm bench: a calibration of the DCO with the logic, then the whole circuit from that word."""
 
 import sys
 from pathlib import Path
@@ -16,33 +16,9 @@ CALIBRATION_END = 1080e-9
 
 
 def calibration(env):
-    lines = deck.preamble(env, "pwm bench, calibration with the latch present")
-    lines += deck.clock()
-    lines += deck.driven("rst_n", deck.steps([(0, 0), (20e-9, 1)]))
-    lines += deck.driven("en", deck.steps([(0, 0), (30e-9, 1)]))
-    lines += deck.driven("line_idle", deck.steps([(0, 1)]))
-    lines += deck.logic(duty_nodes=deck.constant_nodes("duty", 1024, 11), cal_set="d_lo",
-                        driven=["free", "pulse_en"])
-    lines += [
-        "xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco",
-        "xlatch clk_ref line_idle pulse_en hold q_hs q_ls vdd 0 latch",
-    ]
-    lines += deck.loads()
-    lines += [
-        ".control",
-        deck.tran(CALIBRATION_END),
-        "meas tran t_en when v(en)={vdd/2} rise=1",
-        "meas tran t_done when v(cal_done)={vdd/2} rise=1",
-    ]
-    lines += [f"meas tran word{k} find v(cal_word{k}) at={CALIBRATION_END - 10e-9:.6g}" for k in range(11)]
-    lines += ["wrdata calibration_outputs.txt v(q_hs) v(q_ls)", ".endc"]
-    log = deck.run(env, "calibration", lines)
-    word = sum((1 << k) for k in range(11) if deck.measured(log, f"word{k}") > env["vdd"] / 2)
-    t_done = deck.measured(log, "t_done")
-    time, (q_hs, q_ls) = measure.read_table(env["dir"] / "calibration_outputs.txt", 2)
-    # hold falls one reference period after cal_done, so the window closes half a period after it
-    high = measure.time_high(time, [q_hs, q_ls], env["vdd"] / 2, 0.0, t_done + deck.T_CLK / 2)
-    return word, high
+    """The DCO with the logic, enabled at 30 ns; cal_done comes at about 1000 ns."""
+    _, word = deck.calibration(env, "pwm bench, calibration of the dco", 30e-9, CALIBRATION_END, latch=False)
+    return word
 
 
 def whole_circuit(env, word):
@@ -90,12 +66,11 @@ def whole_circuit(env, word):
 def main():
     env = deck.environment()
     try:
-        word, cal_high = calibration(env)
+        word = calibration(env)
         figures = whole_circuit(env, word)
     except measure.MeasureError as error:
         sys.exit(f"pwm: {error}")
     print(f"cal_word = {word}")
-    print(f"cal_high_ns = {cal_high * 1e9:.4g}")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
 

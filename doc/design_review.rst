@@ -114,4 +114,4 @@ design was changed as the table says.
      - ``free``, sampled on the rising reference edge in the DCO, overrides the reset
        of the run latch by ``hold``. ``hold`` still forces both outputs low, and
        ``free`` is cleared under ``rst_n``.
-     - calibration bench; calibration_outputs row (pwm bench, latch present)
+     - calibration bench with the latch present: calibration_outputs row

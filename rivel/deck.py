@@ -163,6 +163,35 @@ def loads():
     ]
 
 
+def calibration(env, title, enable, end, latch, measures=()):
+    """A calibration from rst_n and en at duty 50 %: the DCO and the logic, with the latch if asked.
+
+    Returns the simulation output and the word read 10 ns before the end; cal_done must have risen.
+    """
+    lines = preamble(env, title)
+    lines += clock()
+    lines += driven("rst_n", steps([(0, 0), (20e-9, 1)]))
+    lines += driven("en", steps([(0, 0), (enable, 1)]))
+    lines += driven("line_idle", steps([(0, 1)]))
+    lines += logic(duty_nodes=constant_nodes("duty", 1024, 11), cal_set="d_lo", driven=["free", "pulse_en"])
+    lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
+    if latch:
+        lines += ["xlatch clk_ref line_idle pulse_en hold q_hs q_ls vdd 0 latch"]
+        lines += loads()
+    else:
+        lines += [line for line in loads() if "q_" not in line]
+    lines += [".control", tran(end), "meas tran t_done when v(cal_done)={vdd/2} rise=1", *measures]
+    lines += [f"meas tran word{k} find v(cal_word{k}) at={end - 10e-9:.6g}" for k in range(11)]
+    if latch:
+        lines += ["wrdata calibration_outputs.txt v(q_hs) v(q_ls)"]
+    lines += [".endc"]
+    log = run(env, "calibration", lines)
+    if measured(log, "t_done") > end - 10e-9:
+        sys.exit("calibration: cal_done rose after the word was read")
+    word = sum((1 << k) for k in range(11) if measured(log, f"word{k}") > env["vdd"] / 2)
+    return log, word
+
+
 def run(env, name, lines):
     """Write the deck in the run folder and simulate it; a failed simulation ends the bench."""
     folder = env["dir"]

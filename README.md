@@ -23,32 +23,28 @@ unequal rise and fall paths, so that no code change can make a glitch at the lin
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads; no block is drawn yet. They come
-from `signoff run signoff/rivel.toml` on commit 543ef07, read from each bench run's output while the run was
-still going, so rows whose runs had not finished are marked as not yet measured.
+All figures are from the schematic with estimated wire loads; no block is drawn yet. They come from one run of
+`.ci/run` here on a clean clone of commit 586404e (2026-12-21, 52.5 minutes on 8 cores), which ended in
+SIGNOFF OPEN: every transistor row below is met at every corner, and the open items are the parts not
+built yet, listed in signoff/pending. The datasheet (doc/datasheet.md) gives each corner.
 
-| Row (limit) | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Fine step t_R (50 to 300 ps) | 119.9 ps | 177.1 ps | 175.4 ps | not yet measured |
-| Span error, T_DCO against 16 t_R (1 LSB) | 0.058 LSB | 0.023 LSB | 0.022 LSB | not yet measured |
-| DCO period T_DCO | 1.926 ns | 2.838 ns | 2.810 ns | not yet measured |
-| Best-fit INL, nominal (1.5 LSB) | 0.029 LSB | 0.028 LSB | 0.022 LSB | not yet measured |
-| Lowest DNL, nominal (above -1 LSB) | -0.056 LSB | -0.050 LSB | -0.040 LSB | not yet measured |
-| INL, worst of the mismatch samples finished (1.5 LSB) | 0.099 LSB (samples 1 and 3 to 10 of 20) | | | |
-| DNL, lowest of the mismatch samples finished (-1 LSB) | -0.156 LSB (samples 1 and 3 to 10 of 20) | | | |
-| On-time error at 10, 50 and 90 % (1.5 ns) | not yet measured | not yet measured | not yet measured | not yet measured |
-| Calibration cycles (12), calibration word error (2 counts) | 10.49 cycles, 0.19 counts (word 832) (1) | not yet measured | not yet measured | not yet measured |
-| Runts across code steps of 15, across a coarse boundary and of 1 (0) | 0 (2) | not yet measured | not yet measured | not yet measured |
-| Coarse 0 to coarse 1 step against one fine step (1 LSB) | 0.043 LSB (2) | not yet measured | not yet measured | not yet measured |
-| Power at 50 % duty (0.8 mW) | not yet measured | | | |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Fine step, line | 50 to 300 ps | 88.5 / 177.6 ps | ff_cold / ss_cold |
+| Fine step at the slow corners (own row) | at least 155 ps | 176.5 ps | ss_hot |
+| Span error, T_DCO against 16 steps | at most 1 LSB | 0.140 LSB | ff_cold |
+| Best-fit INL, 20 mismatch samples | at most 1.5 LSB | 0.105 LSB | tt, sample 1 |
+| Lowest DNL, 20 mismatch samples | at least -1 LSB | -0.165 LSB | tt, sample 1 |
+| On-time error at 10, 50 and 90 % (function_tt at tt: 0.145 ns) | at most 1.5 ns | 0.355 ns | ss_cold |
+| Dead time between q_hs and q_ls | at least 0 | 0.267 ns | ff_cold |
+| Calibration, enable to cal_done | at most 12 cycles | 10.49 cycles | every corner |
+| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 1.39 counts | tt |
+| Runts across code steps of 1, 15 and a coarse boundary | 0 | 0 | every corner |
+| Coarse 0 to coarse 1 step against one fine step (own row) | at most 1 LSB | 0.098 LSB | ff_cold |
+| Output high under hold at start-up, and during a calibration (own rows) | 0 ns | 0 ns | every corner |
+| Power of DCO, line, chain and latch at 50 % duty, tt | at most 0.8 mW | 0.396 mW | tt |
 
-(1) `signoff sim signoff/rivel.toml calibration --corner tt` on commit 65d4be3, with the enable made just
-after a reference edge, the slowest case for the synchroniser.
-(2) `signoff sim signoff/rivel.toml codestep --corner tt` on commit 65d4be3: four periods at on_steps 0, 15,
-16 and 17, the first at coarse 0.
-
-The delay line with its driving chain was also run on its own block bench outside the project, over all 240
-ordered code changes at each corner: the line output never fell below 0.9999 VDD (doc/design_notes.md).
+The real-number model, the logic's bench and flow, the drawn array and the planted faults are not built yet.
 
 ## Use
 

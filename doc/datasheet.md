@@ -57,34 +57,41 @@ calibration, the logic shortens the on-time limit by one DCO period.
 
 | Parameter of rivel_ctrl | Value | Meaning |
 |---|---|---|
-| K_OFF | 24 | Reset-path offset in fine steps, first DCO period included |
+| K_OFF | 22 | Reset-path offset in fine steps, first DCO period included, from the pwm bench at tt |
 | GUARD | 32 | Steps kept free before each reference edge |
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads; no block is drawn yet. They come
-from `signoff run signoff/rivel.toml` on commit 543ef07, read from each bench run's output while the run was
-still going, so rows whose runs had not finished are marked as not yet measured.
+All figures below are from the schematic with estimated wire loads; no block is drawn yet. They come from
+one run of `.ci/run` here on a clean clone of commit 586404e (2026-12-21), whose `signoff run` printed each
+bench run's figures; every transistor row of the specification and every own row was met at every corner.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Fine step t_R (50 to 300 ps) | 119.9 ps | 177.1 ps | 175.4 ps | not yet measured |
-| Span error, T_DCO against 16 t_R (1 LSB) | 0.058 LSB | 0.023 LSB | 0.022 LSB | not yet measured |
-| DCO period T_DCO | 1.926 ns | 2.838 ns | 2.810 ns | not yet measured |
-| Best-fit INL, nominal (1.5 LSB) | 0.029 LSB | 0.028 LSB | 0.022 LSB | not yet measured |
-| Lowest DNL, nominal (above -1 LSB) | -0.056 LSB | -0.050 LSB | -0.040 LSB | not yet measured |
-| INL, worst of the mismatch samples finished (1.5 LSB) | 0.099 LSB (samples 1 and 3 to 10 of 20) | | | |
-| DNL, lowest of the mismatch samples finished (-1 LSB) | -0.156 LSB (samples 1 and 3 to 10 of 20) | | | |
-| On-time error at 10, 50 and 90 % (1.5 ns) | not yet measured | not yet measured | not yet measured | not yet measured |
-| Calibration cycles (12), calibration word error (2 counts) | 10.49 cycles, 0.19 counts (word 832) (1) | not yet measured | not yet measured | not yet measured |
-| Runts across code steps of 15, across a coarse boundary and of 1 (0) | 0 (2) | not yet measured | not yet measured | not yet measured |
-| Coarse 0 to coarse 1 step against one fine step (1 LSB) | 0.043 LSB (2) | not yet measured | not yet measured | not yet measured |
-| Power at 50 % duty (0.8 mW) | not yet measured | | | |
+| Fine step t_R (50 to 300 ps; own row: at least 155 ps at ss) | 120.1 ps | 177.6 ps | 176.5 ps | 88.5 ps |
+| Span error, T_DCO against 16 t_R (1 LSB) | 0.112 LSB | 0.070 LSB | 0.070 LSB | 0.140 LSB |
+| DCO period T_DCO | 1.935 ns | 2.854 ns | 2.837 ns | 1.429 ns |
+| Best-fit INL, nominal (1.5 LSB) | 0.040 LSB | 0.051 LSB | 0.037 LSB | 0.049 LSB |
+| Lowest DNL, nominal (above -1 LSB) | -0.065 LSB | -0.069 LSB | -0.053 LSB | -0.079 LSB |
+| On-time error at 10, 50 and 90 % (1.5 ns) | 0.145 ns | 0.355 ns | 0.067 ns | 0.085 ns |
+| On-times for 10, 50 and 90 ns | 9.988 / 50.061 / 90.136 ns | 10.028 / 50.192 / 90.346 ns | 9.952 / 50.007 / 90.057 ns | 9.925 / 49.931 / 89.989 ns |
+| Dead time between q_hs and q_ls (at least 0) | 0.360 ns | 0.526 ns | 0.516 ns | 0.267 ns |
+| Time high under hold at start-up (0) | 0 ns | 0 ns | 0 ns | 0 ns |
+| Calibration cycles (12) | 10.49 | 10.49 | 10.49 | 10.49 |
+| Calibration word; error against 16 T_CLK / T_DCO (2 counts) | 828; 1.39 | 562; 1.20 | 564; 0.43 | 1120; 0.12 |
+| Runts across code steps of 15, a coarse boundary and 1 (0) | 0 | 0 | 0 | 0 |
+| Coarse 0 to coarse 1 step against one fine step (1 LSB) | 0.048 LSB | 0.062 LSB | 0.032 LSB | 0.098 LSB |
+| Power at 50 % duty (0.8 mW) | 0.396 mW | | | |
+| Output high during a calibration, latch present (0) | 0 ns | 0 ns | 0 ns | 0 ns |
 
-(1) `signoff sim signoff/rivel.toml calibration --corner tt` on commit 65d4be3, with the enable made just
-after a reference edge, the slowest case for the synchroniser.
-(2) `signoff sim signoff/rivel.toml codestep --corner tt` on commit 65d4be3: four periods at on_steps 0, 15,
-16 and 17, the first at coarse 0.
+Mismatch, 20 samples at tt with the signoff's fixed seeds: best-fit INL 0.046 to 0.105 LSB, lowest DNL
+-0.165 to -0.066 LSB, step 118.9 to 121.2 ps, span error 0.03 to 0.41 LSB.
+
+On-time, dead-time and power figures come from the pwm bench: the DCO calibrated with the logic, then the
+whole circuit from that word at 10, 50 and 90 % duty. The calibration figures and the outputs during a
+calibration come from the calibration bench, which carries the latch with its gate-driver loads and makes
+the enable just after a reference edge, the slowest case for the synchroniser. The codestep bench runs four
+periods at on_steps 0, 15, 16 and 17 with a word of 2047, the first at coarse 0.
 
 The delay line with its driving chain was also run on its own block bench outside the project, over all 240
 ordered code changes at each corner: the line output never fell below 0.9999 VDD (doc/design_notes.md).

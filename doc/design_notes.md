@@ -12,18 +12,21 @@ The element's four NANDs are own gates on nfet_01v8 and pfet_01v8. Every signal 
 every NAND output two full inputs to drive. The return NAND carries the edge on both inputs, so both of its
 pull-ups are full size.
 
-Schematic step with estimated wire loads, before layout:
+Schematic step with estimated wire loads, before layout, from the line bench in a run of `.ci/run` here on a
+clean clone of commit 586404e (2026-12-21; trtol 1 time step):
 
-| Corner | t_R (ps) | Source |
-|---|---|---|
-| tt | 119.8 | line bench, `signoff sim signoff/rivel.toml line --corner tt` |
-| ss_cold | 176.9 | block bench of the line with its chain |
-| ss_hot | 175.1 | block bench of the line with its chain |
-| ff_cold | 91.5 | block bench of the line with its chain |
+| Corner | t_R (ps) | T_DCO (ns) | Budget |
+|---|---|---|---|
+| tt | 120.1 | 1.935 | |
+| ss_cold | 177.6 | 2.854 | 155 to 250 ps before layout |
+| ss_hot | 176.5 | 2.837 | 155 to 250 ps before layout |
+| ff_cold | 88.5 | 1.429 | at least 50 ps |
 
-Both slow corners sit inside the schematic budget of 155 to 250 ps, and the fast corner well above 50 ps.
-The slow-to-fast ratio of this gate is about 1.95 at these corners, not the 3.1 of the plan's estimate,
-which leaves room at both ends of the resolution row for layout parasitics.
+Both slow corners sit inside the schematic budget of 155 to 250 ps, 72 ps under its top, and the fast corner
+well above 50 ps. The slow-to-fast ratio of this gate is about 2.0 at these corners, not the 3.1 of the
+plan's estimate, which leaves room at both ends of the resolution row for layout parasitics. The earlier
+block bench of the line with its chain (fixed 20 ps step, outside the project) gave 176.9, 175.1 and
+91.5 ps at ss_cold, ss_hot and ff_cold.
 
 ## Driving chain
 
@@ -111,6 +114,11 @@ hours. Settings and bench timing changed after measurement:
   bench at tt in 93 s against 106 s, with the code-0 delay within 0.05 ps and the DCO period within 0.1 ps.
 - The line bench's restart window follows the process corner (9 ns at tt, 12 ns at ss, 8 ns at ff) in place
   of 12 ns at every corner, and the calibration decks end 50 to 70 ns after `cal_done`.
+- With these, a run of `.ci/run` here on a clean clone of commit 586404e took 52.5 minutes on 8 cores: the
+  line bench's 24 runs about 22 minutes, then the four pwm runs about 30 minutes each, of which 18 went to
+  their calibration with the latch present. The check of both outputs during a calibration now runs in the
+  calibration bench, which carries the latch and its loads, and the pwm bench calibrates the DCO alone, so
+  the four calibration runs and the four pwm runs, which start together, take about the same time.
 
 ## Offset of the reset path
 
@@ -121,7 +129,20 @@ edge at coarse 0 and fine 0 (set 0.73 ns after the reference edge, first DCO edg
 and clock gate 0.40 ns, latch reset 0.35 ns, step 120 ps). The 2.2-step difference is a fixed on-time error
 of about 0.26 ns at tt, inside the on-time budget. The pwm bench at tt (commit 73bb25f, K_OFF 24) then
 measured on-times of 9.695, 49.704 and 89.726 ns for 10, 50 and 90 ns, all 0.27 to 0.31 ns short, 2.4 steps
-of 120 ps on average, and K_OFF is now 22. The other corners' on-time errors are read against it.
+of 120 ps on average, and K_OFF is now 22. With it the same run of `.ci/run` on commit 586404e
+measured (the word is the pwm bench's own, which the calibration bench matched at every corner):
+
+| Corner | 10 % (ns) | 50 % (ns) | 90 % (ns) | Worst error (ns) | Word, error of the calibration bench (counts) |
+|---|---|---|---|---|---|
+| tt | 9.988 | 50.061 | 90.136 | 0.145 | 828, 1.39 |
+| ss_cold | 10.028 | 50.192 | 90.346 | 0.355 | 562, 1.20 |
+| ss_hot | 9.952 | 50.007 | 90.057 | 0.067 | 564, 0.43 |
+| ff_cold | 9.925 | 49.931 | 89.989 | 0.085 | 1120, 0.12 |
+
+The offset part (the 10 % error) stays within 0.08 ns at every corner. The error that grows with the duty
+is the calibration word's: at ss_cold the word is 1.2 counts above 16 T_CLK / T_DCO, 0.2 %, which is 0.19 ns
+at 90 ns. The word error comes from the window's start and stop latencies in the DCO against the edge
+count's quantisation, and it is the part to trim first if the on-time budget tightens.
 
 ## Whole circuit at start-up
 
