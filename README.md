@@ -24,7 +24,7 @@ unequal rise and fall paths, so that no code change can make a glitch at the lin
 ## Results
 
 All figures are from the schematic with estimated wire loads; no block is drawn yet. They come from one run of
-`.ci/run` here on a clean clone of commit 586404e (2026-12-21, 52.5 minutes on 8 cores), which ended in
+`.ci/run` here on a clean clone of commit 766603c (2026-12-21, 49.3 minutes on 8 cores), which ended in
 SIGNOFF OPEN: every transistor row below is met at every corner, and the open items are the parts not
 built yet, listed in signoff/pending. The datasheet (doc/datasheet.md) gives each corner.
 
@@ -38,7 +38,7 @@ built yet, listed in signoff/pending. The datasheet (doc/datasheet.md) gives eac
 | On-time error at 10, 50 and 90 % (function_tt at tt: 0.145 ns) | at most 1.5 ns | 0.355 ns | ss_cold |
 | Dead time between q_hs and q_ls | at least 0 | 0.267 ns | ff_cold |
 | Calibration, enable to cal_done | at most 12 cycles | 10.49 cycles | every corner |
-| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 1.39 counts | tt |
+| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 1.45 counts | tt |
 | Runts across code steps of 1, 15 and a coarse boundary | 0 | 0 | every corner |
 | Coarse 0 to coarse 1 step against one fine step (own row) | at most 1 LSB | 0.098 LSB | ff_cold |
 | Output high under hold at start-up, and during a calibration (own rows) | 0 ns | 0 ns | every corner |
@@ -68,4 +68,5 @@ signoff/pending, which CI prints.
 | rivel/ | Deck building and the product measurements: INL extractor, glitch detector, on-time |
 | tests/ | Tests of the measurements and an Icarus test of the logic |
 | signoff/ | The locked limits, the project's configuration and the pending list |
-| doc/ | Datasheet, design notes and the design review |
+| doc/ | Datasheet with its plots, design notes and the design review |
+| tools/ | plots.py, which draws the datasheet's plots from a signoff run's folders (needs matplotlib) |

@@ -63,7 +63,7 @@ calibration, the logic shortens the on-time limit by one DCO period.
 ## Results
 
 All figures below are from the schematic with estimated wire loads; no block is drawn yet. They come from
-one run of `.ci/run` here on a clean clone of commit 586404e (2026-12-21), whose `signoff run` printed each
+one run of `.ci/run` here on a clean clone of commit 766603c (2026-12-21), whose `signoff run` printed each
 bench run's figures; every transistor row of the specification and every own row was met at every corner.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
@@ -78,11 +78,18 @@ bench run's figures; every transistor row of the specification and every own row
 | Dead time between q_hs and q_ls (at least 0) | 0.360 ns | 0.526 ns | 0.516 ns | 0.267 ns |
 | Time high under hold at start-up (0) | 0 ns | 0 ns | 0 ns | 0 ns |
 | Calibration cycles (12) | 10.49 | 10.49 | 10.49 | 10.49 |
-| Calibration word; error against 16 T_CLK / T_DCO (2 counts) | 828; 1.39 | 562; 1.20 | 564; 0.43 | 1120; 0.12 |
+| Calibration word; error against 16 T_CLK / T_DCO (2 counts) | 828; 1.45 | 562; 1.23 | 564; 0.44 | 1120; 0.10 |
+| Time high during a calibration, latch present (0) | 0 ns | 0 ns | 0 ns | 0 ns |
 | Runts across code steps of 15, a coarse boundary and 1 (0) | 0 | 0 | 0 | 0 |
 | Coarse 0 to coarse 1 step against one fine step (1 LSB) | 0.048 LSB | 0.062 LSB | 0.032 LSB | 0.098 LSB |
 | Power at 50 % duty (0.8 mW) | 0.396 mW | | | |
-| Output high during a calibration, latch present (0) | 0 ns | 0 ns | 0 ns | 0 ns |
+
+![Line delay and INL at the four corners](line_delay.png)
+
+![q_hs and q_ls at tt over the three duty periods](pwm_outputs.png)
+
+The two plots are drawn by tools/plots.py from the run folders of the same run (the line bench at each
+corner, nominal devices, and the pwm bench at tt).
 
 Mismatch, 20 samples at tt with the signoff's fixed seeds: best-fit INL 0.046 to 0.105 LSB, lowest DNL
 -0.165 to -0.066 LSB, step 118.9 to 121.2 ps, span error 0.03 to 0.41 LSB.

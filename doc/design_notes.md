@@ -12,8 +12,8 @@ The element's four NANDs are own gates on nfet_01v8 and pfet_01v8. Every signal 
 every NAND output two full inputs to drive. The return NAND carries the edge on both inputs, so both of its
 pull-ups are full size.
 
-Schematic step with estimated wire loads, before layout, from the line bench in a run of `.ci/run` here on a
-clean clone of commit 586404e (2026-12-21; trtol 1 time step):
+Schematic step with estimated wire loads, before layout, from the line bench in runs of `.ci/run` here on
+clean clones of commits 586404e and 766603c, which gave the same figures (2026-12-21; trtol 1 time step):
 
 | Corner | t_R (ps) | T_DCO (ns) | Budget |
 |---|---|---|---|
@@ -119,6 +119,9 @@ hours. Settings and bench timing changed after measurement:
   their calibration with the latch present. The check of both outputs during a calibration now runs in the
   calibration bench, which carries the latch and its loads, and the pwm bench calibrates the DCO alone, so
   the four calibration runs and the four pwm runs, which start together, take about the same time.
+- A run of `.ci/run` on a clean clone of commit 766603c, with that change, took 49.3 minutes: the line
+  bench's runs 22 minutes, then the pwm and calibration runs together about 25 minutes, the slowest being
+  ff_cold, whose faster ring takes more time steps per nanosecond.
 
 ## Offset of the reset path
 
@@ -129,15 +132,16 @@ edge at coarse 0 and fine 0 (set 0.73 ns after the reference edge, first DCO edg
 and clock gate 0.40 ns, latch reset 0.35 ns, step 120 ps). The 2.2-step difference is a fixed on-time error
 of about 0.26 ns at tt, inside the on-time budget. The pwm bench at tt (commit 73bb25f, K_OFF 24) then
 measured on-times of 9.695, 49.704 and 89.726 ns for 10, 50 and 90 ns, all 0.27 to 0.31 ns short, 2.4 steps
-of 120 ps on average, and K_OFF is now 22. With it the same run of `.ci/run` on commit 586404e
-measured (the word is the pwm bench's own, which the calibration bench matched at every corner):
+of 120 ps on average, and K_OFF is now 22. With it runs of `.ci/run` on clean clones of commits 586404e
+and 766603c measured the same on-times (the word is the pwm bench's own, which the calibration bench
+matched at every corner; the word errors are from 766603c, whose calibration bench carries the latch):
 
 | Corner | 10 % (ns) | 50 % (ns) | 90 % (ns) | Worst error (ns) | Word, error of the calibration bench (counts) |
 |---|---|---|---|---|---|
-| tt | 9.988 | 50.061 | 90.136 | 0.145 | 828, 1.39 |
-| ss_cold | 10.028 | 50.192 | 90.346 | 0.355 | 562, 1.20 |
-| ss_hot | 9.952 | 50.007 | 90.057 | 0.067 | 564, 0.43 |
-| ff_cold | 9.925 | 49.931 | 89.989 | 0.085 | 1120, 0.12 |
+| tt | 9.988 | 50.061 | 90.136 | 0.145 | 828, 1.45 |
+| ss_cold | 10.028 | 50.192 | 90.346 | 0.355 | 562, 1.23 |
+| ss_hot | 9.952 | 50.007 | 90.057 | 0.067 | 564, 0.44 |
+| ff_cold | 9.925 | 49.931 | 89.989 | 0.085 | 1120, 0.10 |
 
 The offset part (the 10 % error) stays within 0.08 ns at every corner. The error that grows with the duty
 is the calibration word's: at ss_cold the word is 1.2 counts above 16 T_CLK / T_DCO, 0.2 %, which is 0.19 ns
