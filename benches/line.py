@@ -1,6 +1,5 @@
 """line bench: the DCO's period, then the line's delay at every fine code, each loaded through the chain."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -20,14 +19,29 @@ def t_bit(index, code):
     return 0 if index < code or index == code + 1 else 1
 
 
+def window(process):
+    """Restart window and the first measured reference edge; the first edge finds hold asserted."""
+    if process not in PERIODS:
+        raise measure.MeasureError(f"no restart window for process {process!r}")
+    return PERIODS[process], FIRST_EDGE + PERIODS[process]
+
+
+def delays_and_periods(table, process, vdd):
+    """The line's delay at each code and the DCO period of each restart, from the bench's wrdata table."""
+    period, first_code = window(process)
+    time, (clk_dco, line_out) = measure.read_table(table, 2)
+    starts = [first_code + code * period - 1e-9 for code in range(CODES)]
+    delays = [measure.edge_delay(time, clk_dco, line_out, vdd / 2, start, 2) for start in starts]
+    periods = [measure.edge_period(time, clk_dco, vdd / 2, start) for start in starts]
+    return delays, periods
+
+
 def main():
     env = deck.environment()
-    process = os.environ.get("SIGNOFF_PROCESS", "")
-    if process not in PERIODS:
-        sys.exit(f"line: no restart window for process {process!r}")
-    period = PERIODS[process]
-    # the first reference edge finds hold asserted; the codes are measured from the second edge on
-    first_code = FIRST_EDGE + period
+    try:
+        period, first_code = window(env["process"])
+    except measure.MeasureError as error:
+        sys.exit(f"line: {error}")
     lines = deck.preamble(env, "line bench, dco and dcdl")
     lines += deck.clock(delay=FIRST_EDGE, period=period)
 
@@ -54,14 +68,10 @@ def main():
     lines += [".control", deck.tran(end)]
     lines.append("wrdata line_edges.txt v(clk_dco) v(line_out)")
     lines.append(".endc")
-    log = deck.run(env, "line", lines)
+    deck.run(env, "line", lines)
 
-    half = env["vdd"] / 2
     try:
-        time, (clk_dco, line_out) = measure.read_table(env["dir"] / "line_edges.txt", 2)
-        starts = [first_code + code * period - 1e-9 for code in range(CODES)]
-        delays = [measure.edge_delay(time, clk_dco, line_out, half, start, 2) for start in starts]
-        periods = [measure.edge_period(time, clk_dco, half, start) for start in starts]
+        delays, periods = delays_and_periods(env["dir"] / "line_edges.txt", env["process"], env["vdd"])
         step, inl, dnl = measure.line_linearity(delays)
     except measure.MeasureError as error:
         sys.exit(f"line: {error}")

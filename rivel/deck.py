@@ -21,6 +21,7 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "corner": os.environ.get("SIGNOFF_CORNER", ""),
+            "process": os.environ["SIGNOFF_PROCESS"],
         }
     except KeyError as error:
         sys.exit(f"not run by signoff: {error} is not set")
@@ -200,7 +201,6 @@ def run(env, name, lines):
         sys.exit(f"{COSIM} is missing: run make first")
     if not link.exists():
         link.symlink_to(COSIM)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

@@ -61,8 +61,8 @@ def pulses(time, value, level, polarity=1):
     return result
 
 
-def line_linearity(delays):
-    """Best-fit step, INL and lowest DNL (both in LSB) of delays ordered by code."""
+def line_fit(delays):
+    """Best-fit step and each code's deviation from the best-fit line, in LSB, of delays ordered by code."""
     if len(delays) < 3:
         raise MeasureError(f"{len(delays)} codes, at least 3 needed")
     if not all(isinstance(d, (int, float)) and math.isfinite(d) for d in delays):
@@ -75,8 +75,14 @@ def line_linearity(delays):
     if slope <= 0:
         raise MeasureError(f"delay does not grow with code (slope {slope:g})")
     offset = mean_delay - slope * mean_code
-    inl = max(abs(d - (offset + slope * k)) for k, d in enumerate(delays)) / slope
-    dnl = min((delays[k + 1] - delays[k]) / slope - 1 for k in range(n - 1))
+    return slope, [(d - (offset + slope * k)) / slope for k, d in enumerate(delays)]
+
+
+def line_linearity(delays):
+    """Best-fit step, INL and lowest DNL (both in LSB) of delays ordered by code."""
+    slope, deviations = line_fit(delays)
+    inl = max(abs(e) for e in deviations)
+    dnl = min((delays[k + 1] - delays[k]) / slope - 1 for k in range(len(delays) - 1))
     return slope, inl, dnl
 
 

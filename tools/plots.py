@@ -24,29 +24,14 @@ from rivel import measure  # noqa: E402
 CORNERS = {"tt": ("tt", 1.8), "ss_cold": ("ss", 1.62), "ss_hot": ("ss", 1.62), "ff_cold": ("ff", 1.98)}
 
 
-def line_delays(folder, process, vdd):
-    """The line bench's delay at each fine code, measured as the bench measures it."""
-    period = line.PERIODS[process]
-    first_code = line.FIRST_EDGE + period
-    time, (clk_dco, line_out) = measure.read_table(folder / "line_edges.txt", 2)
-    starts = [first_code + code * period - 1e-9 for code in range(line.CODES)]
-    return [measure.edge_delay(time, clk_dco, line_out, vdd / 2, start, 2) for start in starts]
-
-
 def plot_line(spec, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner, (process, vdd) in CORNERS.items():
-        delays = line_delays(spec / "line" / corner, process, vdd)
-        step, _, _ = measure.line_linearity(delays)
+        delays, _ = line.delays_and_periods(spec / "line" / corner / "line_edges.txt", process, vdd)
+        step, deviations = measure.line_fit(delays)
         codes = range(len(delays))
         left.plot(codes, [d * 1e9 for d in delays], marker=".", label=f"{corner}, {step * 1e12:.1f} ps")
-        # deviation from the best-fit line, in steps
-        n = len(delays)
-        mean_code, mean_delay = (n - 1) / 2, sum(delays) / n
-        slope = sum((k - mean_code) * (d - mean_delay) for k, d in zip(codes, delays))
-        slope /= sum((k - mean_code) ** 2 for k in codes)
-        right.plot(codes, [(d - mean_delay - slope * (k - mean_code)) / slope for k, d in zip(codes, delays)],
-                   marker=".", label=corner)
+        right.plot(codes, deviations, marker=".", label=corner)
     left.set_xlabel("fine code")
     left.set_ylabel("clk_dco to line output (ns)")
     left.legend(fontsize=7)

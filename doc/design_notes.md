@@ -119,6 +119,10 @@ hours. Settings and bench timing changed after measurement:
   their calibration with the latch present. The check of both outputs during a calibration now runs in the
   calibration bench, which carries the latch and its loads, and the pwm bench calibrates the DCO alone, so
   the four calibration runs and the four pwm runs, which start together, take about the same time.
+- The benches wrote their own .spiceinit into each run folder, which ngspice read in place of the signoff's
+  start-up file (found through SPICE_USERINIT_DIR). The threads and the kit's compatibility mode matched, but
+  the signoff's norefvalue, numdgt and source path were lost, so every time point printed a progress line
+  into the logs. The benches no longer write one (commit after 217fe54).
 - A run of `.ci/run` on a clean clone of commit 766603c, with that change, took 49.3 minutes: the line
   bench's runs 22 minutes, then the pwm and calibration runs together about 25 minutes, the slowest being
   ff_cold, whose faster ring takes more time steps per nanosecond.
