@@ -1,14 +1,13 @@
 .subckt dcdl clk_dco arm clk_ref tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tcode7 tcode8 tcode9 tcode10 tcode11 tcode12 tcode13 tcode14 tcode15 out VDD VSS
 
 * input tile
-xgate clk_dco arm VSS VSS VDD VDD in0 sky130_fd_sc_hd__dlclkp_1
+xgate clk_dco arm VSS VSS VDD VDD gclk sky130_fd_sc_hd__dlclkp_1
+xgate_inv gclk VSS VSS VDD VDD pass_in sky130_fd_sc_hd__inv_1
 xclock clk_ref VSS VSS VDD VDD clk_chain sky130_fd_sc_hd__clkbuf_4
 
-* return nand of a pass element ahead of element 0, so out0 carries the load of any other out
-xpa outb out0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb outb VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna outb out0 nout VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.18 pd=2.26 ps=2.10
-xnb nout VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.18 as=0.24 pd=2.10 ps=2.26
+* pass element ahead of element 0, the same tile as the line's: its forward nand drives in0 and its
+* return nand takes out0, so both carry the loads they have in any other element
+xpass pass_in in0 out0 outb VSS VSS VDD VSS delay_element
 xdrive outb VSS VSS VDD VDD out sky130_fd_sc_hd__inv_2
 
 * line
@@ -57,10 +56,9 @@ xstate16 tb_fast15 tb_slow15 VDD VSS VSS VDD VDD s16 sky130_fd_sc_hd__o21ai_0
 cw_clk_dco clk_dco VSS 0.5f
 cw_arm arm VSS 0.5f
 cw_clk_ref clk_ref VSS 0.5f
-cw_in0 in0 VSS 1.0f
 cw_clk_chain clk_chain VSS 12f
-cw_outb outb VSS 0.5f
-cw_nout nout VSS 0.2f
+cw_gclk gclk VSS 0.5f
+cw_pass_in pass_in VSS 0.5f
 cw_out out VSS 1.5f
 cw_s16 s16 VSS 0.3f
 cw_tcode0 tcode0 VSS 1.0f
