@@ -36,6 +36,8 @@ module rivel_ctrl #(
   logic        en_sync;
   logic        run_rise_sync;
   logic        overrun;
+  logic [10:0] cut_limit;
+  logic [10:0] next_limit;
   logic        count_clear;
   logic [3:0]  window;
   logic [9:0]  rise_count;
@@ -57,13 +59,12 @@ module rivel_ctrl #(
     if (!rst_n) run_rise_sync <= 1'b0;
     else run_rise_sync <= run;
 
-  always_ff @(negedge clk_ref or negedge rst_n)
-    if (!rst_n) overrun <= 1'b0;
-    else overrun <= run_rise_sync && state == ACTIVE;
-
-  // START takes the new word's full limit, one falling edge before the first set
-  assign on_steps = rivel_pkg::on_steps(duty, cal_word,
-                                        state == START ? cal_word - 11'(GUARD) : limit, K_OFF);
+  // one cut of an eighth of the word after an overrun, so a drift of up to 12 % loses only the
+  // pulse that found the ring running; the codes of the next period already take the cut limit
+  assign overrun    = run_rise_sync && state == ACTIVE;
+  assign cut_limit  = limit > (cal_word >> 3) + 11'(K_OFF + 16) ? limit - (cal_word >> 3) : 11'(K_OFF + 16);
+  assign next_limit = state == START ? cal_word - 11'(GUARD) : overrun ? cut_limit : limit;
+  assign on_steps   = rivel_pkg::on_steps(duty, cal_word, next_limit, K_OFF);
 
   // reference domain, falling edge
   always_ff @(negedge clk_ref or negedge rst_n) begin
@@ -115,7 +116,7 @@ module rivel_ctrl #(
         end
 
         START: begin
-          limit    <= cal_word - 11'(GUARD);
+          limit    <= next_limit;
           coarse   <= on_steps[10:4];
           tcode    <= rivel_pkg::t_code(on_steps[3:0]);
           hold     <= 1'b0;
@@ -128,7 +129,7 @@ module rivel_ctrl #(
           coarse   <= on_steps[10:4];
           tcode    <= rivel_pkg::t_code(on_steps[3:0]);
           pulse_en <= duty != '0 && en_sync;
-          if (overrun && limit > 11'(K_OFF + 16)) limit <= limit - 11'd16;
+          limit    <= next_limit;
           if (!en_sync) state <= STOP;
         end
 

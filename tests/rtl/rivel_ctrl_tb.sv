@@ -43,6 +43,28 @@ module rivel_ctrl_tb;
     run = 1'b0;
   end
 
+  // pulse stand-in: the ring runs on_steps + K_OFF true steps from a rising reference edge, and a ring
+  // still running at an edge loses that period's pulse
+  localparam time T_DCO_START = 300;  // the ring's run rises after the edge that starts it
+  time true_step = 0;
+  int  pulses = 0;
+  int  lost = 0;
+
+  function automatic int fine_of(logic [15:0] t);
+    for (int i = 0; i < 16; i++) if (t[i]) return i;
+    return 0;
+  endfunction
+
+  always @(posedge clk_ref)
+    if (true_step != 0 && pulse_en && !hold) begin
+      if (run) lost++;
+      else begin
+        pulses++;
+        run <= #(T_DCO_START) 1'b1;
+        run <= #((dut.coarse * 16 + fine_of(tcode) + K_OFF) * true_step) 1'b0;
+      end
+    end
+
   task automatic check(input bit condition, input string what);
     if (condition) passed++;
     else begin
@@ -97,6 +119,8 @@ module rivel_ctrl_tb;
   endtask
 
   int words[2] = '{333, 2000};
+  // the four corners' words and the ends of the range
+  int drift_words[6] = '{828, 562, 564, 1120, 333, 2000};
   int threshold;
   time t_en;
 
@@ -129,25 +153,36 @@ module rivel_ctrl_tb;
       check_duty(words[w], 2047);
     end
 
-    // a ring still running at a reference edge shortens the limit by one DCO period
+    // drift: a word 12 % above the ring's true steps per period at 90 % duty loses at most one pulse,
+    // and every later pulse ends inside its period
+    foreach (drift_words[w]) begin
+      enable_with_word(drift_words[w]);
+      duty = 11'd1843;
+      true_step = T_CLK * 112 / (100 * drift_words[w]);
+      pulses = 0;
+      lost = 0;
+      repeat (10) @(posedge clk_ref);
+      check(lost <= 1, $sformatf("word %0d, 12 %% high: %0d pulses lost", drift_words[w], lost));
+      check(pulses >= 8, $sformatf("word %0d, 12 %% high: %0d pulses in 10 periods", drift_words[w], pulses));
+      en = 1'b0;
+      wait (!run);
+      true_step = 0;
+    end
+
+    // no drift: the limit holds and no pulse is lost
     enable_with_word(1000);
     duty = 11'd2047;
+    true_step = T_CLK / 1000;
+    lost = 0;
     repeat (2) @(negedge clk_ref);
     #1;
     threshold = dut.limit;
     check(threshold == 1000 - GUARD, $sformatf("limit %0d after enable", threshold));
-    @(negedge clk_ref);
-    #(T_CLK / 4) run = 1'b1;
-    #(T_CLK / 2) run = 1'b0;
-    repeat (2) @(negedge clk_ref);
-    #1;
-    check(dut.limit == threshold - 16, $sformatf("limit %0d after an overrun", dut.limit));
-    @(negedge clk_ref);
-    #1;
-    check(dut.coarse == 7'((threshold - 16 - K_OFF) / 16), "codes follow the shortened limit");
-    @(negedge clk_ref);
-    #1;
-    check(dut.limit == threshold - 16, "limit holds without further overruns");
+    repeat (6) @(posedge clk_ref);
+    check(lost == 0 && dut.limit == threshold, $sformatf("no drift: %0d lost, limit %0d", lost, dut.limit));
+    en = 1'b0;
+    wait (!run);
+    true_step = 0;
 
     // calibration against the ring stand-in
     duty = 11'd1024;
