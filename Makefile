@@ -4,7 +4,11 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all check signoff test pwm pending clean
+CROSSINGS := ss_high_cold ff_low_hot sf_low_hot fs_high_cold
+CROSSING_BENCHES := chain line calibration pwm
+JOBS ?= 8
+
+.PHONY: all check signoff test pwm chain crossings pending clean
 
 all: build/rivel_cosim.vvp build/rivel_ctrl_tb.vvp
 
@@ -37,6 +41,20 @@ test: check signoff
 
 pwm: all
 	signoff sim signoff/rivel.toml pwm --corner tt
+
+# every ordered pair of fine codes at every corner, outside CI
+chain: all
+	RIVEL_CHAIN=full signoff sim signoff/rivel.toml chain > build/chain.log 2>&1; \
+	  status=$$?; cat build/chain.log; exit $$status
+
+# the crossings of the supply, temperature and process ranges, outside CI
+crossings: all
+	$(MAKE) -k -j$(JOBS) $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(CROSSINGS)))
+
+crossing-%:
+	signoff sim crossings/rivel.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	  -D corner=$(word 2,$(subst -, ,$*)) > build/crossing-$*.log 2>&1; \
+	  status=$$?; cat build/crossing-$*.log; exit $$status
 
 clean:
 	rm -rf build

@@ -7,8 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rivel import deck, measure  # noqa: E402
 
-CORE_PORTS = "clk_ref q_hs q_ls clk_dco run arm " + " ".join(f"tcode{k}" for k in range(16))
-CORE_PORTS += " free pulse_en hold vdd 0"
 FIRST_SET = 250e-9
 RUNT_NS = 1.0
 
@@ -24,22 +22,13 @@ def main():
     changes = [(0, duties[0])] + [
         (FIRST_SET + k * deck.T_CLK + 10e-9, duty) for k, duty in enumerate(duties[1:])
     ]
-    duty_lines, duty_nodes = deck.stepped_nodes("duty", changes, 11)
-    lines = deck.preamble(env, "codestep bench, whole circuit")
-    lines += deck.clock()
-    lines += deck.driven("rst_n", deck.steps([(0, 0), (20e-9, 1)]))
-    lines += deck.driven("en", deck.steps([(0, 0), (30e-9, 1)]))
-    lines += duty_lines
-    lines += deck.logic(
-        duty_nodes=duty_nodes, cal_set="d_hi", cal_in_nodes=deck.constant_nodes("cal_in", WORD, 11)
-    )
-    lines += [f"xcore {CORE_PORTS} rivel_core"]
-    lines += deck.loads()
+    lines = deck.whole_circuit(env, "codestep bench, whole circuit", changes, word=WORD)
     end = FIRST_SET + (len(STEPS) - 0.5) * deck.T_CLK
     lines += [
+        ".save v(hold) v(q_hs) v(q_ls)",
         ".control",
         deck.tran(end),
-        "meas tran t_release when v(hold)={vdd/2} fall=1",
+        f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
         "wrdata codestep_outputs.txt v(q_hs) v(q_ls)",
         ".endc",
     ]

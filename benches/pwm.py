@@ -7,8 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rivel import deck, measure  # noqa: E402
 
-CORE_PORTS = "clk_ref q_hs q_ls clk_dco run arm " + " ".join(f"tcode{k}" for k in range(16))
-CORE_PORTS += " free pulse_en hold vdd 0"
 DUTIES = [205, 1024, 1843]
 LABELS = ["10", "50", "90"]
 FIRST_SET = 250e-9
@@ -17,31 +15,21 @@ CALIBRATION_END = 1080e-9
 
 def calibration(env):
     """The DCO with the logic, enabled at 30 ns; cal_done comes at about 1000 ns."""
-    _, word = deck.calibration(env, "pwm bench, calibration of the dco", 30e-9, CALIBRATION_END, latch=False)
-    return word
+    return deck.calibration(env, "pwm bench, calibration of the dco", 30e-9, CALIBRATION_END)
 
 
 def whole_circuit(env, word):
     changes = [(0, DUTIES[0])] + [
         (FIRST_SET + k * deck.T_CLK + 10e-9, duty) for k, duty in enumerate(DUTIES[1:])
     ]
-    duty_lines, duty_nodes = deck.stepped_nodes("duty", changes, 11)
-    lines = deck.preamble(env, "pwm bench, whole circuit")
-    lines += deck.clock()
-    lines += deck.driven("rst_n", deck.steps([(0, 0), (20e-9, 1)]))
-    lines += deck.driven("en", deck.steps([(0, 0), (30e-9, 1)]))
-    lines += duty_lines
-    lines += deck.logic(
-        duty_nodes=duty_nodes, cal_set="d_hi", cal_in_nodes=deck.constant_nodes("cal_in", word, 11)
-    )
-    lines += [f"xcore {CORE_PORTS} rivel_core"]
-    lines += deck.loads()
+    lines = deck.whole_circuit(env, "pwm bench, whole circuit", changes, word=word)
     end = FIRST_SET + len(DUTIES) * deck.T_CLK
     middle = FIRST_SET + deck.T_CLK
     lines += [
+        ".save v(hold) v(q_hs) v(q_ls) vcore#branch",
         ".control",
         deck.tran(end),
-        "meas tran t_release when v(hold)={vdd/2} fall=1",
+        f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
         f"meas tran supply avg i(vcore) from={middle:.6g} to={middle + deck.T_CLK:.6g}",
         "wrdata pwm_outputs.txt v(q_hs) v(q_ls)",
         ".endc",
@@ -58,7 +46,7 @@ def whole_circuit(env, word):
         "ontime_error_ns": error * 1e9,
         "deadtime_ns": measure.dead_time(time, q_hs, q_ls, half) * 1e9,
         "power_mw": -deck.measured(log, "supply") * env["vdd"] * 1e3,
-        "hold_high_ns": measure.time_high(time, [q_hs, q_ls], half, 0.0, release) * 1e9,
+        "hold_high_ns": measure.time_high(time, [q_hs, q_ls], env["vdd"] / 10, 0.0, release) * 1e9,
         **{f"ontime_{label}_ns": width * 1e9 for label, width in zip(LABELS, widths)},
     }
 

@@ -51,10 +51,20 @@ def tran(end):
     return f"tran {STEP:.3g} {end:.6g} 0 {LARGEST_STEP:.3g}"
 
 
-def preamble(env, title):
+# whole-circuit decks start from a dead supply with hold asserted, so the operating point is all zeros
+# and every latch powers up under hold
+SUPPLY_RAMP = (1e-9, 11e-9)
+
+
+def preamble(env, title, ramp=False):
     lines = [f"* {title}", OPTIONS, f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += [f".param vdd={env['vdd']}", "vbench vbench 0 {vdd}", "vcore vdd 0 {vdd}"]
+    lines += [f".param vdd={env['vdd']}"]
+    if ramp:
+        supply = f"pwl(0 0 {SUPPLY_RAMP[0]:.3g} 0 {SUPPLY_RAMP[1]:.3g} {{vdd}})"
+        lines += [f"vbench vbench 0 {supply}", f"vcore vdd 0 {supply}"]
+    else:
+        lines += ["vbench vbench 0 {vdd}", "vcore vdd 0 {vdd}"]
     return lines
 
 
@@ -164,33 +174,61 @@ def loads():
     ]
 
 
-def calibration(env, title, enable, end, latch, measures=()):
-    """A calibration from rst_n and en at duty 50 %: the DCO and the logic, with the latch if asked.
+CORE_PORTS = "clk_ref q_hs q_ls clk_dco run arm " + " ".join(f"tcode{k}" for k in range(16))
+CORE_PORTS += " free pulse_en hold vdd 0"
+WORD_NODES = " ".join(f"v(cal_word{k})" for k in range(11))
 
-    Returns the simulation output and the word read 10 ns before the end; cal_done must have risen.
+
+def whole_circuit(env, title, duties, word=None, enable=30e-9):
+    """rivel_core with its logic and loads from a ramped supply.
+
+    duties is a list of (time, code) changes; with no word the logic calibrates, else the word is
+    loaded through cal_set.
     """
-    lines = preamble(env, title)
+    if len(duties) == 1:
+        duty_lines, duty_nodes = [], constant_nodes("duty", duties[0][1], 11)
+    else:
+        duty_lines, duty_nodes = stepped_nodes("duty", duties, 11)
+    lines = preamble(env, title, ramp=True)
+    lines += clock()
+    lines += driven("rst_n", steps([(0, 0), (20e-9, 1)]))
+    lines += driven("en", steps([(0, 0), (enable, 1)]))
+    lines += duty_lines
+    if word is None:
+        lines += logic(duty_nodes=duty_nodes, cal_set="d_lo")
+    else:
+        lines += logic(duty_nodes=duty_nodes, cal_set="d_hi", cal_in_nodes=constant_nodes("cal_in", word, 11))
+    lines += [f"xcore {CORE_PORTS} rivel_core"]
+    lines += loads()
+    return lines
+
+
+def calibration(env, title, enable, end):
+    """A calibration of the DCO alone with the logic, from rst_n and en at duty 50 %.
+
+    Returns the word read 10 ns before the end; cal_done must have risen by then.
+    """
+    lines = preamble(env, title, ramp=True)
     lines += clock()
     lines += driven("rst_n", steps([(0, 0), (20e-9, 1)]))
     lines += driven("en", steps([(0, 0), (enable, 1)]))
     lines += driven("line_idle", steps([(0, 1)]))
     lines += logic(duty_nodes=constant_nodes("duty", 1024, 11), cal_set="d_lo", driven=["free", "pulse_en"])
     lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
-    if latch:
-        lines += ["xlatch clk_ref line_idle pulse_en hold q_hs q_ls vdd 0 latch"]
-        lines += loads()
-    else:
-        lines += [line for line in loads() if "q_" not in line]
-    lines += [".control", tran(end), "meas tran t_done when v(cal_done)={vdd/2} rise=1", *measures]
+    lines += [line for line in loads() if "q_" not in line]
+    lines += [f".save v(cal_done) {WORD_NODES}"]
+    lines += [".control", tran(end), f"meas tran t_done when v(cal_done)={env['vdd'] / 2:.4g} rise=1"]
     lines += [f"meas tran word{k} find v(cal_word{k}) at={end - 10e-9:.6g}" for k in range(11)]
-    if latch:
-        lines += ["wrdata calibration_outputs.txt v(q_hs) v(q_ls)"]
     lines += [".endc"]
     log = run(env, "calibration", lines)
+    return word_read(env, log, end)
+
+
+def word_read(env, log, end):
+    """The calibration word that the deck measured 10 ns before its end, after cal_done."""
     if measured(log, "t_done") > end - 10e-9:
         sys.exit("calibration: cal_done rose after the word was read")
-    word = sum((1 << k) for k in range(11) if measured(log, f"word{k}") > env["vdd"] / 2)
-    return log, word
+    return sum((1 << k) for k in range(11) if measured(log, f"word{k}") > env["vdd"] / 2)
 
 
 def run(env, name, lines):

@@ -98,6 +98,16 @@ def on_times(time, value, level, set_times, period):
     return widths
 
 
+def lost_pulses(time, value, level, set_times, period):
+    """Periods from each set edge in which no high pulse starts; the record must cover every period."""
+    if not set_times:
+        raise MeasureError("no set edges given")
+    if time[0] > set_times[0] or time[-1] < set_times[-1] + period:
+        raise MeasureError("the record does not cover every period")
+    rises = [t for t, d in crossings(time, value, level) if d > 0]
+    return sum(1 for start in set_times if not any(start <= t < start + period for t in rises))
+
+
 def worst_error(measured, programmed):
     """Largest magnitude of measured less programmed, with its index."""
     if len(measured) != len(programmed) or not measured:
@@ -185,3 +195,58 @@ def edge_period(time, wave, level, start):
     if len(rises) < 2:
         raise MeasureError(f"fewer than two rising edges after {start:g} s")
     return rises[1] - rises[0]
+
+
+def element_states(code, count=16):
+    """State of each delay element at a fine code: pass below it, turn at it, post-turn just above."""
+    if not 0 <= code < count:
+        raise MeasureError(f"code {code} outside 0 to {count - 1}")
+    return ["pass" if i < code else "post" if i == code + 1 else "turn" for i in range(count)]
+
+
+def switch_time(time, value, level, start, end, direction):
+    """The first crossing of level in the given direction (+1 rising, -1 falling) within [start, end)."""
+    for t, d in crossings(time, value, level):
+        if start <= t < end and d == direction:
+            return t
+    raise MeasureError(f"no {'rising' if direction > 0 else 'falling'} edge from {start:g} to {end:g} s")
+
+
+def race_margins(codes, edges, period, switch, t_nand):
+    """Smallest margin in seconds of each race of the reference thesis's cases (4.4.6) to (4.4.9).
+
+    codes[k + 1] is loaded at edges[k]; switch(net, start, end, direction) gives the time that a
+    control net (t3, s4) switches; a positive margin means no glitch.
+    """
+    if len(codes) != len(edges) + 1:
+        raise MeasureError("one loading edge is needed for each code change")
+    worst = {case: math.inf for case in ("4.4.6", "4.4.7", "4.4.8", "4.4.9")}
+    for k, edge in enumerate(edges):
+        before, after = element_states(codes[k]), element_states(codes[k + 1])
+        window = (edge, edge + period)
+        for i in range(len(before)):
+            change = (before[i], after[i])
+            follows = (before[i + 1], after[i + 1]) if i + 1 < len(before) else None
+            if change == ("pass", "turn"):
+                t_rise = switch(f"t{i}", *window, 1)
+                s_rise = switch(f"s{i}", *window, 1)
+                worst["4.4.6"] = min(worst["4.4.6"], s_rise - t_rise)
+                if follows == ("pass", "post"):
+                    next_rise = switch(f"s{i + 1}", *window, 1)
+                    worst["4.4.9"] = min(worst["4.4.9"], next_rise - s_rise + 2 * t_nand)
+            elif change == ("turn", "pass"):
+                t_fall = switch(f"t{i}", *window, -1)
+                s_fall = switch(f"s{i}", *window, -1)
+                worst["4.4.7"] = min(worst["4.4.7"], t_fall - s_fall + 2 * t_nand)
+                if follows == ("post", "pass"):
+                    next_fall = switch(f"s{i + 1}", *window, -1)
+                    worst["4.4.8"] = min(worst["4.4.8"], s_fall - next_fall)
+    return worst
+
+
+def worst_excursion(time, value, idle, start, end):
+    """Largest distance of value from its idle level within [start, end]."""
+    inside = [abs(v - idle) for t, v in zip(time, value) if start <= t <= end]
+    if len(time) != len(value) or not inside:
+        raise MeasureError("no points inside the window")
+    return max(inside)

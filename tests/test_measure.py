@@ -185,3 +185,76 @@ def test_edge_period():
     assert measure.edge_period(time, wave, 0.9, 0.5e-9) == pytest.approx(1.9e-9, abs=1e-12)
     with pytest.raises(measure.MeasureError):
         measure.edge_period(time, wave, 0.9, 2e-9)
+
+
+def test_lost_pulses_counts_periods_with_no_rising_edge():
+    period = 100e-9
+    sets = [0.5e-9 + k * period for k in range(4)]
+    # the first pulse runs past the second set edge, so the second period has no pulse of its own
+    time, value = square([1e-9, 101e-9, 201e-9, 280e-9, 301e-9, 380e-9], False, 410e-9)
+    assert measure.lost_pulses(time, value, 0.9, sets, period) == 1
+    time, value = square([1e-9, 90e-9, 101e-9, 190e-9, 201e-9, 290e-9, 301e-9, 390e-9], False, 410e-9)
+    assert measure.lost_pulses(time, value, 0.9, sets, period) == 0
+    time, value = square([1e-9, 290e-9], False, 410e-9)
+    assert measure.lost_pulses(time, value, 0.9, sets, period) == 3
+
+
+def test_lost_pulses_rejects_a_short_record():
+    time, value = square([1e-9, 90e-9], False, 300e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lost_pulses(time, value, 0.9, [0.5e-9, 100.5e-9, 200.5e-9], 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lost_pulses(time, value, 0.9, [], 100e-9)
+
+
+def fixed_switch(times):
+    def switch(net, start, end, direction):
+        if (net, direction) not in times:
+            raise measure.MeasureError(f"{net} does not switch")
+        return start + times[(net, direction)]
+
+    return switch
+
+
+def test_race_margins_of_a_code_step_down_and_up():
+    # code 0 to 2: element 0 turns to pass while element 1 leaves post-turn
+    down = fixed_switch({("t0", -1): 3e-10, ("s0", -1): 1e-10, ("s1", -1): 0.5e-10})
+    worst = measure.race_margins([0, 2], [10e-9], 5e-9, down, 0.1e-10)
+    assert worst["4.4.7"] == pytest.approx(2.2e-10)
+    assert worst["4.4.8"] == pytest.approx(0.5e-10)
+    assert worst["4.4.6"] == math.inf and worst["4.4.9"] == math.inf
+    late = fixed_switch({("t0", -1): 3e-10, ("s0", -1): 1e-10, ("s1", -1): 1.5e-10})
+    assert measure.race_margins([0, 2], [10e-9], 5e-9, late, 0.1e-10)["4.4.8"] == pytest.approx(-0.5e-10)
+    # code 2 to 0: element 0 turns, element 1 goes to post-turn
+    up = fixed_switch({("t0", 1): 0.5e-10, ("s0", 1): 2e-10, ("s1", 1): 1.5e-10})
+    worst = measure.race_margins([2, 0], [10e-9], 5e-9, up, 0.1e-10)
+    assert worst["4.4.6"] == pytest.approx(1.5e-10)
+    assert worst["4.4.9"] == pytest.approx(-0.5e-10 + 0.2e-10)
+
+
+def test_race_margins_need_every_switch_and_an_edge_per_change():
+    missing = fixed_switch({("t0", -1): 3e-10, ("s0", -1): 1e-10})
+    with pytest.raises(measure.MeasureError):
+        measure.race_margins([0, 2], [10e-9], 5e-9, missing, 0.1e-10)
+    with pytest.raises(measure.MeasureError):
+        measure.race_margins([0, 2, 3], [10e-9], 5e-9, missing, 0.1e-10)
+    with pytest.raises(measure.MeasureError):
+        measure.element_states(16)
+
+
+def test_switch_time_finds_the_edge_of_the_asked_direction():
+    time, value = square([2e-9, 4e-9], False, 10e-9)
+    assert measure.switch_time(time, value, 0.9, 0, 10e-9, -1) == pytest.approx(4e-9)
+    assert measure.switch_time(time, value, 0.9, 3e-9, 10e-9, -1) == pytest.approx(4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.switch_time(time, value, 0.9, 5e-9, 10e-9, 1)
+
+
+def test_worst_excursion_of_a_dip_inside_the_window_only():
+    time = [0, 1e-9, 2e-9, 3e-9, 4e-9]
+    value = [1.8, 1.8, 1.1, 1.7, 0.2]
+    assert measure.worst_excursion(time, value, 1.8, 0, 3e-9) == pytest.approx(0.7)
+    assert measure.worst_excursion(time, value, 1.8, 0, 4e-9) == pytest.approx(1.6)
+    assert measure.worst_excursion(time, value, 0.0, 0, 1e-9) == pytest.approx(1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_excursion(time, value, 1.8, 5e-9, 6e-9)

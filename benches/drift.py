@@ -1,0 +1,85 @@
+"""drift bench: the whole circuit from a word 12 % above its own DCO's, at 90 % duty for four periods."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rivel import deck, measure  # noqa: E402
+
+DRIFT = 1.12
+DUTY = 1843
+FIRST_SET = 250e-9
+PERIODS = 4
+RUNT_NS = 1.0
+FREE_END = 20e-9
+
+
+def free_period(env):
+    """The DCO's period over two free periods, the ring started by free at the first reference edge."""
+    lines = deck.preamble(env, "drift bench, free dco")
+    lines += deck.clock(delay=1e-9)
+    lines += deck.driven("free", deck.steps([(0, 1)]))
+    lines += deck.driven("hold", deck.steps([(0, 1)]))
+    lines += deck.driven("pulse_en", deck.steps([(0, 0)]))
+    lines += deck.driven("line_idle", deck.steps([(0, 1)]))
+    lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
+    lines += [line for line in deck.loads() if "q_" not in line]
+    lines += [
+        ".save v(clk_dco)",
+        ".control",
+        deck.tran(FREE_END),
+        f"meas tran t_second when v(clk_dco)={env['vdd'] / 2:.4g} rise=2",
+        f"meas tran t_fourth when v(clk_dco)={env['vdd'] / 2:.4g} rise=4",
+        ".endc",
+    ]
+    log = deck.run(env, "free", lines)
+    return (deck.measured(log, "t_fourth") - deck.measured(log, "t_second")) / 2
+
+
+def main():
+    env = deck.environment()
+    t_dco = free_period(env)
+    word = round(DRIFT * 16 * deck.T_CLK / t_dco)
+    if word > 2047:
+        sys.exit(f"drift: word {word} does not fit 11 bits")
+    lines = deck.whole_circuit(env, "drift bench, whole circuit", [(0, DUTY)], word=word)
+    end = FIRST_SET + PERIODS * deck.T_CLK + 5e-9
+    lines += [
+        ".save v(hold) v(q_hs) v(q_ls)",
+        ".control",
+        deck.tran(end),
+        f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
+        "wrdata drift_outputs.txt v(q_hs) v(q_ls)",
+        ".endc",
+    ]
+    log = deck.run(env, "drift", lines)
+    release = deck.measured(log, "t_release")
+    if not FIRST_SET - deck.T_CLK < release < FIRST_SET:
+        sys.exit(f"drift: hold fell at {release * 1e9:.1f} ns, not in the period before the first set")
+    try:
+        time, (q_hs, q_ls) = measure.read_table(env["dir"] / "drift_outputs.txt", 2)
+        half = env["vdd"] / 2
+        sets = [FIRST_SET + k * deck.T_CLK for k in range(PERIODS)]
+        lost = measure.lost_pulses(time, q_hs, half, sets, deck.T_CLK)
+        found = [
+            runt
+            for wave in (q_hs, q_ls)
+            for runt in measure.runts(time, wave, half, RUNT_NS * 1e-9)
+            if runt[0] >= release
+        ]
+        dead = measure.dead_time(time, q_hs, q_ls, half)
+        widths = [end_time - start for start, end_time in measure.pulses(time, q_hs, half, 1)]
+    except measure.MeasureError as error:
+        sys.exit(f"drift: {error}")
+    print(f"t_dco_ns = {t_dco * 1e9:.5g}")
+    print(f"drift_word = {word}")
+    print(f"lost_pulses = {lost}")
+    print(f"runts = {len(found)}")
+    print(f"deadtime_ns = {dead * 1e9:.4g}")
+    for k, width in enumerate(widths):
+        print(f"pulse_{k + 1}_ns = {width * 1e9:.5g}")
+
+
+if __name__ == "__main__":
+    main()
