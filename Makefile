@@ -1,12 +1,14 @@
 RTL := rtl/rivel_pkg.sv rtl/rivel_ctrl.sv
 IVERILOG := iverilog -g2012
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+GDS := $(addprefix build/gds/,control_element.gds)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 .PHONY: all check signoff test pwm pending clean
 
-all: build/rivel_cosim.vvp build/rivel_ctrl_tb.vvp
+all: build/rivel_cosim.vvp build/rivel_ctrl_tb.vvp $(GDS)
 
 build:
 	mkdir -p build
@@ -16,6 +18,9 @@ build/rivel_cosim.vvp: $(RTL) benches/rivel_cosim.sv | build
 
 build/rivel_ctrl_tb.vvp: $(RTL) tests/rtl/rivel_ctrl_tb.sv | build
 	$(IVERILOG) -o $@ $^
+
+$(GDS) &: layout/dcdl.py
+	$(PYTHON_EXE) layout/dcdl.py build/gds
 
 check: all
 	$(PYTHON) -m pytest -q tests

@@ -14,12 +14,4 @@ xslow2 n1 VDD VSS VSS VDD VDD tb_slow sky130_fd_sc_hd__nand2_1
 xturn tb_slow tb_fast VSS VSS VDD VDD t sky130_fd_sc_hd__nand2_1
 xstate tb_fast_prev tb_slow_prev tb_slow VSS VSS VDD VDD s sky130_fd_sc_hd__o21ai_0
 
-* estimated wire loads, schematic only
-cw_q q VSS 0.3f
-cw_n1 n1 VSS 0.5f
-cw_tb_fast tb_fast VSS 1.5f
-cw_tb_slow tb_slow VSS 1.5f
-cw_t t VSS 0.7f
-cw_s s VSS 0.7f
-
 .ends
