@@ -2,7 +2,7 @@ RTL := rtl/rivel_pkg.sv rtl/rivel_ctrl.sv
 IVERILOG := iverilog -g2012
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
-GDS := $(addprefix build/gds/,control_element.gds)
+GDS := $(addprefix build/gds/,delay_element.gds control_element.gds dcdl.gds)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 

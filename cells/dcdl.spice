@@ -52,30 +52,4 @@ xline16 fwd15 fwd16 VDD out16 VDD VSS VDD VSS delay_element
 * oai inputs of a next control element load tb_fast15 and tb_slow15 like any other, and s16 goes nowhere
 xstate16 tb_fast15 tb_slow15 VDD VSS VSS VDD VDD s16 sky130_fd_sc_hd__o21ai_0
 
-* estimated wire loads, schematic only
-cw_clk_dco clk_dco VSS 0.5f
-cw_arm arm VSS 0.5f
-cw_clk_ref clk_ref VSS 0.5f
-cw_clk_chain clk_chain VSS 12f
-cw_gclk gclk VSS 0.5f
-cw_pass_in pass_in VSS 0.5f
-cw_out out VSS 1.5f
-cw_s16 s16 VSS 0.3f
-cw_tcode0 tcode0 VSS 1.0f
-cw_tcode1 tcode1 VSS 1.0f
-cw_tcode2 tcode2 VSS 1.0f
-cw_tcode3 tcode3 VSS 1.0f
-cw_tcode4 tcode4 VSS 1.0f
-cw_tcode5 tcode5 VSS 1.0f
-cw_tcode6 tcode6 VSS 1.0f
-cw_tcode7 tcode7 VSS 1.0f
-cw_tcode8 tcode8 VSS 1.0f
-cw_tcode9 tcode9 VSS 1.0f
-cw_tcode10 tcode10 VSS 1.0f
-cw_tcode11 tcode11 VSS 1.0f
-cw_tcode12 tcode12 VSS 1.0f
-cw_tcode13 tcode13 VSS 1.0f
-cw_tcode14 tcode14 VSS 1.0f
-cw_tcode15 tcode15 VSS 1.0f
-
 .ends

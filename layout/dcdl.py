@@ -19,7 +19,7 @@ CONTROL_HEIGHT = 2 * ROW
 COLUMNS = 16
 
 # control tile tracks, shared by every tile that abuts a control tile
-SPINE_Y = 0.48
+SPINE_Y = 0.51
 FAST_Y = 2.00
 SLOW_Y = 1.40
 T_X = 3.45
@@ -70,14 +70,15 @@ def pin(cell, metal, name, x1, y1, x2, y2):
     cell.shapes(layer(cell.layout(), metal + "_label")).insert(text)
 
 
-def place(cell, kit_name, x, y0=0.0, flipped=False):
+def place(cell, kit_name, x, y0=0.0, flipped=False, mirrored=False):
     """Place a kit cell with its left edge at x on the row whose bottom is y0."""
-    child = cell.layout().cell(KIT + kit_name)
-    if flipped:
-        trans = db.DTrans(db.DTrans.M0, db.DVector(x, y0 + ROW))
-    else:
-        trans = db.DTrans(db.DVector(x, y0))
-    cell.insert(db.DCellInstArray(child.cell_index(), trans))
+    layout = cell.layout()
+    child = layout.cell(KIT + kit_name)
+    width = child.dbbox_per_layer(layout.layer(236, 0)).width()
+    code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
+            (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[flipped, mirrored]
+    shift = db.DVector(x + (width if mirrored else 0), y0 + (ROW if flipped else 0))
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(code, shift)))
 
 
 def fill(cell, x1, x2, y0=0.0, flipped=False):
@@ -90,6 +91,40 @@ def fill(cell, x1, x2, y0=0.0, flipped=False):
 
 def outline(cell, width, height):
     box(cell, "boundary", 0, 0, width, height)
+
+
+def cell_of(layout, build):
+    cell = layout.cell(build.__name__)
+    return cell if cell is not None else build(layout)
+
+
+def put(cell, child, x, y):
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+def height(cell):
+    return cell.dbbox_per_layer(layer(cell.layout(), "boundary")).height()
+
+
+def labels(cell):
+    """Edge pins of a tile as {name: (layer name, x, y)}, from its labels."""
+    found = {}
+    for metal in ("li", "met1", "met2"):
+        for shape in cell.shapes(layer(cell.layout(), metal + "_label")).each():
+            if shape.is_text():
+                text = shape.dtext
+                found[text.string] = (metal, text.x, text.y)
+    return found
+
+
+def state_inputs(cell):
+    # tb_fast_prev along its lane to A1, tb_slow_prev to A2 of the o21ai_0 at x 0 of the upper row
+    stack(cell, 0.25, 4.155, False)
+    hwire(cell, "met2", 0, 0.32, FAST_Y)
+    vwire(cell, "met2", 0.25, FAST_Y, 4.155)
+    stack(cell, 0.69, 3.92, False)
+    hwire(cell, "met2", 0, 0.76, SLOW_Y)
+    vwire(cell, "met2", 0.69, SLOW_Y, 3.92)
 
 
 def control_element(layout):
@@ -111,7 +146,7 @@ def control_element(layout):
         box(cell, "li", x + 0.095, 3.92, x + 0.36, 4.14)
 
     # clock spine and clk
-    hwire(cell, "met1", 0, PITCH, SPINE_Y, 0.20)
+    hwire(cell, "met1", 0, PITCH, SPINE_Y, 0.26)
     mcon(cell, 0.725, 1.10)
     box(cell, "met1", 0.58, SPINE_Y, 0.87, 1.215)
 
@@ -138,13 +173,7 @@ def control_element(layout):
     vwire(cell, "met2", 1.62, SLOW_Y, 3.92)
     hwire(cell, "met2", 1.55, PITCH, SLOW_Y)
 
-    # tb_fast_prev to xstate A1, tb_slow_prev to A2
-    stack(cell, 0.25, 4.155, False)
-    hwire(cell, "met2", 0, 0.32, FAST_Y)
-    vwire(cell, "met2", 0.25, FAST_Y, 4.155)
-    stack(cell, 0.69, 3.92, False)
-    hwire(cell, "met2", 0, 0.76, SLOW_Y)
-    vwire(cell, "met2", 0.69, SLOW_Y, 3.92)
+    state_inputs(cell)
 
     # n1: xslow1 Y to xslow2 A
     mcon(cell, 5.285, 4.24, False)
@@ -163,7 +192,7 @@ def control_element(layout):
     vwire(cell, "met2", S_X, 4.90, CONTROL_HEIGHT)
 
     # pins
-    pin(cell, "met1", "clk", 0, SPINE_Y - 0.10, 0.30, SPINE_Y + 0.10)
+    pin(cell, "met1", "clk", 0, SPINE_Y - 0.13, 0.30, SPINE_Y + 0.13)
     pin(cell, "met2", "d", 1.90, 0, 2.04, 0.30)
     pin(cell, "met2", "tb_fast_prev", 0, FAST_Y - 0.07, 0.14, FAST_Y + 0.07)
     pin(cell, "met2", "tb_slow_prev", 0, SLOW_Y - 0.07, 0.14, SLOW_Y + 0.07)
@@ -174,6 +203,167 @@ def control_element(layout):
     pin(cell, "met1", "VDD", 0, ROW - 0.24, 0.46, ROW + 0.24)
     pin(cell, "met1", "VSS", 0, -0.24, 0.46, 0.24)
     pin(cell, "met1", "VSS", 0, CONTROL_HEIGHT - 0.24, 0.46, CONTROL_HEIGHT + 0.24)
+    return cell
+
+
+def delay_element(layout):
+    # outline, rails and pin stubs only, until the drawn tile is merged in
+    cell = layout.create_cell("delay_element")
+    top = CONTROL_HEIGHT
+    outline(cell, PITCH, top)
+    pin(cell, "met1", "VSS", 0, -0.24, PITCH, 0.24)
+    pin(cell, "met1", "VDD", 0, top - 0.24, PITCH, top + 0.24)
+    for name, y, x in (("in", 1.50, 0), ("out", 3.90, 0), ("fwd", 1.50, PITCH - 0.50), ("ret", 3.90, PITCH - 0.50)):
+        pin(cell, "met2", name, x, y - 0.07, x + 0.50, y + 0.07)
+    pin(cell, "met2", "t", T_X - 0.07, 0, T_X + 0.07, 0.50)
+    pin(cell, "met2", "s", S_X - 0.07, 0, S_X + 0.07, 0.50)
+    return cell
+
+
+def edge_wire(cell, metal, x1, x2, y):
+    # a wire along y from a met2 via at x1 to an edge pin at x2 on the pin's own metal
+    if metal == "met1":
+        via(cell, x1, y)
+    hwire(cell, metal, x1 - 0.07, x2, y)
+
+
+def input_tile(layout):
+    cell = layout.create_cell("input_tile")
+    delay = cell_of(layout, delay_element)
+    margin = 1.84
+    width = margin + PITCH
+    outline(cell, width, CONTROL_HEIGHT + height(delay))
+    put(cell, delay, margin, CONTROL_HEIGHT)
+
+    # lower row turned about the vertical, so that gclk meets the inverter's A
+    place(cell, "tapvpwrvgnd_1", 0.0)
+    place(cell, "inv_1", 0.46, mirrored=True)
+    place(cell, "dlclkp_1", 1.84, mirrored=True)
+    fill(cell, 8.28, width)
+    place(cell, "tapvpwrvgnd_1", 0.0, ROW, True)
+    place(cell, "inv_2", 0.46, ROW, True)
+    place(cell, "clkbuf_4", 1.84, ROW, True)
+    fill(cell, 4.60, width, ROW, True)
+
+    # gclk
+    box(cell, "li", 1.40, 1.10, 2.00, 1.30)
+
+    # clk_dco onto the gate's clock bar, arm to GATE, clk_ref to the buffer
+    via(cell, 5.00, 1.19)
+    vwire(cell, "met2", 5.00, 0, 1.19)
+    mcon(cell, 6.42, 1.56)
+    box(cell, "met1", 6.275, 1.445, 6.565, 2.08)
+    via(cell, 6.42, 1.95)
+    vwire(cell, "met2", 6.42, 0, 1.95)
+    stack(cell, 2.44, 4.40)
+    vwire(cell, "met2", 2.44, 0, 4.40)
+
+    # clk_chain down to the spine
+    stack(cell, 4.30, 4.28)
+    vwire(cell, "met2", 4.30, SPINE_Y, 4.28)
+    via(cell, 4.30, SPINE_Y)
+    hwire(cell, "met1", 4.14, width, SPINE_Y, 0.26)
+
+    # out from inv_2 Y to the left edge
+    stack(cell, 1.15, 3.40)
+    hwire(cell, "met2", 0, 1.15, 3.40)
+
+    # pass element: pass_in from inv_1 Y to in, outb from out to inv_2 A
+    pins = labels(delay)
+    in_metal, _, in_y = pins["in"]
+    out_metal, _, out_y = pins["out"]
+    in_y += CONTROL_HEIGHT
+    out_y += CONTROL_HEIGHT
+    assert out_y - in_y >= 0.28, "the margin wiring expects in below out"
+    stack(cell, 0.955, 1.90)
+    hwire(cell, "met2", 0.955, 1.67, 1.90)
+    vwire(cell, "met2", 1.60, 1.83, in_y + 0.07)
+    edge_wire(cell, in_metal, 1.60, margin, in_y)
+    mcon(cell, 0.73, 4.24)
+    box(cell, "met1", 0.09, 4.11, 0.875, 4.37)
+    via(cell, 0.25, 4.24)
+    vwire(cell, "met2", 0.25, 4.24, out_y + 0.07)
+    edge_wire(cell, out_metal, 0.25, margin, out_y)
+
+    # pass element s and t low
+    for x in (T_X, S_X):
+        via(cell, margin + x, 5.30)
+        vwire(cell, "met2", margin + x, 5.30, CONTROL_HEIGHT)
+
+    # column 0 sees a previous element at code 1
+    via(cell, 10.80, ROW)
+    vwire(cell, "met2", 10.80, SLOW_Y - 0.07, ROW)
+    hwire(cell, "met2", 10.80, width, SLOW_Y)
+    hwire(cell, "met2", 10.80, width, FAST_Y)
+    return cell
+
+
+def end_tile(layout):
+    cell = layout.create_cell("end_tile")
+    delay = cell_of(layout, delay_element)
+    width = PITCH + 0.92
+    top = CONTROL_HEIGHT + height(delay)
+    outline(cell, width, top)
+    put(cell, delay, 0, CONTROL_HEIGHT)
+
+    place(cell, "tapvpwrvgnd_1", 0.0)
+    fill(cell, 0.46, width - 0.46)
+    place(cell, "tapvpwrvgnd_1", width - 0.46)
+    place(cell, "o21ai_0", 0.0, ROW, True)
+    fill(cell, 1.84, width - 0.46, ROW, True)
+    place(cell, "tapvpwrvgnd_1", width - 0.46, ROW, True)
+
+    # xstate16 loads tb_fast15 and tb_slow15 as a next element would; B1 high
+    state_inputs(cell)
+    box(cell, "li", 1.515, 3.58, 1.725, 3.76)
+
+    # element 16 held in post-turn: t low, s and ret high
+    via(cell, T_X, 5.30)
+    vwire(cell, "met2", T_X, 5.30, CONTROL_HEIGHT)
+    via(cell, S_X, ROW)
+    vwire(cell, "met2", S_X, ROW, CONTROL_HEIGHT)
+    ret_metal, _, ret_y = labels(delay)["ret"]
+    hwire(cell, ret_metal, PITCH, 9.52, CONTROL_HEIGHT + ret_y)
+    if ret_metal == "met1":
+        via(cell, 9.45, CONTROL_HEIGHT + ret_y, False)
+
+    # supply straps: the delay tiles' VDD to the control VDD, both VSS rails together
+    box(cell, "met1", PITCH, top - 0.24, width, top + 0.24)
+    vwire(cell, "met2", 9.45, ROW, top)
+    via(cell, 9.45, ROW, False)
+    via(cell, 9.45, top, False)
+    vwire(cell, "met2", 9.90, 0, CONTROL_HEIGHT)
+    via(cell, 9.90, 0, False)
+    via(cell, 9.90, CONTROL_HEIGHT, False)
+    return cell
+
+
+def dcdl(layout):
+    cell = layout.create_cell("dcdl")
+    first = cell_of(layout, input_tile)
+    last = cell_of(layout, end_tile)
+    control = cell_of(layout, control_element)
+    delay = cell_of(layout, delay_element)
+    x0 = first.dbbox_per_layer(layer(layout, "boundary")).width()
+    put(cell, first, 0, 0)
+    for column in range(COLUMNS):
+        put(cell, control, x0 + column * PITCH, 0)
+        put(cell, delay, x0 + column * PITCH, CONTROL_HEIGHT)
+    end_x = x0 + COLUMNS * PITCH
+    put(cell, last, end_x, 0)
+    width = end_x + last.dbbox_per_layer(layer(layout, "boundary")).width()
+    outline(cell, width, CONTROL_HEIGHT + height(delay))
+
+    # ports
+    pin(cell, "met2", "clk_ref", 2.37, 0, 2.51, 0.30)
+    pin(cell, "met2", "clk_dco", 4.93, 0, 5.07, 0.30)
+    pin(cell, "met2", "arm", 6.35, 0, 6.49, 0.30)
+    for column in range(COLUMNS):
+        x = x0 + column * PITCH + 1.97
+        pin(cell, "met2", f"tcode{column}", x - 0.07, 0, x + 0.07, 0.30)
+    pin(cell, "met2", "out", 0, 3.33, 0.30, 3.47)
+    pin(cell, "met1", "VDD", 0, ROW - 0.24, 0.46, ROW + 0.24)
+    pin(cell, "met1", "VSS", 0, -0.24, 0.46, 0.24)
     return cell
 
 
@@ -190,7 +380,7 @@ def write(build, out):
 
 def main(folder):
     os.makedirs(folder, exist_ok=True)
-    for build in (control_element,):
+    for build in (delay_element, control_element, dcdl):
         write(build, os.path.join(folder, build.__name__ + ".gds"))
 
 
