@@ -9,8 +9,7 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
           "met1_label": (68, 5), "met2_label": (69, 5), "met1_pin": (68, 16), "met2_pin": (69, 16),
           "boundary": (235, 4)}
 
-KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/usr/share/pdk"),
-                       "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 KIT = "sky130_fd_sc_hd__"
 
 PITCH = 9.20
@@ -290,7 +289,7 @@ def input_tile(layout):
         via(cell, margin + x, 5.30)
         vwire(cell, "met2", margin + x, 5.30, CONTROL_HEIGHT)
 
-    # column 0 sees a previous element at code 1
+    # column 0's tb_fast_prev and tb_slow_prev high
     via(cell, 10.80, ROW)
     vwire(cell, "met2", 10.80, SLOW_Y - 0.07, ROW)
     hwire(cell, "met2", 10.80, width, SLOW_Y)
