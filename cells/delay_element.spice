@@ -37,12 +37,4 @@ xp6b d6 out VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58
 xn6a d6 x3 n6 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.18 pd=2.26 ps=2.10
 xn6b n6 out VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.18 as=0.24 pd=2.10 ps=2.26
 
-* estimated wire loads, schematic only
-cw_fwd fwd VSS 1.0f
-cw_out out VSS 1.0f
-cw_x2 x2 VSS 0.6f
-cw_x3 x3 VSS 0.6f
-cw_s s VSS 0.8f
-cw_t t VSS 0.8f
-
 .ends

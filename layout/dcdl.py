@@ -205,17 +205,253 @@ def control_element(layout):
     return cell
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, cell, origin=0.0, width=0.0, mirror=False):
+        self.cell = cell
+        self.layout = cell.layout()
+        self.origin = origin
+        self.width = width
+        self.mirror = mirror
+
+    def x(self, local):
+        return snap(self.origin + (self.width - local if self.mirror else local))
+
+    def box(self, name, x0, y0, x1, y1):
+        xa, xb = sorted((self.x(x0), self.x(x1)))
+        self.cell.shapes(layer(self.layout, name)).insert(
+            db.DBox(xa, snap(min(y0, y1)), xb, snap(max(y0, y1))))
+
+    def square(self, name, x, y, size):
+        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, name, text, x, y):
+        self.cell.shapes(layer(self.layout, name)).insert(db.DText(text, db.DTrans(self.x(x), snap(y))))
+
+
+# rows of the tile
+N_BOTTOM, N_TOP = 0.40, 1.24          # nfet diffusion, w 0.84
+GATE_CONTACT = (1.43, 1.60)            # poly licons, 0.19 from both diffusions
+P_BOTTOM = 1.835                       # psdm must stay 0.11 off the poly licons
+NWELL_BOTTOM = 1.60
+IMPLANT_SPLIT = 1.71
+TAP_ROW = (3.105, 3.275)               # ntap strip under the vdd bus
+HEIGHT = 2 * ROW
+PAD_Y = sum(GATE_CONTACT) / 2
+IN_Y = 2.05                            # in/fwd track, met2
+OUT_Y = 2.60                           # out/ret track, met2
+LOCAL_Y = 0.95                         # x2 and x3 on met1 over the nfets
+CONTROL_Y = 0.55                       # s and t jogs, met2
+
+CONTACT = 0.17
+P_WIDE = 1.0
+
+
+def contact_rows(bottom, top):
+    # licon pitch 0.34 with 0.06 of diffusion beyond the outer ones
+    count = max(1, int((top - bottom - 0.12 + 0.17) / 0.34 + 1e-6))
+    span = count * CONTACT + (count - 1) * 0.17
+    first = (bottom + top - span) / 2
+    return [first + 0.34 * index for index in range(count)]
+
+
+def nand2(cell, origin, mirror, p_width_b):
+    """One nand2 in the local frame of its normal orientation: b gate left, a gate right.
+
+    Returns the absolute x of its b pad, a pad, output strap (middle) and output nfet contact.
+    """
+    gap = 0.28 if p_width_b == P_WIDE else 0.34
+    width = 1.10 + gap
+    draw = Drawing(cell, origin, width, mirror)
+    left, middle, right = 0.26, 0.41 + gap, 0.84 + gap
+    gate_b, gate_a = 0.40, 0.55 + gap
+    island = (0.135, 0.965 + gap)
+    p_top_b = P_BOTTOM + p_width_b
+    p_top = P_BOTTOM + P_WIDE
+
+    # diffusions
+    draw.box("diff", island[0], N_BOTTOM, island[1], N_TOP)
+    if p_width_b == P_WIDE:
+        draw.box("diff", island[0], P_BOTTOM, island[1], p_top)
+    else:
+        # narrow b side, the full-width part keeps 0.075 off the b gate's end cap
+        draw.box("diff", island[0], P_BOTTOM, gate_b + 0.225, p_top_b)
+        draw.box("diff", gate_b + 0.225, P_BOTTOM, island[1], p_top)
+
+    # gates with their pads in the contact row
+    for gate, top in ((gate_b, p_top_b), (gate_a, p_top)):
+        draw.box("poly", gate, N_BOTTOM - 0.13, gate + 0.15, top + 0.13)
+    pad_low, pad_high = GATE_CONTACT[0] - 0.08, GATE_CONTACT[1] + 0.08
+    draw.box("poly", left - 0.135, pad_low, gate_b + 0.15, pad_high)
+    draw.box("poly", gate_a, pad_low, right + 0.135, pad_high)
+    for x in (left, right):
+        draw.box("licon", x - 0.085, GATE_CONTACT[0], x + 0.085, GATE_CONTACT[1])
+        draw.box("li", x - 0.165, GATE_CONTACT[0] - 0.01, x + 0.165, GATE_CONTACT[1] + 0.01)
+
+    # source and drain contacts
+    n_rows = contact_rows(N_BOTTOM, N_TOP - 0.02)
+    p_rows = contact_rows(P_BOTTOM, p_top)
+    p_rows_b = contact_rows(P_BOTTOM, p_top_b)
+    for x, rows in ((left, n_rows), (right, n_rows), (left, p_rows_b), (middle, p_rows), (right, p_rows)):
+        for y in rows:
+            draw.box("licon", x - 0.085, y, x + 0.085, y + CONTACT)
+
+    # output: nfet drain (right) over gate a to the pfet drain (middle)
+    n_low, n_high = n_rows[0] - 0.08, n_rows[-1] + CONTACT + 0.08
+    draw.box("li", right - 0.085, n_low, right + 0.085, n_high)
+    draw.box("li", middle - 0.085, n_low, right + 0.085, n_low + 0.17)
+    draw.box("li", middle - 0.085, n_low, middle + 0.085, p_rows[-1] + CONTACT + 0.08)
+
+    # vss below, vdd up to the bus
+    draw.box("li", left - 0.085, 0.03, left + 0.085, n_high)
+    draw.square("mcon", left, 0.115, CONTACT)
+    for x, rows in ((left, p_rows_b), (right, p_rows)):
+        draw.box("li", x - 0.085, rows[0] - 0.08, x + 0.085, TAP_ROW[1])
+
+    return {"b": draw.x(left), "a": draw.x(right), "y": draw.x(middle), "y_n": draw.x(right),
+            "width": width, "draw": draw}
+
+
+def pad_metal(cell, x, via=False):
+    draw = Drawing(cell)
+    draw.square("mcon", x, PAD_Y, CONTACT)
+    draw.box("met1", x - 0.16, GATE_CONTACT[0] - 0.06, x + 0.16, GATE_CONTACT[1] + 0.06)
+    if via:
+        draw.square("via", x, PAD_Y, 0.15)
+        draw.box("met2", x - 0.13, PAD_Y - 0.16, x + 0.13, PAD_Y + 0.16)
+
+
+def track_via(cell, x, y):
+    draw = Drawing(cell)
+    draw.square("via", x, y, 0.15)
+    draw.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    draw.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def drop(cell, via_x, y, pad_x):
+    # met1 from a track via down to a gate pad
+    draw = Drawing(cell)
+    track_via(cell, via_x, y)
+    pad_metal(cell, pad_x)
+    draw.box("met1", via_x - 0.13, PAD_Y, via_x + 0.13, y)
+    if abs(via_x - pad_x) > 1e-6:
+        draw.box("met1", min(via_x, pad_x) - 0.13, GATE_CONTACT[0] - 0.06, max(via_x, pad_x) + 0.13,
+                 GATE_CONTACT[1] + 0.06)
+
+
+def strap_mcon(cell, x, y):
+    draw = Drawing(cell)
+    draw.square("mcon", x, y, CONTACT)
+    draw.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+
+def riser(cell, x):
+    # met1 from the local route up to a gate pad
+    pad_metal(cell, x)
+    Drawing(cell).box("met1", x - 0.07, LOCAL_Y - 0.07, x + 0.07, GATE_CONTACT[0])
+
+
 def delay_element(layout):
-    # outline, rails and pin stubs only, until the drawn tile is merged in
     cell = layout.create_cell("delay_element")
-    top = CONTROL_HEIGHT
-    outline(cell, PITCH, top)
-    pin(cell, "met1", "VSS", 0, -0.24, PITCH, 0.24)
-    pin(cell, "met1", "VDD", 0, top - 0.24, PITCH, top + 0.24)
-    for name, y, x in (("in", 1.50, 0), ("out", 3.90, 0), ("fwd", 1.50, PITCH - 0.50), ("ret", 3.90, PITCH - 0.50)):
-        pin(cell, "met2", name, x, y - 0.07, x + 0.50, y + 0.07)
-    pin(cell, "met2", "t", T_X - 0.07, 0, T_X + 0.07, 0.50)
-    pin(cell, "met2", "s", S_X - 0.07, 0, S_X + 0.07, 0.50)
+    draw = Drawing(cell)
+
+    # gates from left to right after the ptap column
+    x = 0.46
+    gates = {}
+    for name, mirror, p_width_b in (("g5", False, 0.42), ("g2", False, 0.42), ("g3", True, 0.42),
+                                    ("g6", True, P_WIDE), ("g4", False, P_WIDE)):
+        gates[name] = nand2(cell, x, mirror, p_width_b)
+        x += gates[name]["width"]
+    gates["g1"] = nand2(cell, PITCH - 1.50, True, 0.42)
+    g1, g2, g3, g4, g5, g6 = (gates[name] for name in ("g1", "g2", "g3", "g4", "g5", "g6"))
+
+    # rails
+    draw.box("met1", 0, -0.24, PITCH, 0.24)
+    draw.box("met1", 0, HEIGHT - 0.24, PITCH, HEIGHT + 0.24)
+
+    # wells, implants and the npc of the gate contacts
+    draw.box("nwell", 0, NWELL_BOTTOM, PITCH, HEIGHT)
+    draw.box("nsdm", 0.44, 0, PITCH, IMPLANT_SPLIT)
+    draw.box("psdm", 0, 0.19, 0.44, IMPLANT_SPLIT)
+    draw.box("psdm", 0, IMPLANT_SPLIT, PITCH, 2.97)
+    draw.box("nsdm", 0, 2.97, PITCH, 3.41)
+    draw.box("npc", 0, GATE_CONTACT[0] - 0.10, PITCH, GATE_CONTACT[1] + 0.10)
+
+    # ptap column
+    draw.box("tap", 0.145, N_BOTTOM, 0.315, N_TOP)
+    for y in (0.52, 0.95):
+        draw.box("licon", 0.145, y, 0.315, y + CONTACT)
+    draw.box("li", 0.145, 0.03, 0.315, 1.20)
+    draw.square("mcon", 0.23, 0.115, CONTACT)
+
+    # ntap strip and vdd bus, tied to the rail by three met1 straps
+    draw.box("tap", 0.2, TAP_ROW[0], PITCH - 0.2, TAP_ROW[1])
+    draw.box("li", 0.1, TAP_ROW[0], PITCH - 0.1, TAP_ROW[1])
+    draw.box("met1", 0, TAP_ROW[0] - 0.085, PITCH, TAP_ROW[1] + 0.085)
+    x = 0.32
+    while x + 0.32 < PITCH:
+        draw.box("licon", x, TAP_ROW[0], x + CONTACT, TAP_ROW[1])
+        draw.box("mcon", x, TAP_ROW[0], x + CONTACT, TAP_ROW[1])
+        x += 0.51
+    for x in (0.3, 4.35, 8.4):
+        draw.box("met1", x, TAP_ROW[0], x + 0.5, HEIGHT)
+
+    # tied gates: g1's b to vdd, g5's b to vss
+    draw.box("li", g1["b"] - 0.085, GATE_CONTACT[0], g1["b"] + 0.085, P_BOTTOM + 0.2)
+    draw.box("li", g5["b"] - 0.085, N_TOP - 0.1, g5["b"] + 0.085, GATE_CONTACT[1])
+
+    # in and fwd on one met2 track
+    in_end = g1["a"]
+    draw.box("met2", 0, IN_Y - 0.07, in_end, IN_Y + 0.07)
+    drop(cell, g2["a"], IN_Y, g2["a"])
+    drop(cell, g1["a"], IN_Y, g1["a"])
+    fwd_via = g1["y"] + 0.05
+    strap_mcon(cell, g1["y"], IN_Y)
+    track_via(cell, fwd_via, IN_Y)
+    draw.box("met2", fwd_via, IN_Y - 0.07, PITCH, IN_Y + 0.07)
+
+    # out and ret on the other track; out also drives g6's b
+    out_via = g4["y"] - 0.05
+    strap_mcon(cell, g4["y"], OUT_Y)
+    track_via(cell, out_via, OUT_Y)
+    draw.box("met2", 0, OUT_Y - 0.07, out_via, OUT_Y + 0.07)
+    drop(cell, g6["b"], OUT_Y, g6["b"])
+    ret_via = g4["a"] + 0.05
+    drop(cell, ret_via, OUT_Y, g4["a"])
+    draw.box("met2", ret_via, OUT_Y - 0.07, PITCH, OUT_Y + 0.07)
+
+    # x2 and x3 over the nfets
+    strap_mcon(cell, g2["y_n"], LOCAL_Y)
+    draw.box("met1", g5["a"] - 0.07, LOCAL_Y - 0.07, g3["a"] + 0.07, LOCAL_Y + 0.07)
+    riser(cell, g5["a"])
+    riser(cell, g3["a"])
+    strap_mcon(cell, g3["y"], LOCAL_Y)
+    draw.box("met1", g3["y"] - 0.07, LOCAL_Y - 0.07, g4["b"] + 0.07, LOCAL_Y + 0.07)
+    riser(cell, g6["a"])
+    riser(cell, g4["b"])
+
+    # t and s from the bottom edge
+    for pin, x, pad in (("t", 3.45, g2["b"]), ("s", 5.75, g3["b"])):
+        pad_metal(cell, pad, via=True)
+        draw.box("met2", x - 0.07, 0, x + 0.07, CONTROL_Y + 0.07)
+        draw.box("met2", min(x, pad) - 0.07, CONTROL_Y - 0.07, max(x, pad) + 0.07, CONTROL_Y + 0.07)
+        draw.box("met2", pad - 0.07, CONTROL_Y - 0.07, pad + 0.07, PAD_Y)
+        draw.box("met2_pin", x - 0.07, 0, x + 0.07, 0.14)
+        draw.label("met2_label", pin, x, 0.07)
+
+    # edge pins
+    for pin, x0, y in (("in", 0, IN_Y), ("fwd", PITCH - 0.14, IN_Y), ("out", 0, OUT_Y),
+                       ("ret", PITCH - 0.14, OUT_Y)):
+        draw.box("met2_pin", x0, y - 0.07, x0 + 0.14, y + 0.07)
+        draw.label("met2_label", pin, x0 + 0.07, y)
+    for pin, y in (("VSS", 0), ("VDD", HEIGHT)):
+        draw.box("met1_pin", 0, y - 0.24, PITCH, y + 0.24)
+        draw.label("met1_label", pin, 0.5, y)
+
+    draw.box("boundary", 0, 0, PITCH, HEIGHT)
     return cell
 
 
