@@ -249,6 +249,9 @@ CONTROL_Y = 0.55                       # s and t jogs, met2
 CONTACT = 0.17
 P_WIDE = 1.0
 
+# vss contacts keep 0.19 above the rail contacts that the control tile's kit cells put on this edge
+RAIL_CONTACT_Y = 0.36
+
 
 def contact_rows(bottom, top):
     # licon pitch 0.34 with 0.06 of diffusion beyond the outer ones
@@ -307,7 +310,8 @@ def nand2(cell, origin, mirror, p_width_b):
 
     # vss below, vdd up to the bus
     draw.box("li", left - 0.085, 0.03, left + 0.085, n_high)
-    draw.square("mcon", left, 0.115, CONTACT)
+    draw.square("mcon", left, RAIL_CONTACT_Y, CONTACT)
+    draw.box("met1", left - 0.145, 0, left + 0.145, RAIL_CONTACT_Y + 0.115)
     for x, rows in ((left, p_rows_b), (right, p_rows)):
         draw.box("li", x - 0.085, rows[0] - 0.08, x + 0.085, TAP_ROW[1])
 
@@ -385,7 +389,8 @@ def delay_element(layout):
     for y in (0.52, 0.95):
         draw.box("licon", 0.145, y, 0.315, y + CONTACT)
     draw.box("li", 0.145, 0.03, 0.315, 1.20)
-    draw.square("mcon", 0.23, 0.115, CONTACT)
+    draw.square("mcon", 0.23, RAIL_CONTACT_Y, CONTACT)
+    draw.box("met1", 0.085, 0, 0.375, RAIL_CONTACT_Y + 0.115)
 
     # ntap strip and vdd bus, tied to the rail by three met1 straps
     draw.box("tap", 0.2, TAP_ROW[0], PITCH - 0.2, TAP_ROW[1])
