@@ -1,6 +1,8 @@
 RTL := rtl/rivel_pkg.sv rtl/rivel_ctrl.sv
 IVERILOG := iverilog -g2012
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+GDS := $(addprefix build/gds/,delay_element.gds control_element.gds dcdl.gds)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
@@ -10,7 +12,7 @@ JOBS ?= 8
 
 .PHONY: all check signoff test pwm chain crossings pending clean
 
-all: build/rivel_cosim.vvp build/rivel_ctrl_tb.vvp
+all: build/rivel_cosim.vvp build/rivel_ctrl_tb.vvp $(GDS)
 
 build:
 	mkdir -p build
@@ -20,6 +22,9 @@ build/rivel_cosim.vvp: $(RTL) benches/rivel_cosim.sv | build
 
 build/rivel_ctrl_tb.vvp: $(RTL) tests/rtl/rivel_ctrl_tb.sv | build
 	$(IVERILOG) -o $@ $^
+
+$(GDS) &: layout/dcdl.py
+	$(PYTHON_EXE) layout/dcdl.py build/gds
 
 check: all
 	$(PYTHON) -m pytest -q tests
