@@ -14,6 +14,9 @@ DUTY = 1024
 # two sets are the rising edges at 1250 and 1350 ns
 FIRST_SETS = [1250e-9, 1350e-9]
 END = 1420e-9
+# the ring runs free from the rising edge at 250 ns for eight periods; 200 of its periods from 300 ns
+# fit inside that window at every corner
+WINDOW_OPEN = 300e-9
 
 
 def main():
@@ -25,8 +28,8 @@ def main():
         deck.tran(END),
         f"meas tran t_en when v(en)={env['vdd'] / 2:.4g} rise=1",
         f"meas tran t_done when v(cal_done)={env['vdd'] / 2:.4g} rise=1",
-        f"meas tran t_start when v(clk_dco)={env['vdd'] / 2:.4g} rise=20",
-        f"meas tran t_stop when v(clk_dco)={env['vdd'] / 2:.4g} rise=220",
+        f"meas tran t_start when v(clk_dco)={env['vdd'] / 2:.4g} rise=1 td={WINDOW_OPEN:.6g}",
+        f"meas tran t_stop when v(clk_dco)={env['vdd'] / 2:.4g} rise=201 td={WINDOW_OPEN:.6g}",
         f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
         *[f"meas tran word{k} find v(cal_word{k}) at={FIRST_SETS[0]:.6g}" for k in range(11)],
         "wrdata calibration_outputs.txt v(q_hs) v(q_ls)",

@@ -4,8 +4,9 @@ Design review
 The plan was read, before any design work, by reviewers who had only the
 specification and the plan. They worked concrete cases through it by hand and by
 arithmetic on the kit's Liberty tables, without simulation. A second reading of the
-plan added cases 8 to 12. Each case below held for the plan as first written, and the
-design was changed as the table says.
+plan added cases 8 to 12. Each of these held for the plan as first written, and the
+design was changed as the table says. Cases 13 to 16 were found in the first
+whole-circuit runs on the schematic and in a reading of the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -74,14 +75,16 @@ design was changed as the table says.
      - resolution and step_slow rows at every corner
    * - 8
      - Calibration runs only at enable. A supply or temperature drift of 12 % after it
-       moves a 90 % reset past the next reference edge, which then finds the latch set
-       and the ring running, so every second pulse is lost.
+       moves a 90 % reset past the next reference edge. Cutting the on-time limit by
+       16 steps at each overrun needs five cuts at tt (word 927 where 828 is right)
+       and loses a pulse in every second period meanwhile.
      - Breaks function under drift
      - The logic samples ``run`` at each rising reference edge. A ring still running
-       there shortens the on-time limit by one DCO period, so pulses end inside the
-       period again after one lost pulse.
-     - logic test (overrun case); a whole-circuit case with a drifted word is listed
-       as pending
+       there loses that period's pulse, and the limit is cut at once by an eighth of
+       the word, which the next period's codes already take. A drift of up to 12 %
+       then loses no further pulse.
+     - drift_lost row (drift bench at tt, at most one lost pulse); Icarus test at the
+       four corners' words and at 333 and 2000
    * - 9
      - The first pulse after calibration used the previous word, and ``hold`` fell a
        flip-flop delay after the rising edge that makes the set pulse, so the output
@@ -91,15 +94,16 @@ design was changed as the table says.
        released one falling edge after cal_done, together with the first codes from
        the new word. On disable ``pulse_en`` falls one falling edge before ``hold``
        rises.
-     - logic test; a whole-circuit calibration through to the first pulse is listed
-       as pending
+     - logic test; first_pulse row (calibration bench, the whole circuit from enable to
+       its first two pulses at every corner)
    * - 10
      - The extracted-line rows would be judged on separately extracted tiles, which
        leave out coupling between columns and the array's ends.
      - Risk to the resolution and INL rows
-     - The line bench runs on the netlist extracted from the whole array, in the
-       array's own configuration, at every corner.
-     - not built yet (listed as pending)
+     - Every bench simulates the netlist extracted from the whole drawn array, and
+       the array has a configuration of its own with DRC, LVS and its step.
+     - resolution, span, INL and DNL rows on the extracted array; array_resolution
+       row in the array's configuration
    * - 11
      - Coarse code 0 cannot be produced: ``run`` holds ``arm`` low until the first DCO
        edge, so that edge can never enter the line, and the count never matches.
@@ -115,3 +119,37 @@ design was changed as the table says.
        of the run latch by ``hold``. ``hold`` still forces both outputs low, and
        ``free`` is cleared under ``rst_n``.
      - calibration bench with the latch present: calibration_outputs row
+   * - 13
+     - The line bench's restart window was a table by process (12 ns at ss) against
+       11.7 ns of activity at ss on the schematic, so a slower extracted array or a
+       crossing corner would run one code into the next.
+     - Risk to the line rows
+     - The window follows the DCO period measured in the same run.
+     - line bench at every corner and at the crossings
+   * - 14
+     - At ff_cold the whole-circuit deck's operating point needed gmin stepping and
+       put both outputs at 0.70 V at time zero. The hold rows read 0 only because
+       0.70 V is under half the supply.
+     - Hides a start-up fault
+     - Whole-circuit decks start from a dead supply ramped in 10 ns with ``hold``
+       asserted, and both hold rows count time above a tenth of the supply.
+     - hold_outputs (pwm bench) and calibration_outputs (calibration bench) rows
+   * - 15
+     - The driving chain's race margins were measured once in a deck that was not
+       kept, and case (4.4.8) had its edges only 15 ps apart at ss_hot on the
+       schematic. Wiring on s in the drawn chain could close that gap.
+     - Risk to the glitch row
+     - A chain bench on the extracted array steps the codes with the line idle and
+       prints the output's worst excursion and the race margins of the reference
+       thesis's cases (4.4.6) to (4.4.9).
+     - chain_output row at every corner (CI: each code up and down by 1 and by 15);
+       ``make chain`` runs all 240 changes
+   * - 16
+     - The corners cover slow with low supply and fast with high supply only.
+       Slow process with high supply and cold, fast with low supply and hot, and the
+       skewed processes can each shift the balance of the line against the DCO, the
+       chain's races and the latch's dead time.
+     - Risk to every row
+     - ``make crossings`` runs the chain, line, calibration and pwm benches at
+       ss 1.98 V -40 C, ff 1.62 V 85 C, sf 1.62 V 85 C and fs 1.98 V -40 C.
+     - recorded in the design notes (Crossings)

@@ -29,7 +29,9 @@ asserted, with both outputs low, until one falling edge after `cal_done`, when t
 new word are in place. A stored word can be loaded instead with `cal_set` and `cal_in`.
 
 If the ring is still running at a reference edge, after the supply or temperature has drifted since the
-calibration, the logic shortens the on-time limit by one DCO period.
+calibration, that period's pulse is lost and the logic cuts the on-time limit once by an eighth of the
+word. The next period's codes already take the cut limit, so a drift of up to 12 % loses one pulse and every
+later pulse ends inside its period. The limit returns only at the next calibration.
 
 ## Ports
 
