@@ -232,22 +232,28 @@ class Drawing:
         self.cell.shapes(layer(self.layout, name)).insert(db.DText(text, db.DTrans(self.x(x), snap(y))))
 
 
-# rows of the tile
-N_BOTTOM, N_TOP = 0.40, 1.24          # nfet diffusion, w 0.84
-GATE_CONTACT = (1.43, 1.60)            # poly licons, 0.19 from both diffusions
-P_BOTTOM = 1.835                       # psdm must stay 0.11 off the poly licons
-NWELL_BOTTOM = 1.60
-IMPLANT_SPLIT = 1.71
-TAP_ROW = (3.105, 3.275)               # ntap strip under the vdd bus
+# rows of the tile; the core sits high enough for out/ret to pass below the nfets
+N_BOTTOM, N_TOP = 1.45, 2.29           # nfet diffusion, w 0.84
+GATE_CONTACT = (2.48, 2.65)            # poly licons, 0.19 from both diffusions
+P_BOTTOM = 2.885                       # psdm must stay 0.11 off the poly licons
+P_WIDE = 1.0
+P_TOP = P_BOTTOM + P_WIDE
+NWELL_BOTTOM = 2.65
+IMPLANT_SPLIT = 2.76
+VDD_BUS = (P_BOTTOM + 0.30, P_BOTTOM + 0.60)   # met1 over the pfets
+TAP_ROW = (5.08, 5.25)                 # ntap strip under the vdd rail
 HEIGHT = 2 * ROW
 PAD_Y = sum(GATE_CONTACT) / 2
-IN_Y = 2.05                            # in/fwd track, met2
-OUT_Y = 2.60                           # out/ret track, met2
-LOCAL_Y = 0.95                         # x2 and x3 on met1 over the nfets
-CONTROL_Y = 0.55                       # s and t jogs, met2
+
+# in/fwd and out/ret load the line's step directly, so each runs on met2 in a channel of its own and
+# its gates are contacted from that side of the rows
+FWD_Y = P_TOP + 0.32                   # in/fwd above the pfets
+RET_Y = N_BOTTOM - 0.505               # out/ret below the nfets
+LOCAL_Y = N_TOP - 0.39                 # x2 and x3, met1
+CONTROL_Y = 0.45                       # s and t cross out/ret on met3
 
 CONTACT = 0.17
-P_WIDE = 1.0
+STRAP_TOP = P_TOP + 0.005
 
 # vss contacts keep 0.19 above the rail contacts that the control tile's kit cells put on this edge
 RAIL_CONTACT_Y = 0.36
@@ -261,71 +267,77 @@ def contact_rows(bottom, top):
     return [first + 0.34 * index for index in range(count)]
 
 
-def nand2(cell, origin, mirror, p_width_b):
-    """One nand2 in the local frame of its normal orientation: b gate left, a gate right.
-
-    Returns the absolute x of its b pad, a pad, output strap (middle) and output nfet contact.
-    """
-    gap = 0.28 if p_width_b == P_WIDE else 0.34
+def nand2(cell, origin, mirror, p_width_b, a_pad=True, gap=None):
+    """A nand2 drawn with gate b left of gate a before mirroring; a wider gap moves gate a off the output."""
+    if gap is None:
+        gap = 0.28 if p_width_b == P_WIDE else 0.34
     width = 1.10 + gap
     draw = Drawing(cell, origin, width, mirror)
-    left, middle, right = 0.26, 0.41 + gap, 0.84 + gap
+    left, middle, right = 0.26, 0.69 if p_width_b == P_WIDE else 0.75, 0.84 + gap
     gate_b, gate_a = 0.40, 0.55 + gap
     island = (0.135, 0.965 + gap)
     p_top_b = P_BOTTOM + p_width_b
-    p_top = P_BOTTOM + P_WIDE
 
     # diffusions
     draw.box("diff", island[0], N_BOTTOM, island[1], N_TOP)
     if p_width_b == P_WIDE:
-        draw.box("diff", island[0], P_BOTTOM, island[1], p_top)
+        draw.box("diff", island[0], P_BOTTOM, island[1], P_TOP)
     else:
         # narrow b side, the full-width part keeps 0.075 off the b gate's end cap
         draw.box("diff", island[0], P_BOTTOM, gate_b + 0.225, p_top_b)
-        draw.box("diff", gate_b + 0.225, P_BOTTOM, island[1], p_top)
+        draw.box("diff", gate_b + 0.225, P_BOTTOM, island[1], P_TOP)
 
-    # gates with their pads in the contact row
-    for gate, top in ((gate_b, p_top_b), (gate_a, p_top)):
+    # gates, b contacted in the middle row, a there only if asked
+    for gate, top in ((gate_b, p_top_b), (gate_a, P_TOP)):
         draw.box("poly", gate, N_BOTTOM - 0.13, gate + 0.15, top + 0.13)
     pad_low, pad_high = GATE_CONTACT[0] - 0.08, GATE_CONTACT[1] + 0.08
     draw.box("poly", left - 0.135, pad_low, gate_b + 0.15, pad_high)
-    draw.box("poly", gate_a, pad_low, right + 0.135, pad_high)
-    for x in (left, right):
+    pads = [left]
+    if a_pad:
+        draw.box("poly", gate_a, pad_low, right + 0.135, pad_high)
+        pads.append(right)
+    for x in pads:
         draw.box("licon", x - 0.085, GATE_CONTACT[0], x + 0.085, GATE_CONTACT[1])
         draw.box("li", x - 0.165, GATE_CONTACT[0] - 0.01, x + 0.165, GATE_CONTACT[1] + 0.01)
 
     # source and drain contacts
     n_rows = contact_rows(N_BOTTOM, N_TOP - 0.02)
-    p_rows = contact_rows(P_BOTTOM, p_top)
+    p_rows = contact_rows(P_BOTTOM, P_TOP)
     p_rows_b = contact_rows(P_BOTTOM, p_top_b)
     for x, rows in ((left, n_rows), (right, n_rows), (left, p_rows_b), (middle, p_rows), (right, p_rows)):
         for y in rows:
             draw.box("licon", x - 0.085, y, x + 0.085, y + CONTACT)
 
-    # output: nfet drain (right) over gate a to the pfet drain (middle)
+    # output: nfet drain (right) to the pfet drain (middle), crossing gate a at the top of the nfet
+    # so that the strap runs beside the gates only where it must
     n_low, n_high = n_rows[0] - 0.08, n_rows[-1] + CONTACT + 0.08
     draw.box("li", right - 0.085, n_low, right + 0.085, n_high)
-    draw.box("li", middle - 0.085, n_low, right + 0.085, n_low + 0.17)
-    draw.box("li", middle - 0.085, n_low, middle + 0.085, p_rows[-1] + CONTACT + 0.08)
+    draw.box("li", middle - 0.085, n_high - 0.17, right + 0.085, n_high)
+    draw.box("li", middle - 0.085, n_high - 0.17, middle + 0.085, p_rows[-1] + CONTACT + 0.08)
 
-    # vss below, vdd up to the bus
+    # vss down to the rail, vdd to the met1 bus over the pfets
     draw.box("li", left - 0.085, 0.03, left + 0.085, n_high)
     draw.square("mcon", left, RAIL_CONTACT_Y, CONTACT)
     draw.box("met1", left - 0.145, 0, left + 0.145, RAIL_CONTACT_Y + 0.115)
     for x, rows in ((left, p_rows_b), (right, p_rows)):
-        draw.box("li", x - 0.085, rows[0] - 0.08, x + 0.085, TAP_ROW[1])
+        draw.box("li", x - 0.085, rows[0] - 0.08, x + 0.085, max(rows[-1] + 0.25, VDD_BUS[1] - 0.04))
+        draw.square("mcon", x, sum(VDD_BUS) / 2, CONTACT)
 
-    return {"b": draw.x(left), "a": draw.x(right), "y": draw.x(middle), "y_n": draw.x(right),
-            "width": width, "draw": draw}
+    return {"b": draw.x(left), "a": draw.x(right), "gate_a": draw.x(gate_a + 0.075), "y": draw.x(middle),
+            "y_n": draw.x(right), "jog": n_high - 0.085, "width": width}
 
 
-def pad_metal(cell, x, via=False):
+def via2(cell, x, y):
     draw = Drawing(cell)
-    draw.square("mcon", x, PAD_Y, CONTACT)
-    draw.box("met1", x - 0.16, GATE_CONTACT[0] - 0.06, x + 0.16, GATE_CONTACT[1] + 0.06)
-    if via:
-        draw.square("via", x, PAD_Y, 0.15)
-        draw.box("met2", x - 0.13, PAD_Y - 0.16, x + 0.13, PAD_Y + 0.16)
+    draw.square("via2", x, y, 0.2)
+    draw.box("met2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    draw.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def strap_mcon(cell, x, y):
+    draw = Drawing(cell)
+    draw.square("mcon", x, y, CONTACT)
+    draw.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
 
 
 def track_via(cell, x, y):
@@ -335,121 +347,125 @@ def track_via(cell, x, y):
     draw.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
 
-def drop(cell, via_x, y, pad_x):
-    # met1 from a track via down to a gate pad
+def pad_metal(cell, x, y=PAD_Y):
+    strap_mcon(cell, x, y)
+    Drawing(cell).box("met1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+
+
+def gate_pad(cell, x, y):
+    # poly contact away from the middle row, with its npc
     draw = Drawing(cell)
-    track_via(cell, via_x, y)
-    pad_metal(cell, pad_x)
-    draw.box("met1", via_x - 0.13, PAD_Y, via_x + 0.13, y)
-    if abs(via_x - pad_x) > 1e-6:
-        draw.box("met1", min(via_x, pad_x) - 0.13, GATE_CONTACT[0] - 0.06, max(via_x, pad_x) + 0.13,
-                 GATE_CONTACT[1] + 0.06)
-
-
-def strap_mcon(cell, x, y):
-    draw = Drawing(cell)
-    draw.square("mcon", x, y, CONTACT)
-    draw.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-
-
-def riser(cell, x):
-    # met1 from the local route up to a gate pad
-    pad_metal(cell, x)
-    Drawing(cell).box("met1", x - 0.07, LOCAL_Y - 0.07, x + 0.07, GATE_CONTACT[0])
+    draw.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    draw.square("licon", x, y, CONTACT)
+    draw.box("li", x - 0.165, y - 0.095, x + 0.165, y + 0.095)
+    draw.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    pad_metal(cell, x, y)
+    track_via(cell, x, y)
 
 
 def delay_element(layout):
     cell = layout.create_cell("delay_element")
     draw = Drawing(cell)
 
-    # gates from left to right after the ptap column
-    x = 0.46
-    gates = {}
-    for name, mirror, p_width_b in (("g5", False, 0.42), ("g2", False, 0.42), ("g3", True, 0.42),
-                                    ("g6", True, P_WIDE), ("g4", False, P_WIDE)):
-        gates[name] = nand2(cell, x, mirror, p_width_b)
-        x += gates[name]["width"]
-    gates["g1"] = nand2(cell, PITCH - 1.50, True, 0.42)
-    g1, g2, g3, g4, g5, g6 = (gates[name] for name in ("g1", "g2", "g3", "g4", "g5", "g6"))
+    # gates after the ptap column; g2 and g1 take in on one contact, g4 and g6 share out
+    g5 = nand2(cell, 0.46, False, 0.42)
+    g2 = nand2(cell, 1.90, False, 0.42, a_pad=False)
+    g1 = nand2(cell, 3.34, True, 0.42, a_pad=False, gap=0.40)
+    g3 = nand2(cell, 4.84, True, 0.42)
+    g6 = nand2(cell, 6.28, True, P_WIDE)
+    g4 = nand2(cell, 7.66, True, P_WIDE, a_pad=False, gap=0.38)
 
-    # rails
+    # rails; the vdd rail reaches down over the ntap contacts
     draw.box("met1", 0, -0.24, PITCH, 0.24)
-    draw.box("met1", 0, HEIGHT - 0.24, PITCH, HEIGHT + 0.24)
+    draw.box("met1", 0, TAP_ROW[0] - 0.06, PITCH, HEIGHT + 0.24)
 
-    # wells, implants and the npc of the gate contacts
+    # wells, implants and the npc of the middle row
     draw.box("nwell", 0, NWELL_BOTTOM, PITCH, HEIGHT)
-    draw.box("nsdm", 0.44, 0, PITCH, IMPLANT_SPLIT)
-    draw.box("psdm", 0, 0.19, 0.44, IMPLANT_SPLIT)
-    draw.box("psdm", 0, IMPLANT_SPLIT, PITCH, 2.97)
-    draw.box("nsdm", 0, 2.97, PITCH, 3.41)
+    draw.box("nsdm", 0.44, N_BOTTOM - 0.125, PITCH, IMPLANT_SPLIT)
+    draw.box("psdm", 0, N_BOTTOM - 0.125, 0.44, IMPLANT_SPLIT)
+    draw.box("psdm", 0, IMPLANT_SPLIT, PITCH, P_TOP + 0.125)
+    draw.box("nsdm", 0, TAP_ROW[0] - 0.125, PITCH, HEIGHT)
     draw.box("npc", 0, GATE_CONTACT[0] - 0.10, PITCH, GATE_CONTACT[1] + 0.10)
 
     # ptap column
     draw.box("tap", 0.145, N_BOTTOM, 0.315, N_TOP)
-    for y in (0.52, 0.95):
+    for y in contact_rows(N_BOTTOM + 0.06, N_TOP - 0.06):
         draw.box("licon", 0.145, y, 0.315, y + CONTACT)
-    draw.box("li", 0.145, 0.03, 0.315, 1.20)
+    draw.box("li", 0.145, 0.03, 0.315, N_TOP - 0.04)
     draw.square("mcon", 0.23, RAIL_CONTACT_Y, CONTACT)
     draw.box("met1", 0.085, 0, 0.375, RAIL_CONTACT_Y + 0.115)
 
-    # ntap strip and vdd bus, tied to the rail by three met1 straps
+    # ntap strip under the vdd rail, and the pfet bus tied to the rail by two straps
     draw.box("tap", 0.2, TAP_ROW[0], PITCH - 0.2, TAP_ROW[1])
     draw.box("li", 0.1, TAP_ROW[0], PITCH - 0.1, TAP_ROW[1])
-    draw.box("met1", 0, TAP_ROW[0] - 0.085, PITCH, TAP_ROW[1] + 0.085)
     x = 0.32
     while x + 0.32 < PITCH:
         draw.box("licon", x, TAP_ROW[0], x + CONTACT, TAP_ROW[1])
         draw.box("mcon", x, TAP_ROW[0], x + CONTACT, TAP_ROW[1])
         x += 0.51
-    for x in (0.3, 4.35, 8.4):
-        draw.box("met1", x, TAP_ROW[0], x + 0.5, HEIGHT)
+    draw.box("met1", 0, VDD_BUS[0], PITCH, VDD_BUS[1])
+    for x in (0.23, 6.95):
+        draw.box("met1", x - 0.15, VDD_BUS[0], x + 0.15, TAP_ROW[0])
 
     # tied gates: g1's b to vdd, g5's b to vss
     draw.box("li", g1["b"] - 0.085, GATE_CONTACT[0], g1["b"] + 0.085, P_BOTTOM + 0.2)
     draw.box("li", g5["b"] - 0.085, N_TOP - 0.1, g5["b"] + 0.085, GATE_CONTACT[1])
 
-    # in and fwd on one met2 track
-    in_end = g1["a"]
-    draw.box("met2", 0, IN_Y - 0.07, in_end, IN_Y + 0.07)
-    drop(cell, g2["a"], IN_Y, g2["a"])
-    drop(cell, g1["a"], IN_Y, g1["a"])
-    fwd_via = g1["y"] + 0.05
-    strap_mcon(cell, g1["y"], IN_Y)
-    track_via(cell, fwd_via, IN_Y)
-    draw.box("met2", fwd_via, IN_Y - 0.07, PITCH, IN_Y + 0.07)
+    # in: the a gates of g2 and g1 meet above the pfets on one contact
+    shared = g2["gate_a"]
+    for x in (g2["gate_a"], g1["gate_a"]):
+        draw.box("poly", x - 0.075, P_TOP, x + 0.075, FWD_Y + 0.075)
+    draw.box("poly", g2["gate_a"] - 0.075, FWD_Y - 0.075, g1["gate_a"] + 0.075, FWD_Y + 0.075)
+    gate_pad(cell, shared, FWD_Y)
+    draw.box("met2", 0, FWD_Y - 0.07, shared, FWD_Y + 0.07)
 
-    # out and ret on the other track; out also drives g6's b
-    out_via = g4["y"] - 0.05
-    strap_mcon(cell, g4["y"], OUT_Y)
-    track_via(cell, out_via, OUT_Y)
-    draw.box("met2", 0, OUT_Y - 0.07, out_via, OUT_Y + 0.07)
-    drop(cell, g6["b"], OUT_Y, g6["b"])
-    ret_via = g4["a"] + 0.05
-    drop(cell, ret_via, OUT_Y, g4["a"])
-    draw.box("met2", ret_via, OUT_Y - 0.07, PITCH, OUT_Y + 0.07)
+    # fwd from the top of g1's strap
+    strap_mcon(cell, g1["y"], STRAP_TOP - 0.085)
+    track_via(cell, g1["y"], FWD_Y)
+    draw.box("met1", g1["y"] - 0.115, STRAP_TOP - 0.085, g1["y"] + 0.115, FWD_Y)
+    draw.box("met2", g1["y"], FWD_Y - 0.07, PITCH, FWD_Y + 0.07)
+
+    # out: g4's nfet drain down to the track, and up through the middle row to g6's b
+    out_x = g4["y_n"]
+    draw.box("li", out_x - 0.085, RET_Y - 0.085, out_x + 0.085, N_BOTTOM + 0.2)
+    draw.box("li", out_x - 0.085, N_TOP - 0.2, out_x + 0.085, GATE_CONTACT[1] + 0.01)
+    draw.box("li", g6["b"], GATE_CONTACT[0] - 0.01, out_x + 0.085, GATE_CONTACT[1] + 0.01)
+    strap_mcon(cell, out_x, RET_Y)
+    track_via(cell, out_x, RET_Y)
+    draw.box("met2", 0, RET_Y - 0.07, out_x, RET_Y + 0.07)
+
+    # ret: g4's a gate contacted below the nfets
+    ret_x = out_x + 0.50
+    draw.box("poly", g4["gate_a"] - 0.075, RET_Y, g4["gate_a"] + 0.075, N_BOTTOM - 0.13)
+    draw.box("poly", g4["gate_a"] - 0.075, RET_Y - 0.165, ret_x, RET_Y + 0.165)
+    gate_pad(cell, ret_x, RET_Y)
+    draw.box("met2", ret_x, RET_Y - 0.07, PITCH, RET_Y + 0.07)
 
     # x2 and x3 over the nfets
     strap_mcon(cell, g2["y_n"], LOCAL_Y)
     draw.box("met1", g5["a"] - 0.07, LOCAL_Y - 0.07, g3["a"] + 0.07, LOCAL_Y + 0.07)
-    riser(cell, g5["a"])
-    riser(cell, g3["a"])
-    strap_mcon(cell, g3["y"], LOCAL_Y)
+    strap_mcon(cell, g3["y"], g3["jog"])
+    draw.box("met1", g3["y"] - 0.07, LOCAL_Y - 0.07, g3["y"] + 0.07, g3["jog"])
     draw.box("met1", g3["y"] - 0.07, LOCAL_Y - 0.07, g4["b"] + 0.07, LOCAL_Y + 0.07)
-    riser(cell, g6["a"])
-    riser(cell, g4["b"])
+    for x in (g5["a"], g3["a"], g6["a"], g4["b"]):
+        pad_metal(cell, x)
+        draw.box("met1", x - 0.07, LOCAL_Y - 0.07, x + 0.07, PAD_Y)
 
-    # t and s from the bottom edge
+    # t and s from the bottom edge, over out/ret on met3
     for pin, x, pad in (("t", 3.45, g2["b"]), ("s", 5.75, g3["b"])):
-        pad_metal(cell, pad, via=True)
-        draw.box("met2", x - 0.07, 0, x + 0.07, CONTROL_Y + 0.07)
-        draw.box("met2", min(x, pad) - 0.07, CONTROL_Y - 0.07, max(x, pad) + 0.07, CONTROL_Y + 0.07)
-        draw.box("met2", pad - 0.07, CONTROL_Y - 0.07, pad + 0.07, PAD_Y)
+        draw.box("met2", x - 0.07, 0, x + 0.07, CONTROL_Y)
+        via2(cell, x, CONTROL_Y)
+        draw.box("met3", x - 0.15, CONTROL_Y, x + 0.15, PAD_Y + 0.15)
+        draw.box("met3", min(x, pad) - 0.15, PAD_Y - 0.15, max(x, pad) + 0.15, PAD_Y + 0.15)
+        via2(cell, pad, PAD_Y)
+        pad_metal(cell, pad)
+        draw.square("via", pad, PAD_Y, 0.15)
         draw.box("met2_pin", x - 0.07, 0, x + 0.07, 0.14)
         draw.label("met2_label", pin, x, 0.07)
 
     # edge pins
-    for pin, x0, y in (("in", 0, IN_Y), ("fwd", PITCH - 0.14, IN_Y), ("out", 0, OUT_Y),
-                       ("ret", PITCH - 0.14, OUT_Y)):
+    for pin, x0, y in (("in", 0, FWD_Y), ("fwd", PITCH - 0.14, FWD_Y), ("out", 0, RET_Y),
+                       ("ret", PITCH - 0.14, RET_Y)):
         draw.box("met2_pin", x0, y - 0.07, x0 + 0.14, y + 0.07)
         draw.label("met2_label", pin, x0 + 0.07, y)
     for pin, y in (("VSS", 0), ("VDD", HEIGHT)):
@@ -514,7 +530,7 @@ def input_tile(layout):
     out_metal, _, out_y = pins["out"]
     in_y += CONTROL_HEIGHT
     out_y += CONTROL_HEIGHT
-    assert out_y - in_y >= 0.28, "the margin wiring expects in below out"
+    assert in_y - out_y >= 0.28 and out_metal == "met2", "the margin wiring expects out below in, on met2"
     stack(cell, 0.955, 1.90)
     hwire(cell, "met2", 0.955, 1.67, 1.90)
     vwire(cell, "met2", 1.60, 1.83, in_y + 0.07)
@@ -522,8 +538,12 @@ def input_tile(layout):
     mcon(cell, 0.73, 4.24)
     box(cell, "met1", 0.09, 4.11, 0.875, 4.37)
     via(cell, 0.25, 4.24)
-    vwire(cell, "met2", 0.25, 4.24, out_y + 0.07)
-    edge_wire(cell, out_metal, 0.25, margin, out_y)
+    vwire(cell, "met2", 0.25, 4.24, out_y)
+
+    # outb crosses the in riser on met1 and drops onto the pass element's own out track
+    via(cell, 0.25, out_y)
+    hwire(cell, "met1", 0.25, margin + 0.30, out_y)
+    via(cell, margin + 0.30, out_y)
 
     # pass element s and t low
     for x in (T_X, S_X):
