@@ -47,7 +47,8 @@ def main():
     try:
         time, (q_hs, q_ls) = measure.read_table(env["dir"] / "calibration_outputs.txt", 2)
         vdd = env["vdd"]
-        high = measure.time_high(time, [q_hs, q_ls], vdd / 10, 0.0, release)
+        high = measure.time_high(time, [q_hs, q_ls], vdd / 10, deck.SUPPLY_RAMP[1], release)
+        ramp_peak = measure.peak(time, [q_hs, q_ls], 0.0, deck.SUPPLY_RAMP[1])
         widths = measure.on_times(time, q_hs, vdd / 2, FIRST_SETS, deck.T_CLK)
         error, _ = measure.worst_error(widths, [DUTY / 2048 * deck.T_CLK] * len(widths))
     except measure.MeasureError as error_text:
@@ -57,6 +58,7 @@ def main():
     print(f"cal_word_expected = {expected:.5g}")
     print(f"cal_word_error = {abs(word - expected):.4g}")
     print(f"cal_high_ns = {high * 1e9:.4g}")
+    print(f"ramp_output_peak_v = {ramp_peak:.3g}")
     print(f"first_pulse_error_ns = {error * 1e9:.4g}")
     for k, width in enumerate(widths):
         print(f"first_pulse_{k + 1}_ns = {width * 1e9:.5g}")

@@ -46,7 +46,8 @@ def whole_circuit(env, word):
         "ontime_error_ns": error * 1e9,
         "deadtime_ns": measure.dead_time(time, q_hs, q_ls, half) * 1e9,
         "power_mw": -deck.measured(log, "supply") * env["vdd"] * 1e3,
-        "hold_high_ns": measure.time_high(time, [q_hs, q_ls], env["vdd"] / 10, 0.0, release) * 1e9,
+        "hold_high_ns": measure.time_high(time, [q_hs, q_ls], env["vdd"] / 10, deck.SUPPLY_RAMP[1], release) * 1e9,
+        "ramp_output_peak_v": measure.peak(time, [q_hs, q_ls], 0.0, deck.SUPPLY_RAMP[1]),
         **{f"ontime_{label}_ns": width * 1e9 for label, width in zip(LABELS, widths)},
     }
 

@@ -52,8 +52,11 @@ def tran(end):
 
 
 # whole-circuit decks start from a dead supply with hold asserted, so the operating point is all zeros
-# and every latch powers up under hold
+# and every latch powers up under hold. the hold rows count from the end of the ramp: below about 1 V
+# the kit cells' high-Vt pull-ups, the bench's hold driver among them, are off, and the outputs float
+# up to about a third of the supply (ramp_output_peak_v)
 SUPPLY_RAMP = (1e-9, 11e-9)
+
 
 
 def preamble(env, title, ramp=False):

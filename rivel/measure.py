@@ -250,3 +250,13 @@ def worst_excursion(time, value, idle, start, end):
     if len(time) != len(value) or not inside:
         raise MeasureError("no points inside the window")
     return max(inside)
+
+
+def peak(time, waves, start, end):
+    """Highest level of any of the waves within [start, end]."""
+    if not waves or any(len(wave) != len(time) for wave in waves):
+        raise MeasureError("waveforms do not match the time points")
+    inside = [max(wave[k] for wave in waves) for k, t in enumerate(time) if start <= t <= end]
+    if not inside:
+        raise MeasureError("no points inside the window")
+    return max(inside)

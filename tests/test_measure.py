@@ -258,3 +258,15 @@ def test_worst_excursion_of_a_dip_inside_the_window_only():
     assert measure.worst_excursion(time, value, 0.0, 0, 1e-9) == pytest.approx(1.8)
     with pytest.raises(measure.MeasureError):
         measure.worst_excursion(time, value, 1.8, 5e-9, 6e-9)
+
+
+def test_peak_of_either_wave_inside_the_window():
+    time = [0, 1e-9, 2e-9, 3e-9]
+    first, second = [0.0, 0.3, 0.1, 1.8], [0.0, 0.1, 0.4, 0.0]
+    assert measure.peak(time, [first, second], 0, 2e-9) == pytest.approx(0.4)
+    assert measure.peak(time, [second, first], 0, 1.5e-9) == pytest.approx(0.3)
+    assert measure.peak(time, [first, second], 0, 3e-9) == pytest.approx(1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.peak(time, [first[:3]], 0, 3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.peak(time, [first], 4e-9, 5e-9)
