@@ -193,6 +193,21 @@ def calibration(env, title, enable, end, latch, measures=()):
     return log, word
 
 
+def saves(nodes):
+    """A .save line that keeps only these node voltages.
+
+    Without it ngspice keeps every node of the circuit at every time point. A .meas, wrdata or plot of
+    any other node then fails, so list every node that the control section reads.
+    """
+    nodes = list(nodes)
+    if not nodes:
+        raise ValueError("no node to save")
+    for node in nodes:
+        if not re.fullmatch(r"[A-Za-z0-9_.#\[\]]+", node):
+            raise ValueError(f"{node!r} is not a node name")
+    return [".save " + " ".join(f"v({node})" for node in dict.fromkeys(nodes))]
+
+
 def run(env, name, lines):
     """Write the deck in the run folder and simulate it; a failed simulation ends the bench."""
     folder = env["dir"]

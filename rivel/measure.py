@@ -185,3 +185,25 @@ def edge_period(time, wave, level, start):
     if len(rises) < 2:
         raise MeasureError(f"fewer than two rising edges after {start:g} s")
     return rises[1] - rises[0]
+
+
+def rising_edges(time, wave, level):
+    return [t for t, d in crossings(time, wave, level) if d > 0]
+
+
+def idle_margin(time, waves, level, starts, end):
+    """Least time from the last edge of any waveform in a window to the window's end.
+
+    Each window runs from one start to the next, the last one to end, which the record must reach.
+    A window without an edge counts its whole length.
+    """
+    if not starts or any(b <= a for a, b in zip(starts, list(starts[1:]) + [end])):
+        raise MeasureError("window starts must rise and end after the last start")
+    if time[-1] < end - 1e-15:
+        raise MeasureError(f"the record ends at {time[-1]:g} s, before {end:g} s")
+    edges = sorted(t for wave in waves for t, _ in crossings(time, wave, level))
+    margins = []
+    for start, stop in zip(starts, list(starts[1:]) + [end]):
+        inside = [t for t in edges if start <= t < stop]
+        margins.append(stop - (inside[-1] if inside else start))
+    return min(margins)

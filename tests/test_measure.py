@@ -18,6 +18,16 @@ def square(edges, start_level, end, step=1e-12, vdd=1.8, ramp=20e-12):
     return time, value
 
 
+def resample(waveform, t):
+    """Value of a (time, value) waveform at t, linearly."""
+    times, values = waveform
+    for k in range(1, len(times)):
+        if times[k] >= t:
+            a = (t - times[k - 1]) / (times[k] - times[k - 1]) if times[k] > times[k - 1] else 1
+            return values[k - 1] + a * (values[k] - values[k - 1])
+    return values[-1]
+
+
 def test_linearity_of_an_ideal_line():
     delays = [200e-12 + 120e-12 * k for k in range(16)]
     step, inl, dnl = measure.line_linearity(delays)
@@ -185,3 +195,38 @@ def test_edge_period():
     assert measure.edge_period(time, wave, 0.9, 0.5e-9) == pytest.approx(1.9e-9, abs=1e-12)
     with pytest.raises(measure.MeasureError):
         measure.edge_period(time, wave, 0.9, 2e-9)
+
+
+def test_rising_edges():
+    time, wave = square([1e-9, 2e-9, 3e-9, 4e-9], False, 5e-9)
+    assert measure.rising_edges(time, wave, 0.9) == pytest.approx([1e-9, 3e-9], abs=1e-12)
+    assert measure.rising_edges(time, [0.0] * len(time), 0.9) == []
+
+
+def test_idle_margin_takes_the_least_quiet_window():
+    # windows from 0, 10 and 20 ns to 30 ns; the last edges come at 6, 17 and 22 ns
+    clock = square([1e-9, 2e-9, 11e-9, 12e-9, 21e-9, 22e-9], False, 30e-9)
+    line = square([4e-9, 6e-9, 15e-9, 17e-9], True, 30e-9)
+    grid = [k * 10e-12 for k in range(3001)]
+    clk = [resample(clock, t) for t in grid]
+    out = [resample(line, t) for t in grid]
+    starts = [0.0, 10e-9, 20e-9]
+    assert measure.idle_margin(grid, [clk, out], 0.9, starts, 30e-9) == pytest.approx(3e-9, abs=2e-12)
+    assert measure.idle_margin(grid, [out, clk], 0.9, starts, 30e-9) == pytest.approx(3e-9, abs=2e-12)
+    assert measure.idle_margin(grid, [clk], 0.9, starts, 30e-9) == pytest.approx(8e-9, abs=2e-12)
+    # an edge 0.5 ns before the next window
+    late = square([4e-9, 9.5e-9], True, 30e-9)
+    out = [resample(late, t) for t in grid]
+    assert measure.idle_margin(grid, [clk, out], 0.9, starts, 30e-9) == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_idle_margin_rejects_a_short_record_and_bad_windows():
+    grid = [k * 10e-12 for k in range(1001)]
+    flat = [0.0] * len(grid)
+    with pytest.raises(measure.MeasureError):
+        measure.idle_margin(grid, [flat], 0.9, [0.0, 5e-9], 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.idle_margin(grid, [flat], 0.9, [5e-9, 2e-9], 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.idle_margin(grid, [flat], 0.9, [], 10e-9)
+    assert measure.idle_margin(grid, [flat], 0.9, [0.0, 4e-9], 10e-9) == pytest.approx(4e-9)
