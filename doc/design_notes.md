@@ -126,6 +126,53 @@ hours. Settings and bench timing changed after measurement:
 - A run of `.ci/run` on a clean clone of commit 766603c, with that change, took 49.3 minutes: the line
   bench's runs 22 minutes, then the pwm and calibration runs together about 25 minutes, the slowest being
   ff_cold, whose faster ring takes more time steps per nanosecond.
+- The line bench saves only the three nodes that it reads (`.save`), because ngspice otherwise keeps every
+  node at every time point. Its deck at tt from commit dc79d26, run standalone with and without the `.save`
+  line side by side, wrote the same table of 6198 points, and the peak memory fell from 1.54 GB to 1.24 GB
+  and the time from 8.4 to 8.1 minutes.
+- The line bench's restart window is now 4.65 periods of the DCO, measured in the same run on the DCO alone
+  over two restarts (a 53 ns deck, 26 s at tt), in place of a window for each process. Up to code 14 the
+  line's last edge comes 4.0 periods after the reference edge (7.75 ns at tt). At code 15 the line stops the
+  ring one period later, but no restart follows. The bench fails if the line was not idle for a fifth of a
+  period before a reference edge. The window is 9.000 ns at tt, 13.29 ns at ss_cold and 6.64 ns at
+  ff_cold, and the line was idle at least 1.25, 1.72 and 0.96 ns before every reference edge.
+- A mismatch sample of the line bench (signoff sets SIGNOFF_SEED) simulates the line and its driving chain
+  alone, as the array bench does, because INL and DNL need only the 16 delays. clk_ref, clk_dco, arm and the
+  codes come from sources through kit inverters. arm rises while clk_dco is low, and one clk_dco pulse of
+  1 ns enters the line 3 ns after each reference edge, in windows of 12 ns at every corner. The DCO's first
+  edge, which the clock gate blocks, is left out, because the gate is then in the state that arm alone sets.
+  The line must be idle 1 ns before each reference edge. A sample prints the step, INL and DNL, and no row
+  judges the step of a sample.
+
+Against a fixed 10 ps step (`tran 10p` without a largest step, standalone copies of the decks at tt), the
+new decks gave:
+
+| Deck | Time step | Step (ps) | DCO period (ns) | INL (LSB) | DNL (LSB) | Minutes |
+|---|---|---|---|---|---|---|
+| line bench, window 4.65 T_DCO | fixed 10 ps | 119.23 | 1.9151 | 0.029 | -0.051 | 13.6 |
+| line bench, window 4.65 T_DCO | trtol 1, up to 200 ps | 120.23 | 1.9354 | 0.033 | -0.065 | 8.4 |
+| array alone (array bench, line bench's samples) | fixed 10 ps | 119.23 | | 0.029 | -0.051 | 11.4 |
+| array alone (array bench, line bench's samples) | trtol 1, up to 200 ps | 120.37 | | 0.040 | -0.055 | 3.6 |
+
+With the same time step the array alone and the whole line bench give the same step within 0.01 ps. The
+window and the saved nodes left the line bench's figures at tt within 0.1 ps of the step and 0.01 LSB of
+INL and DNL (120.3 ps, 1.935 ns, 0.034 and -0.065 LSB at commit dc79d26, against 120.2 ps, 1.935 ns, 0.033
+and -0.065 LSB). The time step of every bench (trtol 1) puts the step 0.8 % (whole line) and 1.0 % (array
+alone) and the DCO period 1.1 % above the 10 ps figures.
+
+Minutes of wall time for each run at tt, with four to six other ngspice runs sharing the 8 cores, so a
+figure varies by about a tenth between runs:
+
+| Run | Before (commit dc79d26) | After | Peak memory before, after (GB) |
+|---|---|---|---|
+| line bench at tt | 7.7 | 8.9 (period deck 0.4, line deck 8.4) | 1.54, 1.24 |
+| line bench at tt, one mismatch sample | 7.9 (sample 1, standalone) | 3.6 (samples 1 and 2) | 1.54, 0.92 |
+| array bench at tt | none | 3.6 | none, 0.92 |
+
+The runs after the change are those of `signoff sim signoff/rivel.toml line --corner tt --samples 2`, one
+at a time, and of `signoff sim signoff/dcdl.toml array --corner tt`. The sample's memory is that of the
+array bench, whose deck is the same. The 20 samples of the inl and dnl rows now take about 72 minutes of
+run time in place of about 160.
 
 ## Offset of the reset path
 
