@@ -23,7 +23,7 @@ def main():
     env = deck.environment()
     lines = deck.whole_circuit(env, "calibration bench, whole circuit", [(0, DUTY)], enable=ENABLE)
     lines += [
-        f".save v(en) v(clk_dco) v(cal_done) v(hold) v(q_hs) v(q_ls) {deck.WORD_NODES}",
+        *deck.saves(["en", "clk_dco", "cal_done", "hold", "q_hs", "q_ls"] + deck.WORD_NODES),
         ".control",
         deck.tran(END),
         f"meas tran t_en when v(en)={env['vdd'] / 2:.4g} rise=1",

@@ -62,14 +62,14 @@ def main():
         "xreset_load line_out line_out 0 0 vbench vbench reset_b sky130_fd_sc_hd__nand2_1",
         "cw_line_out line_out 0 4f",
     ]
-    nets = [f"v(xline.t{i}) v(xline.s{i})" for i in range(CODES)]
+    nets = [f"xline.{kind}{i}" for i in range(CODES) for kind in "ts"]
     end = edges[-1] + PERIOD
     lines += [
-        ".save v(clk_dco) v(line_out) " + " ".join(nets),
+        *deck.saves(["clk_dco", "line_out"] + nets),
         ".control",
         deck.tran(end),
         "wrdata chain_line.txt v(clk_dco) v(line_out)",
-        "wrdata chain_controls.txt " + " ".join(nets),
+        "wrdata chain_controls.txt " + " ".join(f"v({net})" for net in nets),
         ".endc",
     ]
     deck.run(env, "chain", lines)

@@ -25,7 +25,7 @@ def main():
     lines = deck.whole_circuit(env, "codestep bench, whole circuit", changes, word=WORD)
     end = FIRST_SET + (len(STEPS) - 0.5) * deck.T_CLK
     lines += [
-        ".save v(hold) v(q_hs) v(q_ls)",
+        *deck.saves(["hold", "q_hs", "q_ls"]),
         ".control",
         deck.tran(end),
         f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",

@@ -26,7 +26,7 @@ def free_period(env):
     lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
     lines += [line for line in deck.loads() if "q_" not in line]
     lines += [
-        ".save v(clk_dco)",
+        *deck.saves(["clk_dco"]),
         ".control",
         deck.tran(FREE_END),
         f"meas tran t_second when v(clk_dco)={env['vdd'] / 2:.4g} rise=2",
@@ -46,7 +46,7 @@ def main():
     lines = deck.whole_circuit(env, "drift bench, whole circuit", [(0, DUTY)], word=word)
     end = FIRST_SET + PERIODS * deck.T_CLK + 5e-9
     lines += [
-        ".save v(hold) v(q_hs) v(q_ls)",
+        *deck.saves(["hold", "q_hs", "q_ls"]),
         ".control",
         deck.tran(end),
         f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",

@@ -26,7 +26,7 @@ def whole_circuit(env, word):
     end = FIRST_SET + len(DUTIES) * deck.T_CLK
     middle = FIRST_SET + deck.T_CLK
     lines += [
-        ".save v(hold) v(q_hs) v(q_ls) vcore#branch",
+        *deck.saves(["hold", "q_hs", "q_ls"], sources=["vcore"]),
         ".control",
         deck.tran(end),
         f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",

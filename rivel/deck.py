@@ -179,7 +179,7 @@ def loads():
 
 CORE_PORTS = "clk_ref q_hs q_ls clk_dco run arm " + " ".join(f"tcode{k}" for k in range(16))
 CORE_PORTS += " free pulse_en hold vdd 0"
-WORD_NODES = " ".join(f"v(cal_word{k})" for k in range(11))
+WORD_NODES = [f"cal_word{k}" for k in range(11)]
 
 
 def whole_circuit(env, title, duties, word=None, enable=30e-9):
@@ -219,7 +219,7 @@ def calibration(env, title, enable, end):
     lines += logic(duty_nodes=constant_nodes("duty", 1024, 11), cal_set="d_lo", driven=["free", "pulse_en"])
     lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
     lines += [line for line in loads() if "q_" not in line]
-    lines += [f".save v(cal_done) {WORD_NODES}"]
+    lines += saves(["cal_done"] + WORD_NODES)
     lines += [".control", tran(end), f"meas tran t_done when v(cal_done)={env['vdd'] / 2:.4g} rise=1"]
     lines += [f"meas tran word{k} find v(cal_word{k}) at={end - 10e-9:.6g}" for k in range(11)]
     lines += [".endc"]
@@ -232,6 +232,22 @@ def word_read(env, log, end):
     if measured(log, "t_done") > end - 10e-9:
         sys.exit("calibration: cal_done rose after the word was read")
     return sum((1 << k) for k in range(11) if measured(log, f"word{k}") > env["vdd"] / 2)
+
+
+def saves(nodes, sources=()):
+    """A .save line that keeps only these node voltages and the currents of these sources.
+
+    Without it ngspice keeps every node of the circuit at every time point. A .meas, wrdata or plot of
+    any other node then fails, so list every node that the control section reads.
+    """
+    nodes = list(nodes)
+    if not nodes:
+        raise ValueError("no node to save")
+    for node in nodes:
+        if not re.fullmatch(r"[A-Za-z0-9_.#\[\]]+", node):
+            raise ValueError(f"{node!r} is not a node name")
+    kept = [f"v({node})" for node in dict.fromkeys(nodes)] + [f"{source}#branch" for source in sources]
+    return [".save " + " ".join(kept)]
 
 
 def run(env, name, lines):

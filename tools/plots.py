@@ -26,8 +26,8 @@ CORNERS = {"tt": ("tt", 1.8), "ss_cold": ("ss", 1.62), "ss_hot": ("ss", 1.62), "
 
 def plot_line(spec, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
-    for corner, (process, vdd) in CORNERS.items():
-        delays, _ = line.delays_and_periods(spec / "line" / corner / "line_edges.txt", process, vdd)
+    for corner, (_, vdd) in CORNERS.items():
+        delays, _ = line.delays_and_periods(spec / "line" / corner / "line_edges.txt", vdd)
         step, deviations = measure.line_fit(delays)
         codes = range(len(delays))
         left.plot(codes, [d * 1e9 for d in delays], marker=".", label=f"{corner}, {step * 1e12:.1f} ps")
