@@ -80,8 +80,8 @@ xrun start_b enable_b feedback VSS VSS VDD VDD run_early sky130_fd_sc_hd__nand3_
 xrun_buffer run_early VSS VSS VDD VDD run sky130_fd_sc_hd__buf_2
 
 * estimated wire loads, schematic only
-cw_line_in line_in VSS 1.0f
-cw_feedback feedback VSS 1.0f
+cw_line_in line_in VSS 2.1f
+cw_feedback feedback VSS 2.5f
 cw_tap tap VSS 0.8f
 cw_clk_mid clk_mid VSS 1.0f
 cw_clk_dco clk_dco VSS 1.5f

@@ -1,4 +1,5 @@
 import re
+import tomllib
 import sys
 from pathlib import Path
 
@@ -85,14 +86,14 @@ def test_sweep_fails_on_a_missing_edge_or_an_overrun():
         sweep.delays(time, clk, out, 1.8)
 
 
-def test_sweep_deck_uses_only_kit_cells_of_the_array():
-    # dcdl.toml supplies the kit cells that the array's own cells use, and no others
-    own = "".join((ROOT / "cells" / name).read_text() for name in ["dcdl.spice", "delay_element.spice",
-                                                                  "control_element.spice"])
+def test_sweep_deck_kit_cells_are_listed_for_the_array_bench():
+    # the array is extracted flat, so signoff supplies only the kit cells that the bench lists
+    config = tomllib.loads((ROOT / "signoff" / "dcdl.toml").read_text())
+    listed = set(next(bench["cell"] for bench in config["bench"] if bench["name"] == "array"))
     env = {"header": "header.spice", "netlist": str(ROOT / "cells" / "dcdl.spice"), "vdd": 1.8}
     lines = sweep.deck_lines(env, "sweep", "edges.txt")
     used = set(re.findall(r"sky130_fd_sc_hd__\w+", "\n".join(lines)))
-    assert used and used <= set(re.findall(r"sky130_fd_sc_hd__\w+", own))
+    assert used and used <= listed
     # the schematic of the array is included only where the netlist lacks it
     assert [text for text in lines if text.startswith(".include")] == [".include header.spice",
                                                                          f".include {env['netlist']}"]
