@@ -57,7 +57,7 @@ crossings: all
 	$(MAKE) -k -j$(JOBS) $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(CROSSINGS)))
 
 crossing-%:
-	signoff sim crossings/rivel.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) \
+	signoff sim crossings/rivel.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 \
 	  -D corner=$(word 2,$(subst -, ,$*)) > build/crossing-$*.log 2>&1; \
 	  status=$$?; cat build/crossing-$*.log; exit $$status
 

@@ -5,19 +5,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rivel import deck, measure, sweep  # noqa: E402
+from rivel import deck, sweep  # noqa: E402
 
 
 def main():
     env = deck.environment()
-    try:
-        delays = sweep.run(env, "array", "array bench, dcdl alone through its clock gate")
-        step, inl, dnl = measure.line_linearity(delays)
-    except measure.MeasureError as error:
-        sys.exit(f"array: {error}")
-    print(f"step_ps = {step * 1e12:.4g}")
-    print(f"inl_lsb = {inl:.4g}")
-    print(f"dnl_min_lsb = {dnl:.4g}")
+    delays = sweep.report(env, "array", "array bench, dcdl alone through its clock gate", "array")
     print(f"delay_code0_ps = {delays[0] * 1e12:.4g}")
 
 

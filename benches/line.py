@@ -105,14 +105,7 @@ def main():
 
     # signoff sets a seed for mismatch samples only
     if os.environ.get("SIGNOFF_SEED"):
-        try:
-            delays = sweep.run(env, "line_sample", "line bench, mismatch sample of the dcdl alone")
-            step, inl, dnl = measure.line_linearity(delays)
-        except measure.MeasureError as error:
-            sys.exit(f"line: {error}")
-        print(f"step_ps = {step * 1e12:.4g}")
-        print(f"inl_lsb = {inl:.4g}")
-        print(f"dnl_min_lsb = {dnl:.4g}")
+        sweep.report(env, "line_sample", "line bench, mismatch sample of the dcdl alone", "line")
         return
 
     try:

@@ -1,6 +1,7 @@
 """The delay line with its driving chain alone, swept over the fine codes through its clock gate."""
 
 import re
+import sys
 from pathlib import Path
 
 from rivel import deck, measure
@@ -91,3 +92,16 @@ def run(env, name, title):
     deck.run(env, name, deck_lines(env, title, table))
     time, (clk_dco, line_out) = measure.read_table(env["dir"] / table, 2)
     return delays(time, clk_dco, line_out, env["vdd"])
+
+
+def report(env, name, title, bench):
+    """Run the sweep, print its step, INL and lowest DNL, and return the delays; a failure ends the bench."""
+    try:
+        found = run(env, name, title)
+        step, inl, dnl = measure.line_linearity(found)
+    except measure.MeasureError as error:
+        sys.exit(f"{bench}: {error}")
+    print(f"step_ps = {step * 1e12:.4g}")
+    print(f"inl_lsb = {inl:.4g}")
+    print(f"dnl_min_lsb = {dnl:.4g}")
+    return found

@@ -41,7 +41,8 @@ gives the three-NAND delay to the rise of t in its subscripts, but its sentence 
 output bringing NAND3 high describes the same order as here. With a NAND as the last gate the fast edge of
 t can only be its rise.
 
-Block bench results, schematic with estimated wire loads, 20 ps time step:
+Block bench results, schematic with estimated wire loads, 20 ps time step (a block bench, not kept; the
+chain bench below reruns the output and margin figures on the drawn array):
 
 | | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -53,6 +54,23 @@ Block bench results, schematic with estimated wire loads, 20 ps time step:
 
 The case (4.4.8) at ss_hot has its two competing edges only 15 ps apart at the delay element, although the
 line output stays clean. Layout wiring on s can eat that margin, so the drawn chain must be checked for it.
+
+The chain bench keeps that check. It runs the dcdl alone with the line idle, loads code 0 and code 15 with
+one DCO edge each to measure t_NAND = t_R / 2, then steps the codes once per 6 ns reference period. It
+prints the line output's worst excursion from its idle high level and, for every element and change where
+a case applies, the margin of the reference thesis's constraints (4.4.6) to (4.4.9) from the 50 % crossings
+of t_i, s_i and s_(i+1), in ps: s_i,LH - t_i,LH for (4.4.6), t_i,HL - s_i,HL + 2 t_NAND for (4.4.7),
+s_i,HL - s_(i+1),HL for (4.4.8) and s_(i+1),LH - s_i,LH + 2 t_NAND for (4.4.9). CI runs each code up and down
+by 1 and by 15 (32 changes, about 4 minutes a corner); `make chain` runs all 240 ordered pairs at every
+corner. Runs of the short sequence at tt (`signoff sim signoff/rivel.toml chain --corner tt`):
+
+| Array | t_NAND (ps) | Excursion (% of VDD) | (4.4.6) | (4.4.7) | (4.4.8) | (4.4.9) (ps) |
+|---|---|---|---|---|---|---|
+| schematic, estimated wires | 60.4 | 0.011 | 106.5 | 108.7 | 105.6 | 187.1 |
+| first drawn array (commit cc8d9b1) | 75.9 | 0.053 | 155.7 | 132.8 | 151.1 | 243.6 |
+
+The margin of (4.4.8) measured this way is 106 ps on the schematic at tt, not the 15 ps of the block bench,
+whose definition of that margin was not kept with it.
 
 Failures met:
 - A 100 ps time step gave a step of 131 ps at tt and DNL scattered by 0.27 LSB, all of it numerical. A 20 ps
@@ -84,6 +102,48 @@ Failures met:
   Seven inverters give 274 and 211 ps.
 - The first enable gate put about 2.3 um of gate width on the line output. At minimum size the latch loads
   it with about 3.1 um (5 fF).
+
+## Layout
+
+The delay line and its driving chain are drawn by layout/dcdl.py, a klayout.db script that `make` runs. A
+column is a control tile (two rows of the kit's cells: dfxbp_1 with a tap, then three nand2_1, an o21ai_0
+and a tap, 9.20 x 5.44 um) with the delay tile above it (own transistors at the schematic's sizes, 9.20 x
+5.44 um). Sixteen columns abut. The input tile carries the clock gate, the chain's clock buffer, the output
+inverter and a whole delay tile as the pass element, whose forward NAND drives in0 and whose return NAND
+takes out0, so the first column sees the loads of a middle one. The end tile carries element 16 in
+post-turn over an o21ai_0 that loads tb_fast15 and tb_slow15 like a next column. in/fwd run on met2 above
+the PMOS row and out/ret on met2 below the NMOS row, and abutment joins them. t and s rise from the control
+tile on met2 at fixed x and cross out/ret on met3. The chain's clock runs on one met1 spine across the
+flip-flops, and the tcode pins lie on the bottom edge.
+
+`signoff run signoff/dcdl.toml` (commit 8178b8e, `--only drc,lvs,pex`): no DRC violation in the KLayout deck
+or Magic's full rules, LVS match for the array (1210 devices, 22 ports), the control tile (46, 10) and the
+delay tile (24, 8); array 168.4 x 10.9 um (1917 um2 of tiles), 653 fF of wiring. Wiring of one middle column,
+every capacitor on the net summed from the extracted array (`signoff extract signoff/dcdl.toml dcdl`):
+
+| Net | fwd | out | x2 | x3 | s | t |
+|---|---|---|---|---|---|---|
+| Wiring (fF) | 2.12 | 2.54 | 1.82 | 1.81 | 2.63 | 2.25 |
+
+Every column's fwd, out, x2, x3, s and t agree within 0.1 %; the last return node (out16, at the end tile)
+is 0.8 % above a middle one, and in0 equals a middle fwd.
+
+Failures met:
+- The first delay tile put its VSS contacts 0.115 um above its bottom edge, on the rail it shares with the
+  control tile's upper row, where the kit cells' rail contacts sit. The abutted array failed ct.1, ct.2,
+  mcon.1 and mcon.2. The tile's rail contacts now sit at 0.36 um with a met1 strap to the rail.
+- The schematic's estimated wire loads (0.6 to 1.0 fF a node) were far low. The first drawn tile, with in/fwd
+  and out/ret in the middle of the tile, carried 2.9 and 3.2 fF on its forward and return nodes and gave
+  152 ps at tt (chain bench, t_NAND 75.9 ps). Moving in/fwd above the PMOS row and out/ret below the NMOS
+  row, contacting the gates from outside the rows and moving the output straps away from the gates cut them
+  to 2.12 and 2.54 fF: 141.3 ps at tt (array bench). About 12.4 ps of slow-corner step come from each fF on a
+  forward or return node; the rest of each node's 2.1 to 2.5 fF is the 8.4 um that every node must cross in
+  a 9.20 um column, whose pitch the dfxbp_1 (8.74 um) sets.
+- With the drawn elements the DCO, which stays schematic, ran 0.6 LSB short of 16 steps (codestep bench at
+  tt, coarse boundary 0.63 LSB), because its start gate and loaded NAND kept the old estimates. Its two
+  ring nodes outside the elements now carry a drawn node's wiring (line_in 2.1 fF like a forward node,
+  feedback 2.5 fF like a return node): the free DCO period at tt went from 2.212 to 2.250 ns against
+  16 x 141.3 ps = 2.261 ns.
 
 ## Simulation time
 
@@ -214,3 +274,32 @@ The first codestep run at tt (before the synchroniser change below) showed two f
 
 The same run measured on-times of 4.40, 4.52 and 4.65 ns at on_steps 15, 16 and 17, so the coarse boundary
 step is one fine step within 0.1 LSB and the true offset is 21.7 steps at tt.
+
+The whole-circuit decks now start from a dead supply, ramped from 0 to its value between 1 and 11 ns with
+`hold` asserted, so the operating point is all zeros. The calibration bench at tt (schematic, before the
+array was drawn) showed two things:
+- Below about 1 V the kit cells' high-Vt PMOS are off, the bench's `hold` driver among them, so `hold` lags
+  the supply and both outputs float up to about a third of it (0.39 V at 1.0 V of supply, 6.5 ns). They fall
+  to 3 mV within 0.9 ns once the supply passes 1.0 V. The gate driver is powered from the same supply, so it
+  is off too. The hold rows (hold_outputs, calibration_outputs) therefore count time above a tenth of the
+  supply from the end of the ramp, and the benches print ramp_output_peak_v, the highest output level during
+  the ramp, without a row.
+- The DCO's free flip-flop has no reset, so it powers up at random and the ring can run under `hold` until
+  the first rising reference edge samples `free` low. The outputs stay low and the logic is in reset
+  meanwhile, but the calibration bench's count of DCO edges from time zero picked up these edges and put
+  its expected word at 545 where the word was 826. The bench now counts 200 DCO periods from 300 ns, inside
+  the calibration window at every corner.
+
+## Drift
+
+An overrun (the ring still running at a reference edge) first cut the on-time limit by 16 steps, one
+DCO period. At a word 12 % high that needs five cuts at tt and loses a pulse in every second period
+meanwhile (the Icarus test with the ring stand-in counted 5 lost pulses in 10 periods at word 828, 3 at 562
+and 564, 5 at 1120). The logic now cuts the limit once by an eighth of the word, and the codes that it
+computes on the falling edge after the overrun already take the cut limit, so at most one pulse is lost
+for a drift of up to 12.5 %. The Icarus test passes at the four corners' words and at 333 and 2000.
+
+The drift bench at tt loads the whole circuit through `cal_set` with a word 12 % above the one that its own
+two free DCO periods give, and runs 90 % duty for four periods. On the schematic (commit 516eae0's benches,
+run before the array was drawn): T_DCO 1.936 ns, word 925, one lost pulse, no runt, dead time 0.359 ns,
+pulses of 100.75 ns (the overrun), then 94.22 and 94.23 ns.
