@@ -8,9 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 CROSSINGS := ss_high_cold ff_low_hot sf_low_hot fs_high_cold
 CROSSING_BENCHES := chain line calibration pwm
+CORNERS := tt ss_cold ss_hot ff_cold
 JOBS ?= 8
 
-.PHONY: all check signoff test pwm chain crossings pending clean
+.PHONY: all check signoff test pwm chain crossings first-pulse pending clean
 
 all: build/rivel_cosim.vvp build/rivel_ctrl_tb.vvp $(GDS)
 
@@ -57,9 +58,17 @@ crossings: all
 	$(MAKE) -k -j$(JOBS) $(foreach bench,$(CROSSING_BENCHES),$(addprefix crossing-$(bench)-,$(CROSSINGS)))
 
 crossing-%:
-	signoff sim crossings/rivel.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 \
+	signoff sim records/rivel.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --samples 0 \
 	  -D corner=$(word 2,$(subst -, ,$*)) > build/crossing-$*.log 2>&1; \
 	  status=$$?; cat build/crossing-$*.log; exit $$status
+
+# the whole circuit from enable through a calibration to its first two pulses, at every corner, outside CI
+first-pulse: all
+	$(MAKE) -k -j$(JOBS) $(addprefix first-pulse-,$(CORNERS))
+
+first-pulse-%:
+	signoff sim records/rivel.toml first_pulse --corner $* --samples 0 -D corner=$* \
+	  > build/first-pulse-$*.log 2>&1; status=$$?; cat build/first-pulse-$*.log; exit $$status
 
 clean:
 	rm -rf build

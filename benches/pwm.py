@@ -15,7 +15,8 @@ CALIBRATION_END = 1080e-9
 
 def calibration(env):
     """The DCO with the logic, enabled at 30 ns; cal_done comes at about 1000 ns."""
-    return deck.calibration(env, "pwm bench, calibration of the dco", 30e-9, CALIBRATION_END)
+    _, word = deck.calibration(env, "pwm bench, calibration of the dco", 30e-9, CALIBRATION_END)
+    return word
 
 
 def whole_circuit(env, word):

@@ -94,8 +94,8 @@ whole-circuit runs on the schematic and in a reading of the plan for the drawn c
        released one falling edge after cal_done, together with the first codes from
        the new word. On disable ``pulse_en`` falls one falling edge before ``hold``
        rises.
-     - logic test; first_pulse row (calibration bench, the whole circuit from enable to
-       its first two pulses at every corner)
+     - logic test; first_pulse bench (the whole circuit from enable to its first two
+       pulses at every corner, ``make first-pulse``, outside CI for its run time)
    * - 10
      - The extracted-line rows would be judged on separately extracted tiles, which
        leave out coupling between columns and the array's ends.

@@ -206,10 +206,10 @@ def whole_circuit(env, title, duties, word=None, enable=30e-9):
     return lines
 
 
-def calibration(env, title, enable, end):
-    """A calibration of the DCO alone with the logic, from rst_n and en at duty 50 %.
+def calibration(env, title, enable, end, latch=False, measures=(), saved=()):
+    """A calibration from rst_n and en at duty 50 %: the DCO and the logic, with the latch if asked.
 
-    Returns the word read 10 ns before the end; cal_done must have risen by then.
+    Returns the simulation output and the word read 10 ns before the end; cal_done must have risen.
     """
     lines = preamble(env, title, ramp=True)
     lines += clock()
@@ -218,13 +218,19 @@ def calibration(env, title, enable, end):
     lines += driven("line_idle", steps([(0, 1)]))
     lines += logic(duty_nodes=constant_nodes("duty", 1024, 11), cal_set="d_lo", driven=["free", "pulse_en"])
     lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
-    lines += [line for line in loads() if "q_" not in line]
-    lines += saves(["cal_done"] + WORD_NODES)
-    lines += [".control", tran(end), f"meas tran t_done when v(cal_done)={env['vdd'] / 2:.4g} rise=1"]
+    if latch:
+        lines += ["xlatch clk_ref line_idle pulse_en hold q_hs q_ls vdd 0 latch"]
+        lines += loads()
+    else:
+        lines += [line for line in loads() if "q_" not in line]
+    lines += saves(["cal_done"] + WORD_NODES + list(saved) + (["q_hs", "q_ls"] if latch else []))
+    lines += [".control", tran(end), f"meas tran t_done when v(cal_done)={env['vdd'] / 2:.4g} rise=1", *measures]
     lines += [f"meas tran word{k} find v(cal_word{k}) at={end - 10e-9:.6g}" for k in range(11)]
+    if latch:
+        lines += ["wrdata calibration_outputs.txt v(q_hs) v(q_ls)"]
     lines += [".endc"]
     log = run(env, "calibration", lines)
-    return word_read(env, log, end)
+    return log, word_read(env, log, end)
 
 
 def word_read(env, log, end):

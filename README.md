@@ -23,40 +23,56 @@ unequal rise and fall paths, so that no code change can make a glitch at the lin
 
 ## Results
 
-All figures are from the schematic with estimated wire loads; no block is drawn yet. They come from one run of
-`.ci/run` here on a clean clone of commit 766603c (2026-12-21, 49.3 minutes on 8 cores), which ended in
-SIGNOFF OPEN: every transistor row below is met at every corner, and the open items are the parts not
-built yet, listed in signoff/pending. The datasheet (doc/datasheet.md) gives each corner.
+The delay line and its driving chain are drawn (layout/dcdl.py) and pass DRC in KLayout and Magic and LVS;
+every bench simulates the netlist extracted from the whole array, and the DCO's eight elements as the drawn
+tile. The DCO, the latch and rivel_core stay schematic with estimated wire loads. The figures come from one
+run of `.ci/run` here on a clean clone of commit d034cb8 (2026-12-21), which ended with the array's
+configuration at SIGNOFF PASS and every transistor row and own row of the main configuration met at every
+corner. That run failed on its planted DCO fault, which crashed the line bench instead of moving its span;
+the fault has been replaced since. The datasheet (doc/datasheet.md) gives each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Fine step, line | 50 to 300 ps | 88.5 / 177.6 ps | ff_cold / ss_cold |
-| Fine step at the slow corners (own row) | at least 155 ps | 176.5 ps | ss_hot |
-| Span error, T_DCO against 16 steps | at most 1 LSB | 0.140 LSB | ff_cold |
-| Best-fit INL, 20 mismatch samples | at most 1.5 LSB | 0.105 LSB | tt, sample 1 |
-| Lowest DNL, 20 mismatch samples | at least -1 LSB | -0.165 LSB | tt, sample 1 |
-| On-time error at 10, 50 and 90 % (function_tt at tt: 0.145 ns) | at most 1.5 ns | 0.355 ns | ss_cold |
-| Dead time between q_hs and q_ls | at least 0 | 0.267 ns | ff_cold |
+| Fine step, extracted line | 50 to 300 ps | 103.7 / 209.8 ps | ff_cold / ss_cold |
+| Fine step at the slow corners (own row) | at least 155 ps | 206.3 ps | ss_hot |
+| Fine step at the slow corners (stretch) | at most 200 ps | 209.8 ps, missed | ss_cold |
+| Span error, T_DCO against 16 steps | at most 1 LSB | 0.093 LSB | ss_cold |
+| Best-fit INL, 20 mismatch samples | at most 1.5 LSB | 0.102 LSB | tt, sample 17 |
+| Lowest DNL, 20 mismatch samples | at least -1 LSB | -0.137 LSB | tt, sample 12 |
+| On-time error at 10, 50 and 90 % (function_tt at tt: 0.197 ns) | at most 1.5 ns | 0.352 ns | ss_cold |
+| Dead time between q_hs and q_ls | at least 0 | 0.268 ns | ff_cold |
 | Calibration, enable to cal_done | at most 12 cycles | 10.49 cycles | every corner |
-| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 1.45 counts | tt |
+| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 0.88 counts | ss_cold |
 | Runts across code steps of 1, 15 and a coarse boundary | 0 | 0 | every corner |
-| Coarse 0 to coarse 1 step against one fine step (own row) | at most 1 LSB | 0.098 LSB | ff_cold |
-| Output high under hold at start-up, and during a calibration (own rows) | 0 ns | 0 ns | every corner |
-| Power of DCO, line, chain and latch at 50 % duty, tt | at most 0.8 mW | 0.396 mW | tt |
+| Coarse 0 to coarse 1 step against one fine step (own row) | at most 1 LSB | 0.125 LSB | tt |
+| Output high under hold after the supply ramp, and during a calibration (own rows) | 0 ns | 0 ns | every corner |
+| Lost pulses after a 12 % drift of the word, 90 % duty (own row, tt) | at most 1 | 1 | tt |
+| Line output's excursion over code changes with the line idle (own row) | at most 50 % of VDD | 0.064 % | ff_cold |
+| Power of DCO, line, chain and latch at 50 % duty, tt | at most 0.8 mW | 0.381 mW | tt |
+| Array step, extracted array alone (array configuration) | 50 to 300 ps | 103.9 / 209.8 ps | ff_cold / ss_cold |
 
-The real-number model, the logic's bench and flow, the drawn array and the planted faults are not built yet.
+The whole circuit from enable through a calibration to its first two pulses at 50 % duty was in that run
+too, with a worst on-time error of 0.283 ns (ss_cold); it takes 84 minutes at ff_cold and now runs outside
+CI (`make first-pulse`). The real-number model, the logic's bench and flow, and the last two planted faults
+are not built yet.
 
 ## Use
 
-`make` builds the logic for the benches (Icarus, for ngspice's d_cosim). `make pwm` runs the main job, the
-pwm bench at the typical corner: a calibration of the DCO with the logic, then the whole circuit from that
-word at 10, 50 and 90 % duty. `make test` is what CI runs: the product tests, then `signoff run` on each
-configuration in signoff/, then the list of open items.
+`make` builds the logic for the benches (Icarus, for ngspice's d_cosim) and the drawn array (build/gds/, from
+layout/dcdl.py with the klayout module of `$PYTHON_EXE`). `make pwm` runs the main job, the pwm bench at the
+typical corner: a calibration of the DCO with the logic, then the whole circuit from that word at 10, 50
+and 90 % duty. `make test` is what CI runs: the product tests, then `signoff run` on each configuration in
+signoff/ (rivel.toml for the whole IP, dcdl.toml for the drawn array), then the list of open items.
+
+Two longer records run outside CI. `make chain` steps the driving chain through all 240 ordered pairs of
+fine codes at every corner. `make crossings` runs the chain, line, calibration and pwm benches at the
+crossings of the supply, temperature and process ranges (crossings/rivel.toml). Their results are kept in
+doc/design_notes.md.
 
 The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Icarus
-Verilog 13, Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS
-from `signoff run` is signed off. Rows and parts that are not met or not built yet stand in
-signoff/pending, which CI prints.
+Verilog 13, Python 3 with pytest, the klayout Python module, and the sky130A PDK under `$PDK_ROOT`. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off. Rows and parts that are not met or not built
+yet stand in signoff/pending, which CI prints.
 
 ## Files
 
@@ -64,9 +80,11 @@ signoff/pending, which CI prints.
 |---|---|
 | cells/ | Transistor-level blocks: delay_element, control_element, dcdl, dco, latch, rivel_core |
 | rtl/ | rivel_ctrl (calibration, duty scaling, coarse counter) and its package |
-| benches/ | The signoff benches (line, calibration, pwm, codestep) and the d_cosim wrapper of the logic |
-| rivel/ | Deck building and the product measurements: INL extractor, glitch detector, on-time |
-| tests/ | Tests of the measurements and an Icarus test of the logic |
-| signoff/ | The locked limits, the project's configuration and the pending list |
+| layout/ | dcdl.py, the klayout.db script that draws the delay tile, the control tile, the input and end tiles and the array |
+| benches/ | The signoff benches (line, array, calibration, pwm, codestep, drift, chain) and the d_cosim wrapper of the logic |
+| rivel/ | Deck building, the line sweep and the product measurements: INL extractor, glitch detector, on-time, lost pulses, race margins |
+| tests/ | Tests of the measurements, an Icarus test of the logic, and the planted faults (tests/faults/) |
+| signoff/ | The locked limits, the two configurations and the pending list |
+| crossings/ | The configuration of the crossing corners, run by `make crossings` |
 | doc/ | Datasheet with its plots, design notes and the design review |
-| tools/ | plots.py, which draws the datasheet's plots from a signoff run's folders (needs matplotlib) |
+| tools/ | plots.py, which draws the datasheet's plots from a signoff run's folders (needs matplotlib), and layout_png.py, which draws the layout pictures from the GDS |

@@ -64,27 +64,50 @@ later pulse ends inside its period. The limit returns only at the next calibrati
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads; no block is drawn yet. They come from
-one run of `.ci/run` here on a clean clone of commit 766603c (2026-12-21), whose `signoff run` printed each
-bench run's figures; every transistor row of the specification and every own row was met at every corner.
+The delay line and its driving chain are simulated as extracted from their drawn array, and the DCO's
+eight elements as the drawn delay tile; the DCO's other devices, the latch and rivel_core are schematic with
+estimated wire loads. The figures below come from one run of `.ci/run` here on a clean clone of commit
+d034cb8 (2026-12-21), whose `signoff run` printed each bench run's figures. Every transistor row of the
+specification and every own row was met at every corner. In that run the calibration rows came from the
+whole circuit run from enable to its first two pulses (now the first_pulse bench, outside CI).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Fine step t_R (50 to 300 ps; own row: at least 155 ps at ss) | 120.1 ps | 177.6 ps | 176.5 ps | 88.5 ps |
-| Span error, T_DCO against 16 t_R (1 LSB) | 0.112 LSB | 0.070 LSB | 0.070 LSB | 0.140 LSB |
-| DCO period T_DCO | 1.935 ns | 2.854 ns | 2.837 ns | 1.429 ns |
-| Best-fit INL, nominal (1.5 LSB) | 0.040 LSB | 0.051 LSB | 0.037 LSB | 0.049 LSB |
-| Lowest DNL, nominal (above -1 LSB) | -0.065 LSB | -0.069 LSB | -0.053 LSB | -0.079 LSB |
-| On-time error at 10, 50 and 90 % (1.5 ns) | 0.145 ns | 0.355 ns | 0.067 ns | 0.085 ns |
-| On-times for 10, 50 and 90 ns | 9.988 / 50.061 / 90.136 ns | 10.028 / 50.192 / 90.346 ns | 9.952 / 50.007 / 90.057 ns | 9.925 / 49.931 / 89.989 ns |
-| Dead time between q_hs and q_ls (at least 0) | 0.360 ns | 0.526 ns | 0.516 ns | 0.267 ns |
-| Time high under hold at start-up (0) | 0 ns | 0 ns | 0 ns | 0 ns |
+| Fine step t_R, extracted line (50 to 300 ps; own row: at least 155 ps at ss; stretch: at most 200 ps at ss) | 140.7 ps | 209.8 ps | 206.3 ps | 103.7 ps |
+| Fine step of the extracted array alone (50 to 300 ps) | 141.3 ps | 209.8 ps | 207.1 ps | 103.9 ps |
+| Span error, T_DCO against 16 t_R (1 LSB) | 0.024 LSB | 0.093 LSB | 0.056 LSB | 0.057 LSB |
+| DCO period T_DCO | 2.249 ns | 3.338 ns | 3.289 ns | 1.665 ns |
+| Best-fit INL, nominal (1.5 LSB) | 0.044 LSB | 0.048 LSB | 0.054 LSB | 0.039 LSB |
+| Lowest DNL, nominal (above -1 LSB) | -0.069 LSB | -0.075 LSB | -0.060 LSB | -0.073 LSB |
+| On-time error at 10, 50 and 90 % (1.5 ns) | 0.197 ns | 0.352 ns | 0.253 ns | 0.106 ns |
+| On-times for 10, 50 and 90 ns | 10.029 / 50.109 / 90.187 ns | 10.220 / 50.289 / 90.342 ns | 10.263 / 50.211 / 90.142 ns | 9.988 / 50.044 / 90.097 ns |
+| Dead time between q_hs and q_ls (at least 0) | 0.360 ns | 0.526 ns | 0.516 ns | 0.268 ns |
+| Time high under hold after the supply ramp (0) | 0 ns | 0 ns | 0 ns | 0 ns |
+| Highest output during the supply ramp (no row) | 0.387 V | 0.461 V | 0.377 V | 0.405 V |
 | Calibration cycles (12) | 10.49 | 10.49 | 10.49 | 10.49 |
-| Calibration word; error against 16 T_CLK / T_DCO (2 counts) | 828; 1.45 | 562; 1.23 | 564; 0.44 | 1120; 0.10 |
-| Time high during a calibration, latch present (0) | 0 ns | 0 ns | 0 ns | 0 ns |
+| Calibration word; error against 16 T_CLK / T_DCO (2 counts) | 712; 0.69 | 480; 0.88 | 486; 0.06 | 962; 0.87 |
+| Time high during a calibration (0) | 0 ns | 0 ns | 0 ns | 0 ns |
+| First two pulses after a calibration, error at 50 % (first_pulse, outside CI; 1.5 ns) | 0.106 ns | 0.283 ns | 0.194 ns | 0.051 ns |
 | Runts across code steps of 15, a coarse boundary and 1 (0) | 0 | 0 | 0 | 0 |
-| Coarse 0 to coarse 1 step against one fine step (1 LSB) | 0.048 LSB | 0.062 LSB | 0.032 LSB | 0.098 LSB |
-| Power at 50 % duty (0.8 mW) | 0.396 mW | | | |
+| Coarse 0 to coarse 1 step against one fine step (1 LSB) | 0.125 LSB | 0.089 LSB | 0.065 LSB | 0.107 LSB |
+| Line output's excursion over code changes, line idle (50 % of VDD) | 0.055 % | 0.060 % | 0.051 % | 0.064 % |
+| Least race margin of the thesis's cases (4.4.6) to (4.4.9) | 123.2 ps | 175.4 ps | 166.6 ps | 89.0 ps |
+| Power at 50 % duty (0.8 mW) | 0.381 mW | | | |
+
+Drift at tt (word 797, 12 % above the 712 that the free DCO gives, 90 % duty, four periods): one lost pulse
+(at most 1), no runt, dead time 0.360 ns, pulses of 100.85 ns (the overrun), then 93.69 and 93.68 ns.
+
+Mismatch, 20 samples at tt with the signoff's fixed seeds, the array alone: best-fit INL 0.042 to 0.102 LSB
+(stretch row 1 LSB), lowest DNL -0.137 to -0.041 LSB.
+
+The array (layout/dcdl.py) is 168.4 x 10.9 um, 16 columns of 9.20 um, with 653 fF of wiring. Its wiring and
+the extracted step against the schematic's are in the design notes (Layout).
+
+![The drawn array: input tile, 16 columns, end tile](dcdl_layout.png)
+
+![The input tile and the first two columns: control tiles below, delay tiles above](dcdl_column.png)
+
+The two layout pictures are drawn from the GDS by tools/layout_png.py.
 
 ![Line delay and INL at the four corners](line_delay.png)
 
@@ -93,14 +116,11 @@ bench run's figures; every transistor row of the specification and every own row
 The two plots are drawn by tools/plots.py from the run folders of the same run (the line bench at each
 corner, nominal devices, and the pwm bench at tt).
 
-Mismatch, 20 samples at tt with the signoff's fixed seeds: best-fit INL 0.046 to 0.105 LSB, lowest DNL
--0.165 to -0.066 LSB, step 118.9 to 121.2 ps, span error 0.03 to 0.41 LSB.
-
 On-time, dead-time and power figures come from the pwm bench: the DCO calibrated with the logic, then the
-whole circuit from that word at 10, 50 and 90 % duty. The calibration figures and the outputs during a
-calibration come from the calibration bench, which carries the latch with its gate-driver loads and makes
-the enable just after a reference edge, the slowest case for the synchroniser. The codestep bench runs four
-periods at on_steps 0, 15, 16 and 17 with a word of 2047, the first at coarse 0.
-
-The delay line with its driving chain was also run on its own block bench outside the project, over all 240
-ordered code changes at each corner: the line output never fell below 0.9999 VDD (doc/design_notes.md).
+whole circuit from that word at 10, 50 and 90 % duty. The calibration bench carries the DCO, the latch with
+its gate-driver loads and the logic, and makes the enable just after a reference edge, the slowest case for
+the synchroniser; the first_pulse bench (`make first-pulse`) runs the same calibration on the whole circuit
+and goes on to the first two pulses. The codestep bench runs four periods at on_steps 0, 15, 16 and 17 with a
+word of 2047, the first at coarse 0. The chain bench steps each code up and down by 1 and by 15 with the line
+idle; `make chain` runs all 240 ordered code changes at every corner. Figures at the crossings of the supply,
+temperature and process ranges are in the design notes (Crossings).

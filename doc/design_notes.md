@@ -128,6 +128,22 @@ every capacitor on the net summed from the extracted array (`signoff extract sig
 Every column's fwd, out, x2, x3, s and t agree within 0.1 %; the last return node (out16, at the end tile)
 is 0.8 % above a middle one, and in0 equals a middle fwd.
 
+The line on the extracted array against the schematic with estimated wire loads (line bench; schematic:
+run of `.ci/run` on a clean clone of commit 766603c; extracted: the same on commit d034cb8):
+
+| Corner | t_R schematic (ps) | t_R extracted (ps) | T_DCO extracted (ns) | Span error extracted (LSB) |
+|---|---|---|---|---|
+| tt | 120.1 | 140.7 | 2.249 | 0.024 |
+| ss_cold | 177.6 | 209.8 | 3.338 | 0.093 |
+| ss_hot | 176.5 | 206.3 | 3.289 | 0.056 |
+| ff_cold | 88.5 | 103.7 | 1.665 | 0.057 |
+
+The extracted step is 17 % above the schematic's at every corner. The resolution row (50 to 300 ps) and the
+slow-corner row (at least 155 ps) hold, but the stretch row of 200 ps at the slow corners is missed by 6 to
+10 ps. Each fF taken off a forward or return node gains about 12 ps there, so the stretch row needs about
+0.8 fF less on each, which the 9.20 um column cannot give: a narrower column needs the flip-flops of two
+columns stacked in one control tile, so that a delay tile is half as wide.
+
 Failures met:
 - The first delay tile put its VSS contacts 0.115 um above its bottom edge, on the rail it shares with the
   control tile's upper row, where the kit cells' rail contacts sit. The abutted array failed ct.1, ct.2,
@@ -234,6 +250,29 @@ at a time, and of `signoff sim signoff/dcdl.toml array --corner tt`. The sample'
 array bench, whose deck is the same. The 20 samples of the inl and dnl rows now take about 72 minutes of
 run time in place of about 160.
 
+Whole-circuit decks, measured with ngspice's rusage on a 30 ns start of the drift bench's deck at tt
+(schematic, commit 516eae0's benches): 111 s of subcircuit and parameter expansion and 35 s of parsing
+before the first time point, because every kit transistor is a subcircuit with its own parameter
+expressions, then 58 s of transient (1418 time points, 6346 iterations, 10254 equations, 36 s of it in
+device loads). Once the ring runs, the whole circuit costs about 3 s a nanosecond at tt, the DCO alone with
+its logic about 0.5 s, in proportion to the device count: bypass skips the idle devices of the array in
+the later iterations of a time point but never in the first, and their stamps are loaded every time. A
+relative tolerance of 2e-3 or trtol 2 ran the DCO alone 1.4 times faster but moved its period by 1.6 %
+and 1.5 % against trtol 1 (more than the 1 % allowed), and Gear integration was slower. The whole-circuit
+calibration bench, whose ring runs eight reference periods, is the longest run: 56 minutes at tt on the
+schematic with ten other runs sharing the machine.
+
+The first run of `.ci/run` with the drawn array (clean clone of commit d034cb8, 116 minutes on 8 cores, with
+`make crossings` at a lower priority for its last hour) spent its time as follows. The array's
+configuration took 5 minutes (DRC, LVS and extraction 24 s, the array bench at four corners 322 s). In the
+main configuration signoff started the 24 line runs first (9 to 12 minutes nominal, about 4 minutes a
+sample, 17 minutes in all), then the pwm runs (15 to 34 minutes), the calibration runs, the codestep runs (7
+to 10 minutes), the drift run (23 minutes) and the chain runs (4 to 5 minutes). The calibration bench, then
+the whole circuit from enable to the first pulses, took 35 to 54 minutes at tt and the slow corners and
+84 minutes at ff_cold, whose faster ring takes more time points, and set the run's length; the planted
+fault's four line runs then took 10 minutes. That bench now runs outside CI as first_pulse (`make
+first-pulse`), and CI's calibration bench runs the DCO, the latch and the logic as before.
+
 ## Offset of the reset path
 
 K_OFF in the logic was first 24 steps, set from the plan's estimate (16 steps for the first DCO period and 20 to 28
@@ -303,3 +342,38 @@ The drift bench at tt loads the whole circuit through `cal_set` with a word 12 %
 two free DCO periods give, and runs 90 % duty for four periods. On the schematic (commit 516eae0's benches,
 run before the array was drawn): T_DCO 1.936 ns, word 925, one lost pulse, no runt, dead time 0.359 ns,
 pulses of 100.75 ns (the overrun), then 94.22 and 94.23 ns.
+
+## Calibration through the first pulses
+
+The first_pulse bench runs the whole circuit (rivel_core with its logic and loads, the array extracted)
+from a ramped supply, `rst_n` and `en` at 51 ns, through a calibration to the first two pulses at 50 % duty.
+Its run of `.ci/run` on a clean clone of commit d034cb8, where it was still the calibration bench:
+
+| Corner | Cycles to cal_done | Word; error against 16 T_CLK / T_DCO (counts) | Time high before hold falls | First two pulses for 50 ns (ns) | Worst error (ns) |
+|---|---|---|---|---|---|
+| tt | 10.49 | 712; 0.69 | 0 | 50.106, 50.085 | 0.106 |
+| ss_cold | 10.49 | 480; 0.88 | 0 | 50.262, 50.283 | 0.283 |
+| ss_hot | 10.49 | 486; 0.06 | 0 | 50.182, 50.194 | 0.194 |
+| ff_cold | 10.49 | 962; 0.87 | 0 | 50.039, 50.051 | 0.051 |
+
+The first pulse after a calibration has the on-time of later ones: the pwm bench, which starts from a
+word loaded through `cal_set`, measured 50.109, 50.289, 50.211 and 50.044 ns at 50 % in the same run.
+
+## Crossings
+
+`make crossings` runs the chain, line, calibration and pwm benches of the configuration records/rivel.toml
+at four crossings of the specification's ranges. The runs below are of commit 6ba8647's benches on the drawn
+array, outside CI (the calibration bench of that commit is now the first_pulse bench):
+
+| Crossing | t_R (ps) | Span (LSB) | INL; lowest DNL (LSB) | Chain excursion (% VDD); least margin (ps) | On-time error (ns); dead time (ns) | Power (mW) |
+|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 136.1 | 0.026 | 0.049; -0.082 | 0.056; 110.5 | 0.135; 0.349 | 0.487 |
+| ff, 1.62 V, 85 C | 146.4 | 0.023 | 0.026; -0.040 | 0.054; 131.7 | 0.107; 0.371 | 0.314 |
+| sf, 1.62 V, 85 C | 171.9 | 0.015 | 0.050; -0.077 | 0.065; 158.7 | 0.087; 0.447 | 0.269 |
+| fs, 1.98 V, -40 C | 114.6 | 0.005 | 0.062; -0.068 | 0.051; 93.0 | 0.209; 0.289 | 0.525 |
+
+Every row of the specification holds at the crossings. The own row of at least 155 ps at the slow corners
+reads 136.1 ps at ss with the high supply, where it does not apply: the flow's slow-corner clock of 16 x
+155 ps is for the logic's slow library at the low supply, and at 1.98 V the logic is faster in the same
+proportion. The whole circuit from enable to the first pulses at sf, 1.62 V, 85 C gave 10.49 cycles, word
+582 (error 0.05 counts), no output high before `hold` fell, and first pulses of 50.074 and 50.080 ns.
