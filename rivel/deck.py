@@ -264,6 +264,11 @@ def run(env, name, lines):
         sys.exit(f"{COSIM} is missing: run make first")
     if not link.exists():
         link.symlink_to(COSIM)
+    if ".control" not in lines:
+        sys.exit(f"{name}: the deck has no control section")
+    # one thread a run, whatever start-up file ngspice finds
+    start = lines.index(".control") + 1
+    lines = lines[:start] + ["set num_threads=1"] + lines[start:]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

@@ -29,7 +29,7 @@ tile. The DCO, the latch and rivel_core stay schematic with estimated wire loads
 run of `.ci/run` here on a clean clone of commit d034cb8 (2026-12-21), which ended with the array's
 configuration at SIGNOFF PASS and every transistor row and own row of the main configuration met at every
 corner. That run failed on its planted DCO fault, which crashed the line bench instead of moving its span;
-the fault has been replaced since. The datasheet (doc/datasheet.md) gives each corner.
+the fault has been replaced since (design notes, Planted faults). The datasheet (doc/datasheet.md) gives each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

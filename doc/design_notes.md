@@ -377,3 +377,18 @@ reads 136.1 ps at ss with the high supply, where it does not apply: the flow's s
 155 ps is for the logic's slow library at the low supply, and at 1.98 V the logic is faster in the same
 proportion. The whole circuit from enable to the first pulses at sf, 1.62 V, 85 C gave 10.49 cycles, word
 582 (error 0.05 counts), no output high before `hold` fell, and first pulses of 50.074 and 50.080 ns.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project.
+- s_via (signoff/dcdl.toml): the via that takes s from the state gate's met1 lane up to its met2 riser is
+  left out of the control tile, so every column's s is open. LVS of the array catches it (the run of commit
+  d034cb8: faults 1 of 1 passed).
+- dco_tap (signoff/rivel.toml): the DCO ring is closed at code 6 instead of code 5, two NAND delays longer
+  on each half period, so T_DCO is about 18 steps. A patched copy of commit f54d128 gave a span error of
+  1.96 LSB at tt against the limit of 1 LSB (`signoff sim signoff/rivel.toml line --corner tt`).
+
+Failures met: the first dco_tap closed the ring at code 3. The ring was then two steps short, the line
+bench's restart window (4.65 measured DCO periods) became shorter than the line's activity at the highest
+codes, and the bench stopped with an error at every corner in the run of commit d034cb8. A crash is no
+catch, so the fault now makes the ring longer, which the window follows.
