@@ -375,8 +375,10 @@ array, outside CI (the calibration bench of that commit is now the first_pulse b
 Every row of the specification holds at the crossings. The own row of at least 155 ps at the slow corners
 reads 136.1 ps at ss with the high supply, where it does not apply: the flow's slow-corner clock of 16 x
 155 ps is for the logic's slow library at the low supply, and at 1.98 V the logic is faster in the same
-proportion. The whole circuit from enable to the first pulses at sf, 1.62 V, 85 C gave 10.49 cycles, word
-582 (error 0.05 counts), no output high before `hold` fell, and first pulses of 50.074 and 50.080 ns.
+proportion. The whole circuit from enable to the first pulses gave 10.49 cycles, no output high before
+`hold` fell, word 582 (error 0.05 counts) and first pulses of 50.074 and 50.080 ns at sf, 1.62 V, 85 C, and
+word 684 (error 0.11 counts) and first pulses of 50.019 and 50.01 ns at ff, 1.62 V, 85 C. Its runs at ss,
+1.98 V, -40 C and fs, 1.98 V, -40 C were stopped unfinished after 85 minutes to free the machine.
 
 ## Planted faults
 
