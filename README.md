@@ -29,7 +29,9 @@ tile. The DCO, the latch and rivel_core stay schematic with estimated wire loads
 run of `.ci/run` here on a clean clone of commit d034cb8 (2026-12-21), which ended with the array's
 configuration at SIGNOFF PASS and every transistor row and own row of the main configuration met at every
 corner. That run failed on its planted DCO fault, which crashed the line bench instead of moving its span;
-the fault has been replaced since (design notes, Planted faults). The datasheet (doc/datasheet.md) gives each corner.
+the fault has been replaced since (design notes, Planted faults). The calibration rows come from the run
+of commit f54d128, whose calibration bench runs the DCO, the latch and the logic; its other figures equal
+those of d034cb8. The datasheet (doc/datasheet.md) gives each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -42,7 +44,7 @@ the fault has been replaced since (design notes, Planted faults). The datasheet 
 | On-time error at 10, 50 and 90 % (function_tt at tt: 0.197 ns) | at most 1.5 ns | 0.352 ns | ss_cold |
 | Dead time between q_hs and q_ls | at least 0 | 0.268 ns | ff_cold |
 | Calibration, enable to cal_done | at most 12 cycles | 10.49 cycles | every corner |
-| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 0.88 counts | ss_cold |
+| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 1.52 counts | ss_hot |
 | Runts across code steps of 1, 15 and a coarse boundary | 0 | 0 | every corner |
 | Coarse 0 to coarse 1 step against one fine step (own row) | at most 1 LSB | 0.125 LSB | tt |
 | Output high under hold after the supply ramp, and during a calibration (own rows) | 0 ns | 0 ns | every corner |

@@ -68,8 +68,10 @@ The delay line and its driving chain are simulated as extracted from their drawn
 eight elements as the drawn delay tile; the DCO's other devices, the latch and rivel_core are schematic with
 estimated wire loads. The figures below come from one run of `.ci/run` here on a clean clone of commit
 d034cb8 (2026-12-21), whose `signoff run` printed each bench run's figures. Every transistor row of the
-specification and every own row was met at every corner. In that run the calibration rows came from the
-whole circuit run from enable to its first two pulses (now the first_pulse bench, outside CI).
+specification and every own row was met at every corner. The calibration rows come from the run of commit
+f54d128, whose calibration bench runs the DCO, the latch and the logic (its other figures equal those of
+d034cb8); the first-pulse row comes from the run of d034cb8, where the calibration bench was the whole
+circuit from enable to its first two pulses (now the first_pulse bench, outside CI).
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -85,7 +87,7 @@ whole circuit run from enable to its first two pulses (now the first_pulse bench
 | Time high under hold after the supply ramp (0) | 0 ns | 0 ns | 0 ns | 0 ns |
 | Highest output during the supply ramp (no row) | 0.387 V | 0.461 V | 0.377 V | 0.405 V |
 | Calibration cycles (12) | 10.49 | 10.49 | 10.49 | 10.49 |
-| Calibration word; error against 16 T_CLK / T_DCO (2 counts) | 712; 0.69 | 480; 0.88 | 486; 0.06 | 962; 0.87 |
+| Calibration word; error against 16 T_CLK / T_DCO (2 counts) | 712; 0.40 | 480; 0.94 | 488; 1.52 | 962; 1.20 |
 | Time high during a calibration (0) | 0 ns | 0 ns | 0 ns | 0 ns |
 | First two pulses after a calibration, error at 50 % (first_pulse, outside CI; 1.5 ns) | 0.106 ns | 0.283 ns | 0.194 ns | 0.051 ns |
 | Runts across code steps of 15, a coarse boundary and 1 (0) | 0 | 0 | 0 | 0 |
