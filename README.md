@@ -30,8 +30,9 @@ run of `.ci/run` here on a clean clone of commit d034cb8 (2026-12-21), which end
 configuration at SIGNOFF PASS and every transistor row and own row of the main configuration met at every
 corner. That run failed on its planted DCO fault, which crashed the line bench instead of moving its span;
 the fault has been replaced since (design notes, Planted faults). The calibration rows come from the run
-of commit f54d128, whose calibration bench runs the DCO, the latch and the logic; its other figures equal
-those of d034cb8. The datasheet (doc/datasheet.md) gives each corner.
+of commit f54d128 (69.7 minutes, exit 0, the array's configuration at SIGNOFF PASS and the main one at
+SIGNOFF OPEN on the rows not built yet, both planted faults caught), whose calibration bench runs the DCO,
+the latch and the logic; its other figures equal those of d034cb8. The datasheet (doc/datasheet.md) gives each corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
