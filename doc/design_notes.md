@@ -273,8 +273,8 @@ the whole circuit from enable to the first pulses, took 35 to 54 minutes at tt a
 fault's four line runs then took 10 minutes. That bench now runs outside CI as first_pulse (`make
 first-pulse`), and CI's calibration bench runs the DCO, the latch and the logic as before. The next run of
 `.ci/run` (clean clone of commit f54d128) took 69.7 minutes: the array's configuration 5, the main one's
-runs 54.5 (the line runs 20 with other runs sharing the machine, the calibration bench 8 to 15, the pwm
-bench 17 to 34, the drift bench 23), the planted DCO fault 10. It is still over the 40 minutes allowed; the
+runs 54.5 (the line runs 20 with other runs sharing the machine, the calibration bench 8 to 22, the pwm
+bench 17 to 34, the drift bench 19), the planted DCO fault 10. It is still over the 40 minutes allowed; the
 pwm bench at ff_cold, with its own calibration of the DCO, is now the longest run.
 
 ## Offset of the reset path
