@@ -14,9 +14,6 @@ DUTY = 1024
 # two sets are the rising edges at 1250 and 1350 ns
 FIRST_SETS = [1250e-9, 1350e-9]
 END = 1420e-9
-# the ring runs free from the rising edge at 250 ns for eight periods; 200 of its periods from 300 ns
-# fit inside that window at every corner
-WINDOW_OPEN = 300e-9
 
 
 def main():
@@ -26,10 +23,8 @@ def main():
         *deck.saves(["en", "clk_dco", "cal_done", "hold", "q_hs", "q_ls"] + deck.WORD_NODES),
         ".control",
         deck.tran(END),
-        f"meas tran t_en when v(en)={env['vdd'] / 2:.4g} rise=1",
         f"meas tran t_done when v(cal_done)={env['vdd'] / 2:.4g} rise=1",
-        f"meas tran t_start when v(clk_dco)={env['vdd'] / 2:.4g} rise=1 td={WINDOW_OPEN:.6g}",
-        f"meas tran t_stop when v(clk_dco)={env['vdd'] / 2:.4g} rise=201 td={WINDOW_OPEN:.6g}",
+        *deck.window_measures(env["vdd"]),
         f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
         *[f"meas tran word{k} find v(cal_word{k}) at={FIRST_SETS[0]:.6g}" for k in range(11)],
         "wrdata first_pulse_outputs.txt v(q_hs) v(q_ls)",
@@ -37,31 +32,20 @@ def main():
     ]
     log = deck.run(env, "first_pulse", lines)
     word = deck.word_read(env, log, FIRST_SETS[0] + 10e-9)
-    t_dco = (deck.measured(log, "t_stop") - deck.measured(log, "t_start")) / 200
-    expected = 16 * deck.T_CLK / t_dco
-    t_done = deck.measured(log, "t_done")
     release = deck.measured(log, "t_release")
-    cycles = (t_done - deck.measured(log, "t_en")) / deck.T_CLK
     if not FIRST_SETS[0] - deck.T_CLK < release < FIRST_SETS[0]:
         sys.exit(f"first_pulse: hold fell at {release * 1e9:.1f} ns, not in the period before the first set")
     try:
-        time, (q_hs, q_ls) = measure.read_table(env["dir"] / "first_pulse_outputs.txt", 2)
-        vdd = env["vdd"]
-        high = measure.time_high(time, [q_hs, q_ls], vdd / 10, deck.SUPPLY_RAMP[1], release)
-        ramp_peak = measure.peak(time, [q_hs, q_ls], 0.0, deck.SUPPLY_RAMP[1])
-        widths = measure.on_times(time, q_hs, vdd / 2, FIRST_SETS, deck.T_CLK)
+        outputs = measure.read_table(env["dir"] / "first_pulse_outputs.txt", 2)
+        figures = deck.calibration_figures(env, log, word, outputs, release)
+        time, (q_hs, _) = outputs
+        widths = measure.on_times(time, q_hs, env["vdd"] / 2, FIRST_SETS, deck.T_CLK)
         error, _ = measure.worst_error(widths, [DUTY / 2048 * deck.T_CLK] * len(widths))
     except measure.MeasureError as error_text:
         sys.exit(f"first_pulse: {error_text}")
-    print(f"cal_cycles = {cycles:.4g}")
-    print(f"cal_word = {word}")
-    print(f"cal_word_expected = {expected:.5g}")
-    print(f"cal_word_error = {abs(word - expected):.4g}")
-    print(f"cal_high_ns = {high * 1e9:.4g}")
-    print(f"ramp_output_peak_v = {ramp_peak:.3g}")
-    print(f"first_pulse_error_ns = {error * 1e9:.4g}")
-    for k, width in enumerate(widths):
-        print(f"first_pulse_{k + 1}_ns = {width * 1e9:.5g}")
+    figures.append(("first_pulse_error_ns", f"{error * 1e9:.4g}"))
+    figures += [(f"first_pulse_{k + 1}_ns", f"{width * 1e9:.5g}") for k, width in enumerate(widths)]
+    deck.report(figures)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from rivel import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["cells/dcdl.spice", "cells/dco.spice", "cells/rivel_core.spice"]
 COSIM = ROOT / "build" / "rivel_cosim.vvp"
@@ -233,6 +235,46 @@ def calibration(env, title, enable, end, latch=False, measures=(), saved=()):
     return log, word_read(env, log, end)
 
 
+# the ring runs free from the rising edge at 250 ns for eight periods; 200 of its periods from 300 ns
+# fit inside that window at every corner
+WINDOW_OPEN = 300e-9
+WINDOW_PERIODS = 200
+
+
+def window_measures(vdd):
+    """Measures of the enable and of the ring's period inside the calibration window."""
+    half = f"{vdd / 2:.4g}"
+    return [
+        f"meas tran t_en when v(en)={half} rise=1",
+        f"meas tran t_start when v(clk_dco)={half} rise=1 td={WINDOW_OPEN:.6g}",
+        f"meas tran t_stop when v(clk_dco)={half} rise={WINDOW_PERIODS + 1} td={WINDOW_OPEN:.6g}",
+    ]
+
+
+def calibration_figures(env, log, word, outputs, high_until):
+    """The figures of a calibration: its cycles, its word against 16 T_CLK / T_DCO from the same run,
+    and the outputs (time, [q_hs, q_ls]) held low from the end of the supply ramp to high_until."""
+    time, waves = outputs
+    t_dco = (measured(log, "t_stop") - measured(log, "t_start")) / WINDOW_PERIODS
+    expected = 16 * T_CLK / t_dco
+    cycles = (measured(log, "t_done") - measured(log, "t_en")) / T_CLK
+    high = measure.time_high(time, waves, env["vdd"] / 10, SUPPLY_RAMP[1], high_until)
+    return [
+        ("cal_cycles", f"{cycles:.4g}"),
+        ("cal_word", f"{word}"),
+        ("cal_word_expected", f"{expected:.5g}"),
+        ("cal_word_error", f"{abs(word - expected):.4g}"),
+        ("cal_high_ns", f"{high * 1e9:.4g}"),
+        ("ramp_output_peak_v", f"{measure.peak(time, waves, 0.0, SUPPLY_RAMP[1]):.3g}"),
+    ]
+
+
+def report(figures):
+    """Prints (name, text) pairs as the 'name = value' lines that signoff reads."""
+    for name, text in figures:
+        print(f"{name} = {text}")
+
+
 def word_read(env, log, end):
     """The calibration word that the deck measured 10 ns before its end, after cal_done."""
     if measured(log, "t_done") > end - 10e-9:
@@ -271,7 +313,11 @@ def run(env, name, lines):
     lines = lines[:start] + ["set num_threads=1"] + lines[start:]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    # malloc backs the 1.3 GB of per-device model data with huge pages: 7 % less run time with 8 runs
+    # sharing the machine, and the same time points and figures (doc/design_notes.md, simulation time)
+    tunables = ":".join(filter(None, [os.environ.get("GLIBC_TUNABLES"), "glibc.malloc.hugetlb=1"]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "GLIBC_TUNABLES": tunables})
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "fatal" in result.stdout.lower():
         sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
