@@ -11,9 +11,9 @@ CROSSING_BENCHES := chain line calibration pwm
 CORNERS := tt ss_cold ss_hot ff_cold
 JOBS ?= 8
 
-.PHONY: all check signoff test pwm chain crossings first-pulse pending clean
+.PHONY: all check signoff test pwm logic chain crossings first-pulse pending clean
 
-all: build/rivel_cosim.vvp build/rivel_ctrl_tb.vvp $(GDS)
+all: build/rivel_cosim.vvp $(GDS)
 
 build:
 	mkdir -p build
@@ -21,16 +21,11 @@ build:
 build/rivel_cosim.vvp: $(RTL) benches/rivel_cosim.sv | build
 	$(IVERILOG) -o $@ $^
 
-build/rivel_ctrl_tb.vvp: $(RTL) tests/rtl/rivel_ctrl_tb.sv | build
-	$(IVERILOG) -o $@ $^
-
 $(GDS) &: layout/dcdl.py
 	$(PYTHON_EXE) layout/dcdl.py build/gds
 
 check: all
 	$(PYTHON) -m pytest -q tests
-	vvp -n build/rivel_ctrl_tb.vvp | tee build/rivel_ctrl_tb.log
-	grep -q '^[0-9]* passed, 0 failed$$' build/rivel_ctrl_tb.log
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
@@ -47,6 +42,10 @@ test: check signoff
 
 pwm: all
 	signoff sim signoff/rivel.toml pwm --corner tt
+
+# the logic around the real-number model in Icarus, with its reset test
+logic:
+	signoff sim signoff/rivel.toml logic
 
 # every ordered pair of fine codes at every corner, outside CI
 chain: all

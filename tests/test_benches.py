@@ -15,6 +15,8 @@ def test_every_kit_cell_of_the_circuit_is_listed_for_each_bench():
     used = kit_cells(list((ROOT / "cells").glob("*.spice")) + [ROOT / "rivel" / "deck.py"])
     used |= kit_cells((ROOT / "benches").glob("*.py"))
     for bench in config["bench"]:
+        if "no_corners" in bench and "cell" not in bench:
+            continue
         listed = set(bench["cell"])
         assert used <= listed, f"{bench['name']} lacks {sorted(used - listed)}"
 
