@@ -716,10 +716,8 @@ module logic_tb;
   end
 
   // drift of 1 to 11 % at the typical corner's word, at 90 % duty and at the top code
-  // listed misses: the edge finds the ring still stopping after its line output, the start keeps it
-  // running without a new load of the coarse counter, and q_hs stays high until the counter wraps
   function automatic bit listed_miss(input int percent, input int duty);
-    return duty == 2047 && (percent == 3 || percent == 4) || duty == 1843 && percent >= 8 && percent <= 10;
+    return 1'b0;
   endfunction
 
   for (genvar percent = 1; percent <= 11; percent++) begin : drift_sweep

@@ -60,8 +60,12 @@ module rivel_ctrl #(
     else run_rise_sync <= run;
 
   // one cut of an eighth of the word after an overrun, so a drift of up to 12 % loses only the
-  // pulse that found the ring running; the codes of the next period already take the cut limit
-  assign overrun    = run_rise_sync && state == ACTIVE;
+  // pulse that found the ring running; the codes of the next period already take the cut limit.
+  // the pulse that the edge after a cut finds running was started under the old limit, so that
+  // overrun takes no second cut
+  logic just_cut;
+
+  assign overrun    = run_rise_sync && state == ACTIVE && !just_cut;
   assign cut_limit  = limit > (cal_word >> 3) + 11'(K_OFF + 16) ? limit - (cal_word >> 3) : 11'(K_OFF + 16);
   assign next_limit = state == START ? cal_word - 11'(GUARD) : overrun ? cut_limit : limit;
   assign on_steps   = rivel_pkg::on_steps(duty, cal_word, next_limit, K_OFF);
@@ -70,6 +74,7 @@ module rivel_ctrl #(
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       state       <= IDLE;
+      just_cut    <= 1'b0;
       hold        <= 1'b1;
       free        <= 1'b0;
       pulse_en    <= 1'b0;
@@ -81,6 +86,7 @@ module rivel_ctrl #(
       coarse      <= '0;
       tcode       <= rivel_pkg::t_code(4'd0);
     end else begin
+      just_cut <= overrun;
       case (state)
         IDLE: begin
           hold     <= 1'b1;
@@ -154,6 +160,19 @@ module rivel_ctrl #(
     if (count_clear) fall_count <= '0;
     else if (fall_count != '1) fall_count <= fall_count + 10'd1;
 
+  // a reference edge that finds the ring still stopping after its line output restarts it with no
+  // fall of run, and the counter would wrap through 128 periods. that edge's sample of run, taken
+  // through two DCO flip-flops, loads the counter again once the line has been entered
+  logic [2:0] overrun_sync;
+  logic       fired;
+  logic       restarted;
+
+  always_ff @(posedge clk_dco or negedge rst_n)
+    if (!rst_n) overrun_sync <= '0;
+    else overrun_sync <= {overrun_sync[1:0], run_rise_sync};
+
+  assign restarted = fired && overrun_sync[1] && !overrun_sync[2];
+
   // coarse counter, DCO domain; the first edge of a run loads it
   logic       loaded;
   logic [6:0] count;
@@ -161,13 +180,16 @@ module rivel_ctrl #(
   always_ff @(posedge clk_dco or negedge run) begin
     if (!run) begin
       loaded <= 1'b0;
+      fired  <= 1'b0;
       count  <= '0;
       arm    <= 1'b0;
-    end else if (!loaded) begin
+    end else if (!loaded || restarted) begin
       loaded <= 1'b1;
+      fired  <= 1'b0;
       count  <= coarse;
       arm    <= coarse == '0 && !free;
     end else begin
+      if (arm) fired <= 1'b1;
       count <= count - 7'd1;
       arm   <= count == 7'd1 && !free;
     end
