@@ -6,7 +6,8 @@ specification and the plan. They worked concrete cases through it by hand and by
 arithmetic on the kit's Liberty tables, without simulation. A second reading of the
 plan added cases 8 to 12. Each of these held for the plan as first written, and the
 design was changed as the table says. Cases 13 to 16 were found in the first
-whole-circuit runs on the schematic and in a reading of the plan for the drawn core.
+whole-circuit runs on the schematic and in a reading of the plan for the drawn core,
+and case 17 by the logic bench's drift sweep around the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +154,16 @@ whole-circuit runs on the schematic and in a reading of the plan for the drawn c
      - ``make crossings`` runs the chain, line, calibration and pwm benches at
        ss 1.98 V -40 C, ff 1.62 V 85 C, sf 1.62 V 85 C and fs 1.98 V -40 C.
      - recorded in the design notes (Crossings)
+   * - 17
+     - A drift that ends a pulse less than a DCO period before the next reference edge
+       (3 to 4 % at code 2047, 8 to 10 % at 90 % duty, at tt) lets that edge restart
+       the ring while it is still returning to its idle phase. ``run`` never falls,
+       the coarse counter is not loaded again and wraps, and q_hs stays high for
+       about 128 DCO periods.
+     - Breaks function under drift
+     - The reference edge's sample of ``run``, taken through two DCO flip-flops,
+       loads the counter again when the line has already been entered in that run,
+       and the overrun that follows a cut takes no second cut.
+     - logic bench (drift sweep of 1 to 11 % at two duty codes, drift at every
+       corner's word); drift bench at tt; a whole-circuit run at a 9 % drift,
+       recorded in the design notes (Drift)

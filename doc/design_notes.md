@@ -342,6 +342,20 @@ and 564, 5 at 1120). The logic now cuts the limit once by an eighth of the word,
 computes on the falling edge after the overrun already take the cut limit, so at most one pulse is lost
 for a drift of up to 12.5 %. The Icarus test passes at the four corners' words and at 333 and 2000.
 
+The logic bench's drift sweep (1 to 11 % at the typical word, at 90 % duty and at code 2047, rivel_ctrl
+with the real-number model in Icarus) then failed at 3 and 4 % at code 2047 and at 8 to 10 % at 90 %. There
+the line output comes less than a DCO period before the reference edge, and the edge finds the ring still
+returning to its idle phase. The DCO's start wins over the stop, so the ring runs on without a fall of
+`run`, the coarse counter is not loaded again, and it wraps through 128 periods. A copy of the drift bench
+at a 9 % drift on the whole circuit at tt (word 776) confirmed it with two lost pulses and a pulse of
+285.5 ns. The logic now takes the reference edge's sample of `run` (the overrun flag) through two DCO
+flip-flops and, when the line has already been entered in this run, loads the counter again on the third
+DCO edge after the edge. The pulse started at that edge is then two to three DCO periods long and overruns
+the next edge, and the overrun that follows a cut takes no second cut. The same copy of the drift bench with
+the new logic (whole circuit at tt, 9 % drift, outside CI) gave one lost pulse, no runt, dead time 0.360
+ns and pulses of 98.17, 103.46 and then 91.03 ns, the last inside its period. The logic bench passes the
+whole sweep.
+
 The drift bench at tt loads the whole circuit through `cal_set` with a word 12 % above the one that its own
 two free DCO periods give, and runs 90 % duty for four periods. On the schematic (commit 516eae0's benches,
 run before the array was drawn): T_DCO 1.936 ns, word 925, one lost pulse, no runt, dead time 0.359 ns,
