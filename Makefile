@@ -11,7 +11,7 @@ CROSSING_BENCHES := chain line calibration pwm
 CORNERS := tt ss_cold ss_hot ff_cold
 JOBS ?= 8
 
-.PHONY: all check signoff test pwm chain crossings first-pulse pending clean
+.PHONY: all check signoff test pwm chain crossings first-pulse model-corners pending clean
 
 all: build/rivel_cosim.vvp build/rivel_ctrl_tb.vvp $(GDS)
 
@@ -69,6 +69,16 @@ first-pulse: all
 first-pulse-%:
 	signoff sim records/rivel.toml first_pulse --corner $* --samples 0 -D corner=$* \
 	  > build/first-pulse-$*.log 2>&1; status=$$?; cat build/first-pulse-$*.log; exit $$status
+
+# the model's parameters at every corner, and the model with the logic over every duty code at each corner's
+# own word, outside CI
+model-corners: all
+	$(MAKE) -k -j$(JOBS) $(addprefix model-corner-,$(CORNERS)); \
+	  status=$$?; $(PYTHON) tools/model_record.py build/model $(CORNERS) || status=1; exit $$status
+
+model-corner-%:
+	RIVEL_MODEL=record signoff sim signoff/rivel.toml model --corner $* --samples 0 --out build/model/$* \
+	  > build/model-$*.log 2>&1; status=$$?; cat build/model-$*.log; exit $$status
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ def kit_cells(paths):
 
 def test_every_kit_cell_of_the_circuit_is_listed_for_each_bench():
     config = tomllib.loads((ROOT / "signoff" / "rivel.toml").read_text())
-    used = kit_cells(list((ROOT / "cells").glob("*.spice")) + [ROOT / "rivel" / "deck.py"])
+    used = kit_cells(list((ROOT / "cells").glob("*.spice")) + list((ROOT / "rivel").glob("*.py")))
     used |= kit_cells((ROOT / "benches").glob("*.py"))
     for bench in config["bench"]:
         listed = set(bench["cell"])

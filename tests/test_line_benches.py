@@ -1,16 +1,12 @@
 import re
 import tomllib
-import sys
 from pathlib import Path
 
 import pytest
 
-from rivel import deck, measure, sweep
+from rivel import deck, measure, restart, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import line  # noqa: E402
 
 
 def trapezoid(edges, end, vdd=1.8, ramp=20e-12):
@@ -105,7 +101,7 @@ def test_sweep_deck_kit_cells_are_listed_for_the_array_bench():
 
 def write_line_table(path, delays, period, window, overrun=0.0):
     """The line bench's wrdata table: clk_ref, clk_dco and line_out for the given delays."""
-    first = line.FIRST_EDGE
+    first = restart.FIRST_EDGE
     end = first + (len(delays) + 1) * window
     references = [first + k * window for k in range(len(delays) + 1)]
     clock, output = [], []
@@ -128,11 +124,11 @@ def test_line_reads_delays_and_periods(tmp_path):
     delays = [490e-12 + 120e-12 * k + 2e-12 * (k % 3) for k in range(16)]
     table = tmp_path / "line_edges.txt"
     write_line_table(table, delays, 1.9e-9, 9e-9)
-    measured, periods = line.delays_and_periods(table, 1.8)
+    measured, periods = restart.delays_and_periods(table, 1.8)
     assert measured == pytest.approx(delays, abs=1e-13)
     assert periods == pytest.approx([1.9e-9] * 16, abs=1e-13)
     write_line_table(table, list(reversed(delays)), 2.1e-9, 10e-9)
-    measured, periods = line.delays_and_periods(table, 1.8)
+    measured, periods = restart.delays_and_periods(table, 1.8)
     assert measured == pytest.approx(list(reversed(delays)), abs=1e-13)
     assert periods == pytest.approx([2.1e-9] * 16, abs=1e-13)
 
@@ -143,9 +139,9 @@ def test_line_fails_on_an_overrun_or_a_garbled_table(tmp_path):
     # code 5 returns 4 ns late, 0.16 ns before the next reference edge
     write_line_table(table, delays, 1.9e-9, 9e-9, overrun=4e-9)
     with pytest.raises(measure.MeasureError):
-        line.delays_and_periods(table, 1.8)
+        restart.delays_and_periods(table, 1.8)
     table.write_text("0 0 0 0\n1e-9 1.8 1e-9 0\n")
     with pytest.raises(measure.MeasureError):
-        line.delays_and_periods(table, 1.8)
+        restart.delays_and_periods(table, 1.8)
     with pytest.raises(measure.MeasureError):
-        line.delays_and_periods(tmp_path / "missing.txt", 1.8)
+        restart.delays_and_periods(tmp_path / "missing.txt", 1.8)

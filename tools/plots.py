@@ -1,11 +1,16 @@
-"""Draws the datasheet's plots from the run folders of a signoff run.
+"""Draws the datasheet's plots from the run folders of a signoff run, or from the model's record.
 
     python3 tools/plots.py [SPEC_FOLDER]
+    python3 tools/plots.py model [RECORD]
 
-SPEC_FOLDER is build/signoff/rivel/spec unless given. The PNG files in doc/ are written by this script
-(it needs matplotlib, which CI does not use) and name the run they come from in the datasheet.
+SPEC_FOLDER is build/signoff/rivel/spec unless given; it gives the line delay and the pwm outputs. With model,
+the on-time error of the model with the logic against duty from 0 to 2047 at every corner is drawn from
+RECORD, build/model_corners.csv unless given, which make model-corners writes. The PNG files in doc/ are
+written by this script (it needs matplotlib, which CI does not use) and name the run they come from in the
+datasheet.
 """
 
+import csv
 import sys
 from pathlib import Path
 
@@ -16,10 +21,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import line  # noqa: E402
-from rivel import measure  # noqa: E402
+from rivel import measure, restart  # noqa: E402
 
 CORNERS = {"tt": ("tt", 1.8), "ss_cold": ("ss", 1.62), "ss_hot": ("ss", 1.62), "ff_cold": ("ff", 1.98)}
 
@@ -27,7 +30,7 @@ CORNERS = {"tt": ("tt", 1.8), "ss_cold": ("ss", 1.62), "ss_hot": ("ss", 1.62), "
 def plot_line(spec, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner, (_, vdd) in CORNERS.items():
-        delays, _ = line.delays_and_periods(spec / "line" / corner / "line_edges.txt", vdd)
+        delays, _ = restart.delays_and_periods(spec / "line" / corner / "line_edges.txt", vdd)
         step, deviations = measure.line_fit(delays)
         codes = range(len(delays))
         left.plot(codes, [d * 1e9 for d in delays], marker=".", label=f"{corner}, {step * 1e12:.1f} ps")
@@ -57,7 +60,32 @@ def plot_pwm(spec, out):
     figure.savefig(out, dpi=90)
 
 
+def plot_model(record, out):
+    with open(record) as handle:
+        rows = list(csv.DictReader(handle))
+    figure, axis = plt.subplots(figsize=(8, 3.2))
+    for corner in CORNERS:
+        found = [row for row in rows if row["corner"] == corner]
+        if len(found) != 2048:
+            sys.exit(f"{record}: {len(found)} duty codes at {corner}, expected 2048")
+        axis.plot([int(row["duty"]) for row in found], [float(row["error_ns"]) for row in found],
+                  linewidth=0.8, label=corner)
+    for limit in (-1.5, 1.5):
+        axis.axhline(limit, color="grey", linewidth=0.5, linestyle="--")
+    axis.set_xlim(0, 2047)
+    axis.set_xlabel("duty code")
+    axis.set_ylabel("on-time less D T_CLK / 2048 (ns)")
+    axis.set_title("model with rivel_ctrl at each corner's word", fontsize=9)
+    axis.legend(fontsize=7, loc="upper center", ncol=4)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "model":
+        record = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "model_corners.csv"
+        plot_model(record, ROOT / "doc" / "model_ontime_error.png")
+        return
     spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "rivel" / "spec"
     plot_line(spec, ROOT / "doc" / "line_delay.png")
     plot_pwm(spec, ROOT / "doc" / "pwm_outputs.png")
