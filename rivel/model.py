@@ -106,7 +106,7 @@ def widths(changes, sets, period):
         return [0.0] * len(sets)
     time, value, level = [0.0], [0], 0
     for t, new in changes:
-        if time and t < time[-1]:
+        if t < time[-1]:
             raise measure.MeasureError("q_hs changes run backwards")
         time += [t, t]
         value += [level, new]
@@ -166,20 +166,20 @@ def fine_sweep_error(folder, values, cal_word, on_times):
     """Worst |model - transistors| over the fine codes at coarse 0 in units of T_R, with its code."""
     if len(on_times) != restart.CODES:
         raise measure.MeasureError(f"{len(on_times)} transistor on-times, expected {restart.CODES}")
-    sets, model = simulate(folder, values, cal_word, list(range(restart.CODES)), steps=True)
+    sets, found = simulate(folder, values, cal_word, list(range(restart.CODES)), steps=True)
     for fine, (_, _, on_steps, coarse, tcode) in enumerate(sets):
         if on_steps != fine or coarse != 0 or tcode != t_code(fine):
             raise measure.MeasureError(f"the logic ran on_steps {on_steps}, coarse {coarse}, tcode {tcode:04x} "
                                        f"for fine code {fine}")
-    error, code = measure.worst_error(model, on_times)
-    return error / values["T_R"], code, model
+    error, code = measure.worst_error(found, on_times)
+    return error / values["T_R"], code, found
 
 
 def duty_record(folder, values, cal_word):
     """Every duty code's on_steps, model on-time and error against D T_CLK / 2048, in seconds."""
-    sets, model = simulate(folder, values, cal_word, list(range(DUTY_CODES)))
+    sets, found = simulate(folder, values, cal_word, list(range(DUTY_CODES)))
     record = []
-    for (_, duty, on_steps, _, _), on_time in zip(sets, model):
+    for (_, duty, on_steps, _, _), on_time in zip(sets, found):
         programmed = duty * deck.T_CLK / DUTY_CODES
         record.append((duty, on_steps, on_time, programmed, on_time - programmed))
     return record
