@@ -54,12 +54,12 @@ def main():
         rows += [{"corner": corner, **row} for row in record]
         entries = [(int(row["duty"]), int(row["on_steps"]), float(row["ontime_ns"]) * 1e-9,
                     float(row["programmed_ns"]) * 1e-9, float(row["error_ns"]) * 1e-9) for row in record]
-        _, failures = model.record_summary(entries, LIMIT)
+        worst, failures = model.record_summary(entries, LIMIT)
         table.append(
             f"| {corner} | {figures['t_r_ps']} | {figures['t_dco_ns']} | {figures['t_start_ps']} | "
             f"{figures['t_line_ps']} | {figures['t_set_ps']} | {figures['t_reset_ps']} | {figures['t_dead_ps']} | "
-            f"{figures['cal_word']} | {figures['model_error_lsb']} | {figures['record_error_ns']} at "
-            f"{figures['record_error_duty']} | {ranges(failures)} |"
+            f"{figures['cal_word']} | {figures['model_error_lsb']} | {worst[4] * 1e9:.3f} at {worst[0]} | "
+            f"{ranges(failures)} |"
         )
 
     out = ROOT / "build"
