@@ -71,12 +71,12 @@ def plot_model(record, out):
         axis.plot([int(row["duty"]) for row in found], [float(row["error_ns"]) for row in found],
                   linewidth=0.8, label=corner)
     for limit in (-1.5, 1.5):
-        axis.axhline(limit, color="grey", linewidth=0.5, linestyle="--")
+        axis.axhline(limit, color="grey", linewidth=0.5, linestyle="--", label="1.5 ns" if limit > 0 else None)
     axis.set_xlim(0, 2047)
     axis.set_xlabel("duty code")
     axis.set_ylabel("on-time less D T_CLK / 2048 (ns)")
     axis.set_title("model with rivel_ctrl at each corner's word", fontsize=9)
-    axis.legend(fontsize=7, loc="upper center", ncol=4)
+    axis.legend(fontsize=7, loc="lower center", ncol=5)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
