@@ -1,15 +1,14 @@
 `timescale 1ps / 1fs
 
-// defaults: step and period of the extracted array at tt, offsets of the schematic runs at tt
-// (design notes, Offset of the reset path and Output latch)
+// defaults: the model bench's figures at tt on the extracted array (design notes, Real-number model)
 module rivel_model #(
-    parameter real T_R     = 140.7,
-    parameter real T_DCO   = 2249.0,
-    parameter real T_START = 660.0,
-    parameter real T_LINE  = 400.0,
-    parameter real T_SET   = 740.0,
-    parameter real T_RESET = 345.0,
-    parameter real T_DEAD  = 353.0
+    parameter real T_R     = 140.8,
+    parameter real T_DCO   = 2248.0,
+    parameter real T_START = 688.4,
+    parameter real T_LINE  = 597.1,
+    parameter real T_SET   = 738.6,
+    parameter real T_RESET = 348.8,
+    parameter real T_DEAD  = 360.1
 ) (
     input  logic        clk_ref,
     output logic        q_hs,

@@ -302,6 +302,68 @@ is the calibration word's: at ss_cold the word is 1.2 counts above 16 T_CLK / T_
 at 90 ns. The word error comes from the window's start and stop latencies in the DCO against the edge
 count's quantisation, and it is the part to trim first if the on-time budget tightens.
 
+## Real-number model
+
+model/rivel_model.sv models rivel_core with the ports of its blocks, so rivel_ctrl connects to it
+unchanged. Its parameters are the fine step T_R, the DCO period T_DCO and five offsets that a transistor run
+measures: T_START (reference edge to the first DCO edge of a restart), T_LINE (the DCO edge that enters the
+line to the line output at code 0), T_SET (reference edge to q_hs rising), T_RESET (line output to q_hs
+falling) and T_DEAD. A pulse at coarse code c and fine code f then lasts
+T_START + (c + 1) T_DCO + T_LINE + f T_R + T_RESET - T_SET.
+
+The model bench takes the parameters from one run of rivel_core at the corner (the extracted line, the DCO
+and the latch with its loads), the line bench's restart deck at coarse 0 with one restart for each fine
+code. T_R is the best-fit step of the 16 line delays and T_LINE the measured delay at code 0. T_START,
+T_DCO, T_SET and T_RESET are means over the 16 restarts, and T_DEAD is the mean of both transitions.
+rivel_ctrl then runs with the model in Icarus from the word 16 T_CLK / T_DCO, loaded through `cal_set`, at
+the duty codes whose on_steps are the 16 fine codes, and each on-time is compared with the transistors' for
+the same code. From `make model-corners` (outside CI, commits d4c8ec6 and e2155ee of the model bench):
+
+| Corner | t_R (ps) | T_DCO (ns) | T_START (ps) | T_LINE (ps) | T_SET (ps) | T_RESET (ps) | T_DEAD (ps) | Word | Model against transistors (LSB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 140.8 | 2.248 | 688.4 | 597.1 | 738.6 | 348.8 | 360.1 | 712 | 0.076 |
+| ss_cold | 209.2 | 3.339 | 1077 | 932.2 | 1069 | 504.9 | 527.7 | 479 | 0.074 |
+| ss_hot | 206.2 | 3.285 | 1085 | 905.2 | 1065 | 497.0 | 517.5 | 487 | 0.082 |
+| ff_cold | 103.8 | 1.663 | 477.9 | 433.6 | 548.5 | 264.0 | 268.4 | 962 | 0.058 |
+
+Over every duty code 0 to 2047 at each corner's own word, the model's on-time less D T_CLK / 2048 is:
+
+| Corner | Error between the two clamps (ns) | Duty codes within 1.5 ns | Shortest on-time (ns) | Longest on-time (ns) | Worst error (ns) |
+|---|---|---|---|---|---|
+| tt | -0.012 to 0.147 | 34 to 1988 | 3.14 | 95.58 | -4.37 at 2047 |
+| ss_cold | 0.060 to 0.299 | 68 to 1945 | 4.78 | 93.48 | -6.47 at 2047 |
+| ss_hot | 0.090 to 0.305 | 66 to 1948 | 4.71 | 93.62 | -6.33 at 2047 |
+| ff_cold | -0.050 to 0.056 | 17 to 2010 | 2.29 | 96.68 | -3.27 at 2047 |
+
+Every miss of the 1.5 ns on-time limit is one of the logic's two clamps. At low codes on_steps is 0 and the
+pulse has the shortest on-time, K_OFF steps (T_START + T_DCO + T_LINE + T_RESET - T_SET). At high codes the
+on-time stops at the word less 32 steps, so every pulse ends before the next reference edge. The
+specification's on-time row is held at 10, 50 and 90 %, where the model gives 0.017, 0.068 and 0.113 ns at
+tt and at most 0.305 ns elsewhere. doc/model_ontime_error.png is drawn by tools/plots.py from
+build/model_corners.csv of that run. The model bench's deck takes 11 to 12 minutes at tt with 8 to 10 runs
+sharing the machine, about 1.2 times the line bench's deck, because it carries the latch and its two
+inv_16 loads.
+
+The model's defaults are the tt figures above. The model does not follow a slip that breaks the line's
+linearity, such as two crossed tcode wires (the planted fault tcode_crossed).
+
+## Logic bench
+
+The logic bench runs rivel_ctrl with rivel_model in Icarus: one unit per set of ring delays (the extracted
+corners' t_R and T_DCO, words 333 and 2000, drifted rings), each starting under rst_n, with the model's tt
+offsets. It covers calibration at every word (cal_word within 2 counts of 16 T_CLK / T_DCO, cal_done within
+12 cycles), every duty code at the tt word and a sample at the others against D T_CLK / 2048 within the
+rounding, the word's allowed error, the span and the model's net offset less K_OFF, duty 0, the
+saturation thresholds and their neighbours at words 333 and 2000, the codestep bench's code changes,
+enable, disable and enable again, `cal_set`, both outputs low under `hold`, and drift: 12 % at every
+corner's word and a sweep of 1 to 11 % at the tt word at 90 % duty and at code 2047 (at most one lost
+pulse, then every pulse inside its period). The reset test checks every output of rivel_ctrl and of the
+model for X or Z on every change and every edge of both clocks from the first reference edge under rst_n.
+Before that edge arm, clk_dco and run are unknown, because the ring's free flip-flop has no reset; the bench
+prints this as a note. Its run of the merged logic (`signoff sim signoff/rivel.toml logic`, under a minute)
+gave 3470 passed checks, no failure and no unknown output. Icarus 13 returns 1 from `$isunknown` on a
+concatenation of known values, so the bench checks each output on its own.
+
 ## Whole circuit at start-up
 
 The first codestep run at tt (before the synchroniser change below) showed two faults.
@@ -407,6 +469,14 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 - dco_tap (signoff/rivel.toml): the DCO ring is closed at code 6 instead of code 5, two NAND delays longer
   on each half period, so T_DCO is about 18 steps. A patched copy of commit f54d128 gave a span error of
   1.96 LSB at tt against the limit of 1 LSB (`signoff sim signoff/rivel.toml line --corner tt`).
+
+- cal_window (signoff/rivel.toml): the calibration window of rivel_ctrl closes one reference period
+  early, so the word is 12.5 % low. The logic bench caught it with 2330 failures (a patched copy, `signoff
+  run --only faults` with the other faults left out).
+- tcode_crossed (signoff/rivel.toml): tcode4 and tcode7 are crossed where rivel_core wires the line, a slip
+  the model cannot follow because the line is no longer linear in the code. A patched copy of commit
+  4ccecf2 gave a model error of 3.045 LSB at code 7 (its delay is code 4's, 1159 ps) against 0.076 LSB
+  without it (`signoff sim signoff/rivel.toml model --corner tt`).
 
 Failures met: the first dco_tap closed the ring at code 3. The ring was then two steps short, the line
 bench's restart window (4.65 measured DCO periods) became shorter than the line's activity at the highest
