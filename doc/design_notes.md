@@ -72,6 +72,19 @@ corner. Runs of the short sequence at tt (`signoff sim signoff/rivel.toml chain 
 The margin of (4.4.8) measured this way is 106 ps on the schematic at tt, not the 15 ps of the block bench,
 whose definition of that margin was not kept with it.
 
+`make chain` (all 240 ordered code changes on the drawn array, commit 689aabe's chain bench, one run a corner
+with up to nine other runs sharing the machine, 38 to 41 minutes a run):
+
+| Corner | t_NAND (ps) | Excursion (% of VDD) | (4.4.6) | (4.4.7) | (4.4.8) | (4.4.9) (ps) |
+|---|---|---|---|---|---|---|
+| tt | 70.5 | 0.055 | 154.1 | 119.2 | 148.9 | 232.6 |
+| ss_cold | 105.2 | 0.060 | 249.1 | 168.7 | 260.2 | 405.5 |
+| ss_hot | 103.4 | 0.051 | 246.1 | 164.8 | 222.8 | 343.7 |
+| ff_cold | 52.1 | 0.068 | 99.5 | 88.2 | 111.8 | 168.7 |
+
+Every change keeps the line output within 0.07 % of the supply of its idle level, and the least margin is
+(4.4.7) at ff_cold, 88 ps or 1.7 NAND delays, against 89.0 ps from CI's shorter sequence.
+
 Failures met:
 - A 100 ps time step gave a step of 131 ps at tt and DNL scattered by 0.27 LSB, all of it numerical. A 20 ps
   step gives 119.8 ps and a clean odd/even pattern, and every bench now uses it.
@@ -455,10 +468,20 @@ array, outside CI (the calibration bench of that commit is now the first_pulse b
 Every row of the specification holds at the crossings. The own row of at least 155 ps at the slow corners
 reads 136.1 ps at ss with the high supply, where it does not apply: the flow's slow-corner clock of 16 x
 155 ps is for the logic's slow library at the low supply, and at 1.98 V the logic is faster in the same
-proportion. The whole circuit from enable to the first pulses gave 10.49 cycles, no output high before
-`hold` fell, word 582 (error 0.05 counts) and first pulses of 50.074 and 50.080 ns at sf, 1.62 V, 85 C, and
-word 684 (error 0.11 counts) and first pulses of 50.019 and 50.01 ns at ff, 1.62 V, 85 C. Its runs at ss,
-1.98 V, -40 C and fs, 1.98 V, -40 C were stopped unfinished after 85 minutes to free the machine.
+proportion. The whole circuit from enable to the first pulses (the first_pulse bench) gave 10.49 cycles and no
+output high before `hold` fell at every crossing:
+
+| Crossing | Word; error (counts) | First two pulses for 50 ns (ns) | Worst error (ns) | Run |
+|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 736; 0.47 | 50.143, 50.116 | 0.143 | commit 689aabe's bench, about 90 minutes |
+| ff, 1.62 V, 85 C | 684; 0.11 | 50.019, 50.010 | 0.019 | commit 6ba8647's bench |
+| sf, 1.62 V, 85 C | 582; 0.05 | 50.074, 50.080 | 0.080 | commit 6ba8647's bench |
+| fs, 1.98 V, -40 C | 874; 1.09 | 50.098, 50.084 | 0.098 | commit 689aabe's bench, about 90 minutes |
+
+The calibration bench (the DCO, the latch and the logic, commit c4518e8's bench, 20 to 27 minutes a run)
+gave 10.49 cycles and no output high during the calibration at every crossing, with words 736, 684, 582
+and 874 and errors of 0.49, 0.08, 0.21 and 0.63 counts (ss 1.98 V -40 C, ff 1.62 V 85 C, sf 1.62 V 85 C,
+fs 1.98 V -40 C).
 
 ## Planted faults
 
