@@ -152,13 +152,17 @@ module rivel_ctrl #(
   end
 
   // edge counters, cleared by the reference domain outside the window
-  always_ff @(posedge clk_dco or posedge count_clear)
-    if (count_clear) rise_count <= '0;
-    else if (rise_count != '1) rise_count <= rise_count + 10'd1;
+  rivel_edge_count rising (
+      .clk  (clk_dco),
+      .clear(count_clear),
+      .count(rise_count)
+  );
 
-  always_ff @(negedge clk_dco or posedge count_clear)
-    if (count_clear) fall_count <= '0;
-    else if (fall_count != '1) fall_count <= fall_count + 10'd1;
+  rivel_edge_count falling (
+      .clk  (!clk_dco),
+      .clear(count_clear),
+      .count(fall_count)
+  );
 
   // a reference edge that finds the ring still stopping after its line output restarts it with no
   // fall of run, and the counter would wrap through 128 periods. that edge's sample of run, taken
@@ -173,26 +177,76 @@ module rivel_ctrl #(
 
   assign restarted = fired && overrun_sync[1] && !overrun_sync[2];
 
-  // coarse counter, DCO domain; the first edge of a run loads it
+  // coarse counter, DCO domain; the first edge of a run loads it. a DCO period at the slow corner
+  // holds no 7-bit decrement, so the low four bits lend to the upper three through a borrow taken one
+  // edge ahead, and the compare for arm is taken one edge ahead too
   logic       loaded;
-  logic [6:0] count;
+  logic [3:0] count_low;
+  logic [2:0] count_high;
+  logic       borrow;
+  logic       at_one;
 
   always_ff @(posedge clk_dco or negedge run) begin
     if (!run) begin
-      loaded <= 1'b0;
-      fired  <= 1'b0;
-      count  <= '0;
-      arm    <= 1'b0;
+      loaded     <= 1'b0;
+      fired      <= 1'b0;
+      count_low  <= '0;
+      count_high <= '0;
+      borrow     <= 1'b0;
+      at_one     <= 1'b0;
+      arm        <= 1'b0;
     end else if (!loaded || restarted) begin
-      loaded <= 1'b1;
-      fired  <= 1'b0;
-      count  <= coarse;
-      arm    <= coarse == '0 && !free;
+      loaded     <= 1'b1;
+      fired      <= 1'b0;
+      count_low  <= coarse[3:0];
+      count_high <= coarse[6:4];
+      borrow     <= coarse[3:0] == '0;
+      at_one     <= coarse == 7'd1;
+      arm        <= coarse == '0 && !free;
     end else begin
       if (arm) fired <= 1'b1;
-      count <= count - 7'd1;
-      arm   <= count == 7'd1 && !free;
+      count_low  <= count_low - 4'd1;
+      count_high <= count_high - 3'(borrow);
+      borrow     <= count_low == 4'd1;
+      at_one     <= count_high == '0 && count_low == 4'd2;
+      arm        <= at_one && !free;
     end
   end
+
+endmodule
+
+// edge counter of the calibration window. a DCO period at the slow corner holds no 10-bit increment,
+// so the count is three parts whose carries are taken one edge ahead; it stops at 1023
+module rivel_edge_count (
+    input  logic       clk,
+    input  logic       clear,
+    output logic [9:0] count
+);
+
+  logic [3:0] low;
+  logic [2:0] middle;
+  logic [2:0] high;
+  logic       carry_middle;
+  logic       carry_high;
+  logic       full;
+
+  always_ff @(posedge clk or posedge clear)
+    if (clear) begin
+      low          <= '0;
+      middle       <= '0;
+      high         <= '0;
+      carry_middle <= 1'b0;
+      carry_high   <= 1'b0;
+      full         <= 1'b0;
+    end else if (!full) begin
+      low          <= low + 4'd1;
+      middle       <= middle + 3'(carry_middle);
+      high         <= high + 3'(carry_high);
+      carry_middle <= low == 4'd14;
+      carry_high   <= low == 4'd14 && middle == 3'd7;
+      full         <= count == 10'd1022;
+    end
+
+  assign count = {high, middle, low};
 
 endmodule
