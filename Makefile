@@ -11,7 +11,7 @@ CROSSING_BENCHES := chain line calibration pwm
 CORNERS := tt ss_cold ss_hot ff_cold
 JOBS ?= 8
 
-.PHONY: all check signoff test pwm chain crossings first-pulse pending clean
+.PHONY: all check signoff test pwm flow chain crossings first-pulse pending clean
 
 all: build/rivel_cosim.vvp build/rivel_ctrl_tb.vvp $(GDS)
 
@@ -47,6 +47,10 @@ test: check signoff
 
 pwm: all
 	signoff sim signoff/rivel.toml pwm --corner tt
+
+# the logic through the kit's OpenROAD flow, routed and timed at its slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 # every ordered pair of fine codes at every corner, outside CI
 chain: all

@@ -14,7 +14,8 @@ def test_every_kit_cell_of_the_circuit_is_listed_for_each_bench():
     config = tomllib.loads((ROOT / "signoff" / "rivel.toml").read_text())
     used = kit_cells(list((ROOT / "cells").glob("*.spice")) + [ROOT / "rivel" / "deck.py"])
     used |= kit_cells((ROOT / "benches").glob("*.py"))
-    for bench in config["bench"]:
+    # a bench that no corner bears on simulates no circuit
+    for bench in [bench for bench in config["bench"] if "no_corners" not in bench]:
         listed = set(bench["cell"])
         assert used <= listed, f"{bench['name']} lacks {sorted(used - listed)}"
 
