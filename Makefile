@@ -11,7 +11,7 @@ CROSSING_BENCHES := chain line calibration pwm
 CORNERS := tt ss_cold ss_hot ff_cold
 JOBS ?= 8
 
-.PHONY: all check signoff test pwm logic chain crossings first-pulse model-corners pending clean
+.PHONY: all check signoff test pwm logic flow chain crossings first-pulse model-corners pending clean
 
 all: build/rivel_cosim.vvp $(GDS)
 
@@ -46,6 +46,10 @@ pwm: all
 # the logic around the real-number model in Icarus, with its reset test
 logic:
 	signoff sim signoff/rivel.toml logic
+
+# the logic through the kit's OpenROAD flow, routed and timed at its slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 # every ordered pair of fine codes at every corner, outside CI
 chain: all
