@@ -167,20 +167,17 @@ module rivel_ctrl #(
   // a reference edge that finds the ring still stopping after its line output restarts it with no
   // fall of run, and the counter would wrap through 128 periods. that edge's sample of run, taken
   // through two DCO flip-flops, loads the counter again once the line has been entered
-  logic [2:0] overrun_sync;
-  logic       fired;
-  logic       restarted;
+  logic [1:0] overrun_sync;
 
   always_ff @(posedge clk_dco or negedge rst_n)
     if (!rst_n) overrun_sync <= '0;
-    else overrun_sync <= {overrun_sync[1:0], run_rise_sync};
-
-  assign restarted = fired && overrun_sync[1] && !overrun_sync[2];
+    else overrun_sync <= {overrun_sync[0], run_rise_sync};
 
   // coarse counter, DCO domain; the first edge of a run loads it. a DCO period at the slow corner
   // holds no 7-bit decrement, so the low four bits lend to the upper three through a borrow taken one
-  // edge ahead, and the compare for arm is taken one edge ahead too
-  logic       loaded;
+  // edge ahead, and the load and the compare for arm are decided one edge ahead too
+  logic       load;
+  logic       fired;
   logic [3:0] count_low;
   logic [2:0] count_high;
   logic       borrow;
@@ -188,15 +185,15 @@ module rivel_ctrl #(
 
   always_ff @(posedge clk_dco or negedge run) begin
     if (!run) begin
-      loaded     <= 1'b0;
+      load       <= 1'b1;
       fired      <= 1'b0;
       count_low  <= '0;
       count_high <= '0;
       borrow     <= 1'b0;
       at_one     <= 1'b0;
       arm        <= 1'b0;
-    end else if (!loaded || restarted) begin
-      loaded     <= 1'b1;
+    end else if (load) begin
+      load       <= 1'b0;
       fired      <= 1'b0;
       count_low  <= coarse[3:0];
       count_high <= coarse[6:4];
@@ -204,7 +201,8 @@ module rivel_ctrl #(
       at_one     <= coarse == 7'd1;
       arm        <= coarse == '0 && !free;
     end else begin
-      if (arm) fired <= 1'b1;
+      load       <= (fired || arm) && overrun_sync[0] && !overrun_sync[1];
+      fired      <= fired || arm;
       count_low  <= count_low - 4'd1;
       count_high <= count_high - 3'(borrow);
       borrow     <= count_low == 4'd1;

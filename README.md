@@ -64,30 +64,36 @@ are not built yet.
 `make` builds the logic for the benches (Icarus, for ngspice's d_cosim) and the drawn array (build/gds/, from
 layout/dcdl.py with the klayout module of `$PYTHON_EXE`). `make pwm` runs the main job, the pwm bench at the
 typical corner: a calibration of the DCO with the logic, then the whole circuit from that word at 10, 50
-and 90 % duty. `make test` is what CI runs: the product tests, then `signoff run` on each configuration in
-signoff/ (rivel.toml for the whole IP, dcdl.toml for the drawn array), then the list of open items.
+and 90 % duty. `make logic` runs the logic's self-checking bench and reset test around the real-number
+model, and `make flow` takes the logic through the kit's OpenROAD flow. `make test` is what CI runs: the
+product tests, then `signoff run` on each configuration in signoff/ (rivel.toml for the whole IP, dcdl.toml
+for the drawn array), then the list of open items.
 
-Two longer records run outside CI. `make chain` steps the driving chain through all 240 ordered pairs of
-fine codes at every corner. `make crossings` runs the chain, line, calibration and pwm benches at the
-crossings of the supply, temperature and process ranges (crossings/rivel.toml). Their results are kept in
-doc/design_notes.md.
+Longer records run outside CI, and their results are kept in doc/design_notes.md. `make chain` steps the
+driving chain through all 240 ordered pairs of fine codes at every corner. `make crossings` runs the chain,
+line, calibration and pwm benches at the crossings of the supply, temperature and process ranges
+(records/rivel.toml). `make first-pulse` runs the whole circuit from enable through a calibration to its
+first two pulses at every corner. `make model-corners` takes the model's parameters at every corner and runs
+the model with the logic over every duty code at each corner's word.
 
 The project needs `signoff`, the sign-off command of this design environment, with ngspice 45, Icarus
-Verilog 13, Python 3 with pytest, the klayout Python module, and the sky130A PDK under `$PDK_ROOT`. Only a
-last line of SIGNOFF PASS from `signoff run` is signed off. Rows and parts that are not met or not built
-yet stand in signoff/pending, which CI prints.
+Verilog 13, OpenROAD with its flow scripts (`$FLOW_HOME`) and Yosys, Python 3 with pytest, the klayout
+Python module, and the sky130A PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
+signed off. Rows and parts that are not met or not built yet stand in signoff/pending, which CI prints.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | Transistor-level blocks: delay_element, control_element, dcdl, dco, latch, rivel_core |
-| rtl/ | rivel_ctrl (calibration, duty scaling, coarse counter) and its package |
+| rtl/ | rivel_ctrl (calibration, duty scaling, coarse counter, edge counters) and its package |
+| model/ | rivel_model, the real-number model of rivel_core |
 | layout/ | dcdl.py, the klayout.db script that draws the delay tile, the control tile, the input and end tiles and the array |
-| benches/ | The signoff benches (line, array, calibration, pwm, codestep, drift, chain) and the d_cosim wrapper of the logic |
-| rivel/ | Deck building, the line sweep and the product measurements: INL extractor, glitch detector, on-time, lost pulses, race margins |
-| tests/ | Tests of the measurements, an Icarus test of the logic, and the planted faults (tests/faults/) |
+| benches/ | The signoff benches (line, array, calibration, pwm, codestep, drift, chain, model, logic, flow, first_pulse), the d_cosim wrapper of the logic and the Icarus benches of the model and the logic |
+| rivel/ | Deck building, the line's restart deck and sweep, the model's parameter extraction, and the product measurements: INL extractor, glitch detector, on-time, lost pulses, race margins |
+| flow/ | The OpenROAD flow script of rivel_ctrl, its configuration, SDC and timing scripts |
+| tests/ | Tests of the measurements and of the flow bench's report reading, their inputs (tests/cases/), and the planted faults (tests/faults/) |
 | signoff/ | The locked limits, the two configurations and the pending list |
-| crossings/ | The configuration of the crossing corners, run by `make crossings` |
+| records/ | The configuration of the crossing corners and the first_pulse bench, run by `make crossings` and `make first-pulse` |
 | doc/ | Datasheet with its plots, design notes and the design review |
-| tools/ | plots.py, which draws the datasheet's plots from a signoff run's folders (needs matplotlib), and layout_png.py, which draws the layout pictures from the GDS |
+| tools/ | plots.py, which draws the datasheet's plots from a signoff run's folders and from the model's record (needs matplotlib), model_record.py, which writes the model's corner record, and layout_png.py, which draws the layout pictures from the GDS |
