@@ -22,5 +22,6 @@ export FAST_LIB_FILES = $(LIBRARY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6
+export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
