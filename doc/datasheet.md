@@ -1,37 +1,76 @@
 # RIVEL datasheet
 
-RIVEL is a hybrid digital pulse-width modulator for SKY130 that sets the on-time of a buck converter from
-an 11-bit duty code. The switching period is one period of the 10 MHz reference clock. The on-time is a
-coarse count of DCO periods followed by a fine NAND delay line of 16 elements, and both are calibrated
-against the reference clock at each enable.
+RIVEL is a self-calibrating hybrid digital pulse-width modulator for SKY130. It sets the on-time of a buck
+converter's power switches from an 11-bit duty code, once in every period of a 10 MHz reference clock. The
+on-time is a coarse count of DCO periods followed by a fine NAND delay line of 16 elements, and both are
+calibrated against the reference clock at each enable, so one duty code gives the same on-time at every
+corner. The fine step is 104 to 210 ps over the corners, extracted from the drawn array.
+
+The IP is rivel_core (transistor level: DCO, delay line with its driving chain, output latch) and rivel_ctrl
+(SystemVerilog: calibration, duty scaling, coarse counter). model/rivel_model.sv is a real-number model of
+rivel_core for chip-level simulation.
+
+```
+ clk_ref ─┬───────────────────────────────────────────────► latch.set ──► q_hs, q_ls
+          ├─► dco.ref ──► clk_dco ─┬─► rivel_ctrl (DCO domain) ── arm ──┐      ▲
+          │      ▲                 └──────────► dcdl.clk (clock gate) ◄─┘      │
+          │      └── stop ◄──────────────────────────────── dcdl.out ──────────┘ latch.reset
+          └─► dcdl.load (chain flip-flops) ◄── tcode[15:0] ◄── rivel_ctrl (reference domain)
+ rivel_ctrl ── hold, free, pulse_en ──► dco, latch
+ en, duty[10:0], cal_set, cal_in[10:0] ──► rivel_ctrl ──► cal_done, cal_word[10:0]
+```
 
 ## Operation
 
 Each rising reference edge sets the output latch, loads the fine code into the line's driving chain and
-restarts the DCO from its idle phase. The DCO is a gated ring made of eight of the line's delay elements,
-with 15 inverting stages that add up to 16 NAND delays, so its period is 16 fine steps (T_DCO = 16 t_R).
-The logic counts rising DCO edges. One edge before the count reaches the coarse code it raises `arm`, and
-the kit's clock gate passes the next rising DCO edge into the line. The line output resets the latch and
-stops the ring, which halts only when its feedback node has returned to its idle level.
+restarts the DCO from its idle phase. The DCO is a gated ring of eight of the line's delay elements, with 15
+inverting stages that add up to 16 NAND delays, so its period is 16 fine steps (T_DCO = 16 t_R). The logic
+counts rising DCO edges. One edge before the count reaches the coarse code it raises `arm`, and the kit's
+clock gate passes the next rising DCO edge into the line. The line output resets the latch and stops the
+ring, which halts only when its feedback node has returned to its idle level. The complementary outputs
+break before make, each rising a dead time after the other has fallen.
 
-The on-time is
+The logic computes on_steps = duty * cal_word / 2048 - K_OFF, with coarse = on_steps / 16 and
+fine = on_steps mod 16. K_OFF holds the first DCO period and the difference of the reset and set paths, so
+that the on-time is (on_steps + K_OFF) t_R. on_steps is held to zero at the bottom, which gives the shortest
+on-time of K_OFF steps, and to cal_word - 32 - K_OFF at the top, so every pulse ends at least 32 steps
+before the next reference edge. A duty code of 0 gives no pulse.
 
-    t_on = (on_steps + K_off) * t_R,   on_steps = 16 * coarse + fine
+## Timing of a period
 
-where K_off holds the first DCO period and the difference of the reset and set paths. The logic computes
-on_steps = duty * cal_word / 2048 - K_off, held to zero at the bottom and to cal_word - 32 - K_off at the
-top, so every pulse ends at least 32 steps before the next reference edge. A duty code of 0 gives no pulse.
+In terms of the model's parameters, a pulse at coarse code c and fine code f lasts
 
-At enable the logic synchronises `en`, then lets the ring run freely for exactly eight reference periods,
-started and stopped by reference edges inside the DCO, and counts both its edges. Their sum is
-cal_word = 16 T_CLK / T_DCO = T_CLK / t_R, the number of fine steps in one reference period. `hold` stays
-asserted, with both outputs low, until one falling edge after `cal_done`, when the first codes from the
-new word are in place. A stored word can be loaded instead with `cal_set` and `cal_in`.
+    t_on = T_START + (c + 1) T_DCO + T_LINE + f t_R + T_RESET - T_SET
 
-If the ring is still running at a reference edge, after the supply or temperature has drifted since the
-calibration, that period's pulse is lost and the logic cuts the on-time limit once by an eighth of the
-word. The next period's codes already take the cut limit, so a drift of up to 12 % loses one pulse and every
-later pulse ends inside its period. The limit returns only at the next calibration.
+| Event | Delay | tt (ps) |
+|---|---|---|
+| Rising clk_ref to q_ls falling and q_hs rising | T_SET | 739 |
+| Rising clk_ref to the first rising clk_dco of the run | T_START | 688 |
+| `arm` rises on the rising clk_dco edge before the count reaches c | | |
+| The next rising clk_dco edge to the line output, fine code 0 | T_LINE | 597 |
+| Each fine step | t_R | 140.8 |
+| Line output to q_hs falling | T_RESET | 349 |
+| q_hs falling to q_ls rising, and q_ls falling to q_hs rising | T_DEAD | 360 |
+| Falling clk_ref: rivel_ctrl computes the next period's codes | | |
+
+The delays are the model bench's at tt on the extracted array (`make model-corners`, design notes,
+Real-number model), which also gives them at the other corners.
+
+## Modes
+
+| Mode | Entered by | Outputs | What happens |
+|---|---|---|---|
+| Reset | rst_n low | q_hs, q_ls low | `hold` is asserted at once, the logic is cleared |
+| Disabled | en low | q_hs, q_ls low | `hold` asserted at a rising reference edge, one period after the last pulse |
+| Calibration | rising en | q_hs, q_ls low | en is synchronised (rising then falling edge), the ring runs freely for exactly eight reference periods, started and stopped by reference edges inside the DCO, and both its edges are counted. Their sum is cal_word = 16 T_CLK / T_DCO = T_CLK / t_R. cal_done rises 10.5 reference cycles after en, and `hold` falls one falling edge later |
+| Stored word | rising en with cal_set | q_hs, q_ls low until the first period | cal_in is taken as the word and the measurement is skipped |
+| Operation | after cal_done | one pulse a period | the duty code is scaled with the word each period and may change at any time |
+| Drift limit | the ring still running at a rising reference edge | that period's pulse is lost | the on-time limit is cut once by an eighth of the word, which the next period's codes already take, so a drift of up to 12 % after the calibration loses one pulse and every later pulse ends inside its period. The limit returns only at the next calibration |
+
+A reference edge that comes while the ring is still returning to its idle phase after the line output
+restarts it without a fall of `run`. The logic then loads its coarse counter again from that edge's sample of
+`run`, three DCO edges after the reference edge, so the pulse is two to three DCO periods long and the next
+period's pulse is the one lost.
 
 ## Ports
 
@@ -62,67 +101,75 @@ later pulse ends inside its period. The limit returns only at the next calibrati
 | K_OFF | 22 | Reset-path offset in fine steps, first DCO period included, from the pwm bench at tt |
 | GUARD | 32 | Steps kept free before each reference edge |
 
+The DCO-domain logic must finish every path in one DCO period: 2.48 ns at the slow corner (16 steps of
+155 ps, the least step that the step_slow row holds at ss) and 0.8 ns at the fast one (16 steps of 50 ps).
+
 ## Results
 
 The delay line and its driving chain are simulated as extracted from their drawn array, and the DCO's
-eight elements as the drawn delay tile; the DCO's other devices, the latch and rivel_core are schematic with
-estimated wire loads. The figures below come from one run of `.ci/run` here on a clean clone of commit
-d034cb8 (2026-12-21), whose `signoff run` printed each bench run's figures. Every transistor row of the
-specification and every own row was met at every corner. The calibration rows come from the run of commit
-f54d128, whose calibration bench runs the DCO, the latch and the logic (its other figures equal those of
-d034cb8); the first-pulse row comes from the run of d034cb8, where the calibration bench was the whole
-circuit from enable to its first two pulses (now the first_pulse bench, outside CI).
+eight elements as the drawn delay tile. The DCO's other devices, the latch and rivel_core are schematic with
+estimated wire loads. Each figure below names its source (extracted, schematic with the extracted array,
+model or logic) and its run. RESULTS_RUN
 
-| Row (limit) | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Fine step t_R, extracted line (50 to 300 ps; own row: at least 155 ps at ss; stretch: at most 200 ps at ss) | 140.7 ps | 209.8 ps | 206.3 ps | 103.7 ps |
-| Fine step of the extracted array alone (50 to 300 ps) | 141.3 ps | 209.8 ps | 207.1 ps | 103.9 ps |
-| Span error, T_DCO against 16 t_R (1 LSB) | 0.024 LSB | 0.093 LSB | 0.056 LSB | 0.057 LSB |
-| DCO period T_DCO | 2.249 ns | 3.338 ns | 3.289 ns | 1.665 ns |
-| Best-fit INL, nominal (1.5 LSB) | 0.044 LSB | 0.048 LSB | 0.054 LSB | 0.039 LSB |
-| Lowest DNL, nominal (above -1 LSB) | -0.069 LSB | -0.075 LSB | -0.060 LSB | -0.073 LSB |
-| On-time error at 10, 50 and 90 % (1.5 ns) | 0.197 ns | 0.352 ns | 0.253 ns | 0.106 ns |
-| On-times for 10, 50 and 90 ns | 10.029 / 50.109 / 90.187 ns | 10.220 / 50.289 / 90.342 ns | 10.263 / 50.211 / 90.142 ns | 9.988 / 50.044 / 90.097 ns |
-| Dead time between q_hs and q_ls (at least 0) | 0.360 ns | 0.526 ns | 0.516 ns | 0.268 ns |
-| Time high under hold after the supply ramp (0) | 0 ns | 0 ns | 0 ns | 0 ns |
-| Highest output during the supply ramp (no row) | 0.387 V | 0.461 V | 0.377 V | 0.405 V |
-| Calibration cycles (12) | 10.49 | 10.49 | 10.49 | 10.49 |
-| Calibration word; error against 16 T_CLK / T_DCO (2 counts) | 712; 0.40 | 480; 0.94 | 488; 1.52 | 962; 1.20 |
-| Time high during a calibration (0) | 0 ns | 0 ns | 0 ns | 0 ns |
-| First two pulses after a calibration, error at 50 % (first_pulse, outside CI; 1.5 ns) | 0.106 ns | 0.283 ns | 0.194 ns | 0.051 ns |
-| Runts across code steps of 15, a coarse boundary and 1 (0) | 0 | 0 | 0 | 0 |
-| Coarse 0 to coarse 1 step against one fine step (1 LSB) | 0.125 LSB | 0.089 LSB | 0.065 LSB | 0.107 LSB |
-| Line output's excursion over code changes, line idle (50 % of VDD) | 0.055 % | 0.060 % | 0.051 % | 0.064 % |
-| Least race margin of the thesis's cases (4.4.6) to (4.4.9) | 123.2 ps | 175.4 ps | 166.6 ps | 89.0 ps |
-| Power at 50 % duty (0.8 mW) | 0.381 mW | | | |
+| Row (limit) | Source | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Fine step t_R (50 to 300 ps) | extracted line | 140.7 ps | 209.8 ps | 206.3 ps | 103.7 ps |
+| Fine step at the slow corners (own row: at least 155 ps; stretch: at most 200 ps) | extracted line | | 209.8 ps | 206.3 ps | |
+| Fine step of the array alone (array configuration, 50 to 300 ps) | extracted array | 141.3 ps | 209.8 ps | 207.1 ps | 103.9 ps |
+| Span error, T_DCO against 16 t_R (1 LSB) | extracted line | 0.024 LSB | 0.093 LSB | 0.056 LSB | 0.057 LSB |
+| DCO period T_DCO (no row) | extracted line | 2.249 ns | 3.338 ns | 3.289 ns | 1.665 ns |
+| Best-fit INL, nominal devices (no row) | extracted line | 0.044 LSB | 0.048 LSB | 0.054 LSB | 0.039 LSB |
+| Lowest DNL, nominal devices (no row) | extracted line | -0.069 LSB | -0.075 LSB | -0.060 LSB | -0.073 LSB |
+| On-time error at 10, 50 and 90 % (1.5 ns) | whole circuit | 0.197 ns | 0.352 ns | 0.253 ns | 0.106 ns |
+| On-times for 10, 50 and 90 ns | whole circuit | 10.029 / 50.109 / 90.187 ns | 10.220 / 50.289 / 90.342 ns | 10.263 / 50.211 / 90.142 ns | 9.988 / 50.044 / 90.097 ns |
+| Dead time between q_hs and q_ls (at least 0) | whole circuit | 0.360 ns | 0.526 ns | 0.516 ns | 0.268 ns |
+| Time high under hold after the supply ramp (own row, 0) | whole circuit | 0 ns | 0 ns | 0 ns | 0 ns |
+| Calibration cycles (12) | DCO, latch and logic | 10.49 | 10.49 | 10.49 | 10.49 |
+| Calibration word; error against 16 T_CLK / T_DCO (own row, 2 counts) | DCO, latch and logic | 712; 0.40 | 480; 0.94 | 488; 1.52 | 962; 1.20 |
+| Time high during a calibration (own row, 0) | DCO, latch and logic | 0 ns | 0 ns | 0 ns | 0 ns |
+| Runts across code steps of 15, a coarse boundary and 1 (0) | whole circuit | 0 | 0 | 0 | 0 |
+| Coarse 0 to coarse 1 step against one fine step (own row, 1 LSB) | whole circuit | 0.125 LSB | 0.089 LSB | 0.065 LSB | 0.107 LSB |
+| Line output's excursion over code changes, line idle (own row, 50 % of VDD) | extracted array | 0.055 % | 0.060 % | 0.051 % | 0.064 % |
+| Least race margin of the thesis's cases (4.4.6) to (4.4.9) (no row) | extracted array | 123.2 ps | 175.4 ps | 166.6 ps | 89.0 ps |
+| Power at 50 % duty (0.8 mW, tt only) | whole circuit | 0.381 mW | | | |
+| Lost pulses after a 12 % drift, 90 % duty (own row, at most 1, tt only) | whole circuit | 1 | | | |
+| Model against transistors, on-time over the fine sweep (1 LSB, tt only) | model and extracted line | 0.076 LSB | 0.074 LSB | 0.082 LSB | 0.058 LSB |
+| First two pulses after a calibration, error at 50 % (own row outside CI, 1.5 ns) | whole circuit | 0.106 ns | 0.283 ns | 0.194 ns | 0.051 ns |
 
-Drift at tt (word 797, 12 % above the 712 that the free DCO gives, 90 % duty, four periods): one lost pulse
-(at most 1), no runt, dead time 0.360 ns, pulses of 100.85 ns (the overrun), then 93.69 and 93.68 ns.
+Mismatch, 20 samples at tt with the signoff's fixed seeds, the array alone (extracted): best-fit INL 0.042 to
+0.102 LSB (limit 1.5 LSB, stretch row 1 LSB), lowest DNL -0.137 to -0.041 LSB (limit -1 LSB).
 
-Mismatch, 20 samples at tt with the signoff's fixed seeds, the array alone: best-fit INL 0.042 to 0.102 LSB
-(stretch row 1 LSB), lowest DNL -0.137 to -0.041 LSB.
+Drift at tt (whole circuit, word 797, 12 % above the 712 that the free DCO gives, 90 % duty, four periods):
+one lost pulse, no runt, dead time 0.360 ns, pulses of 100.85 ns (the overrun), then 93.69 and 93.68 ns.
 
-The array (layout/dcdl.py) is 168.4 x 10.9 um, 16 columns of 9.20 um, with 653 fF of wiring. Its wiring and
-the extracted step against the schematic's are in the design notes (Layout).
+The logic (Icarus, rivel_ctrl with the model): the logic bench's 3470 checks pass with no unknown output
+after the first reference edge under rst_n. Through the kit's OpenROAD flow (sky130_fd_sc_hd, routed at the
+slow corner's clocks, timed at both corners with a 5 % derate): FLOW_RESULTS
+
+The model's figures at the other corners come from `make model-corners`, the first-pulse figures from the
+first_pulse bench (`make first-pulse`, outside CI, commit d034cb8's run, where it was CI's calibration bench),
+and the figures at the crossings of the supply, temperature and process ranges are in the design notes
+(Crossings). Over every duty code 0 to 2047 at each corner's own word, the model's on-time stays within
+0.31 ns of D T_CLK / 2048 between the logic's two clamps (duty codes 68 to 1945 at ss_cold, 17 to 2010 at
+ff_cold). Below them a pulse is K_OFF steps (2.3 to 4.8 ns), and above them it ends 32 steps before the next
+reference edge (93.5 to 96.7 ns).
+
+## Plots
+
+![Line delay and INL at the four corners](line_delay.png)
+
+![On-time error of the model with the logic against duty, every corner](model_ontime_error.png)
+
+![q_hs and q_ls at tt through the codestep bench's code changes](codestep_outputs.png)
+
+![q_hs and q_ls at tt over the three duty periods](pwm_outputs.png)
 
 ![The drawn array: input tile, 16 columns, end tile](dcdl_layout.png)
 
 ![The input tile and the first two columns: control tiles below, delay tiles above](dcdl_column.png)
 
-The two layout pictures are drawn from the GDS by tools/layout_png.py.
-
-![Line delay and INL at the four corners](line_delay.png)
-
-![q_hs and q_ls at tt over the three duty periods](pwm_outputs.png)
-
-The two plots are drawn by tools/plots.py from the run folders of the same run (the line bench at each
-corner, nominal devices, and the pwm bench at tt).
-
-On-time, dead-time and power figures come from the pwm bench: the DCO calibrated with the logic, then the
-whole circuit from that word at 10, 50 and 90 % duty. The calibration bench carries the DCO, the latch with
-its gate-driver loads and the logic, and makes the enable just after a reference edge, the slowest case for
-the synchroniser; the first_pulse bench (`make first-pulse`) runs the same calibration on the whole circuit
-and goes on to the first two pulses. The codestep bench runs four periods at on_steps 0, 15, 16 and 17 with a
-word of 2047, the first at coarse 0. The chain bench steps each code up and down by 1 and by 15 with the line
-idle; `make chain` runs all 240 ordered code changes at every corner. Figures at the crossings of the supply,
-temperature and process ranges are in the design notes (Crossings).
+tools/plots.py draws the line, codestep and pwm plots from the run folders of the run named above (the line
+bench at each corner with nominal devices, the codestep and pwm benches at tt) and the model plot from the
+record of `make model-corners`. tools/layout_png.py draws the two layout pictures from the GDS. The array
+(layout/dcdl.py) is 168.4 x 10.9 um, 16 columns of 9.20 um, with 653 fF of wiring; its wiring and the
+extracted step against the schematic's are in the design notes (Layout).

@@ -290,6 +290,27 @@ runs 54.5 (the line runs 20 with other runs sharing the machine, the calibration
 bench 17 to 34, the drift bench 19), the planted DCO fault 10. It is still over the 40 minutes allowed; the
 pwm bench at ff_cold, with its own calibration of the DCO, is now the longest run.
 
+A 330 ns start of the first_pulse deck at tt (the whole circuit on the extracted array, 80 ns of it with
+the ring running, commit 689aabe, ngspice's rusage) shows where the time goes. Alone on the machine it took
+341 s of analysis: 239 s loading the devices, 45 s factoring and 11 s solving, over 7430 time points of
+which 1753 were rejected, with 4.25 iterations a point; subcircuit expansion and parsing now take 11 s. The
+same deck with seven other runs on the machine took 596 s, so a run in CI is about 1.75 times slower than
+alone. bypass skips a device's evaluation only after the first iteration of a time point, and every idle
+element of the array still costs its loads, so the cost follows the device count. Side by side on the
+loaded machine:
+
+| Setting | Analysis (s) | Same deck as in the benches, same batch (s) | Iterations | Ring period over 30 edges (ns) |
+|---|---|---|---|---|
+| as in the benches | | | 31571 | 2.24936 |
+| malloc on huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1) | 484.5 | 520.6 | 31571 | 2.24936 |
+| vntol 1e-5 | 580.8 | 595.9 | 30815 | 2.24976 |
+| abstol 1e-10, vntol 1e-4 | 556.8 | 595.9 | 29151 | 2.24921 |
+
+Huge pages give the same time points and figures 7 % sooner, and every deck now runs with them (rivel/deck.py).
+The looser tolerances gain 3 and 7 % and move the figures, so they are not taken. With these costs the
+whole-circuit calibration through the first pulses (about 900 ns of ring on the whole netlist) cannot run
+inside CI's 40 minutes at every corner, and it stays a record (`make first-pulse`).
+
 ## Offset of the reset path
 
 K_OFF in the logic was first 24 steps, set from the plan's estimate (16 steps for the first DCO period and 20 to 28
