@@ -44,6 +44,9 @@ module rivel_ctrl #(
   logic [9:0]  fall_count;
   logic [10:0] limit;
   logic [6:0]  coarse;
+  logic        coarse_zero;
+  logic        coarse_one;
+  logic        coarse_low_zero;
   logic [10:0] on_steps;
 
   // enable synchroniser: the rising edge samples en, and the state register on the falling
@@ -84,6 +87,9 @@ module rivel_ctrl #(
       cal_word    <= '0;
       limit       <= '0;
       coarse      <= '0;
+      coarse_zero <= 1'b1;
+      coarse_one  <= 1'b0;
+      coarse_low_zero <= 1'b1;
       tcode       <= rivel_pkg::t_code(4'd0);
     end else begin
       just_cut <= overrun;
@@ -124,6 +130,9 @@ module rivel_ctrl #(
         START: begin
           limit    <= next_limit;
           coarse   <= on_steps[10:4];
+          coarse_zero <= on_steps[10:4] == '0;
+          coarse_one  <= on_steps[10:4] == 7'd1;
+          coarse_low_zero <= on_steps[7:4] == '0;
           tcode    <= rivel_pkg::t_code(on_steps[3:0]);
           hold     <= 1'b0;
           pulse_en <= duty != '0 && en_sync;
@@ -133,6 +142,9 @@ module rivel_ctrl #(
 
         ACTIVE: begin
           coarse   <= on_steps[10:4];
+          coarse_zero <= on_steps[10:4] == '0;
+          coarse_one  <= on_steps[10:4] == 7'd1;
+          coarse_low_zero <= on_steps[7:4] == '0;
           tcode    <= rivel_pkg::t_code(on_steps[3:0]);
           pulse_en <= duty != '0 && en_sync;
           limit    <= next_limit;
@@ -175,7 +187,10 @@ module rivel_ctrl #(
 
   // coarse counter, DCO domain; the first edge of a run loads it. a DCO period at the slow corner
   // holds no 7-bit decrement, so the low four bits lend to the upper three through a borrow taken one
-  // edge ahead, and the load and the compare for arm are decided one edge ahead too
+  // edge ahead, the compares for arm are taken one edge ahead or in the reference domain, and a
+  // reload is decided one edge ahead
+  logic       loaded;
+  logic       reload;
   logic       load;
   logic       fired;
   logic [3:0] count_low;
@@ -183,9 +198,12 @@ module rivel_ctrl #(
   logic       borrow;
   logic       at_one;
 
+  assign load = !loaded || reload;
+
   always_ff @(posedge clk_dco or negedge run) begin
     if (!run) begin
-      load       <= 1'b1;
+      loaded     <= 1'b0;
+      reload     <= 1'b0;
       fired      <= 1'b0;
       count_low  <= '0;
       count_high <= '0;
@@ -193,15 +211,16 @@ module rivel_ctrl #(
       at_one     <= 1'b0;
       arm        <= 1'b0;
     end else if (load) begin
-      load       <= 1'b0;
+      loaded     <= 1'b1;
+      reload     <= 1'b0;
       fired      <= 1'b0;
       count_low  <= coarse[3:0];
       count_high <= coarse[6:4];
-      borrow     <= coarse[3:0] == '0;
-      at_one     <= coarse == 7'd1;
-      arm        <= coarse == '0 && !free;
+      borrow     <= coarse_low_zero;
+      at_one     <= coarse_one;
+      arm        <= coarse_zero && !free;
     end else begin
-      load       <= (fired || arm) && overrun_sync[0] && !overrun_sync[1];
+      reload     <= (fired || arm) && overrun_sync[0] && !overrun_sync[1];
       fired      <= fired || arm;
       count_low  <= count_low - 4'd1;
       count_high <= count_high - 3'(borrow);
