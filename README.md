@@ -25,14 +25,8 @@ unequal rise and fall paths, so that no code change can make a glitch at the lin
 
 The delay line and its driving chain are drawn (layout/dcdl.py) and pass DRC in KLayout and Magic and LVS;
 every bench simulates the netlist extracted from the whole array, and the DCO's eight elements as the drawn
-tile. The DCO, the latch and rivel_core stay schematic with estimated wire loads. The figures come from one
-run of `.ci/run` here on a clean clone of commit d034cb8 (2026-12-21), which ended with the array's
-configuration at SIGNOFF PASS and every transistor row and own row of the main configuration met at every
-corner. That run failed on its planted DCO fault, which crashed the line bench instead of moving its span;
-the fault has been replaced since (design notes, Planted faults). The calibration rows come from the run
-of commit f54d128 (69.7 minutes, exit 0, the array's configuration at SIGNOFF PASS and the main one at
-SIGNOFF OPEN on the rows not built yet, both planted faults caught), whose calibration bench runs the DCO,
-the latch and the logic; its other figures equal those of d034cb8. The datasheet (doc/datasheet.md) gives each corner.
+tile. The DCO, the latch and rivel_core stay schematic with estimated wire loads. The datasheet
+(doc/datasheet.md) gives every row at every corner with its source and run. README_RUN
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -52,12 +46,14 @@ the latch and the logic; its other figures equal those of d034cb8. The datasheet
 | Lost pulses after a 12 % drift of the word, 90 % duty (own row, tt) | at most 1 | 1 | tt |
 | Line output's excursion over code changes with the line idle (own row) | at most 50 % of VDD | 0.064 % | ff_cold |
 | Power of DCO, line, chain and latch at 50 % duty, tt | at most 0.8 mW | 0.381 mW | tt |
+| Model against the extracted line, on-time over the fine sweep | at most 1 LSB | 0.076 LSB | tt |
+| Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus |
+| Flow: setup and hold slack at both corners, routing violations | at least 0; at least 0; 0 | 0.034 ns (slow); 0.129 ns (fast); 0 | slow / fast |
 | Array step, extracted array alone (array configuration) | 50 to 300 ps | 103.9 / 209.8 ps | ff_cold / ss_cold |
 
-The whole circuit from enable through a calibration to its first two pulses at 50 % duty was in that run
-too, with a worst on-time error of 0.283 ns (ss_cold); it takes 84 minutes at ff_cold and now runs outside
-CI (`make first-pulse`). The real-number model, the logic's bench and flow, and the last two planted faults
-are not built yet.
+The whole circuit from enable through a calibration to its first two pulses at 50 % duty met its 1.5 ns
+row at every corner (worst 0.283 ns at ss_cold) but takes 84 minutes at ff_cold, so it runs outside CI
+(`make first-pulse`) and stands in signoff/pending with its figures.
 
 ## Use
 

@@ -398,6 +398,37 @@ prints this as a note. Its run of the merged logic (`signoff sim signoff/rivel.t
 gave 3470 passed checks, no failure and no unknown output. Icarus 13 returns 1 from `$isunknown` on a
 concatenation of known values, so the bench checks each output on its own.
 
+## Logic through the flow
+
+flow/run.sh takes rivel_ctrl through the stock sky130hd OpenROAD flow. The flow repairs the slow corner
+(ss, -40 C, 1.60 V, which is slower than 100 C at this supply: 5.2 against 4.3 ns on the same counter path)
+and the fast corner (ff, -40 C, 1.95 V) with the DCO clock at 2.48 ns, routes, and then each corner is
+timed once in OpenSTA at its own DCO period (2.48 and 0.8 ns) with a 5 % derate early and late, recovery
+and removal included. The crossings between the two clock domains keep a max-delay bound of 50 ns
+(reference to DCO: the coarse code and free settle on the falling edge, half a period before the ring
+starts) and 45 ns (DCO to reference: the counts are read on the falling edge after the window) and have no
+hold check. `run` is timed against clk_dco as the release of the coarse counter (0.6 to 0.7 ns before the
+first DCO edge of a run at the slow corner, 0.30 to 0.35 ns at the fast one) and has only a minimum delay
+against clk_ref, whose restart raises it 0.17 to 0.40 ns after the edge at which the overrun flag samples
+it. These delays were measured on the DCO schematic alone at the corners in a deck that is not kept. The
+kit's half and full adders made a ripple carry through the edge counters, so the adder map is off, and met1
+is routed at half capacity in global routing, so detailed routing converges in one pass.
+
+Setup at the slow corner took these attempts (flow bench through `signoff sim signoff/rivel.toml flow`,
+9 to 19 minutes a run on two cores):
+
+| Logic | Slow setup (ns) | Fast setup (ns) | Hold (ns) | Routing violations |
+|---|---|---|---|---|
+| 10-bit edge counters and a 7-bit coarse counter (commit 09e0dfc) | -1.113 | -0.257 | 0.131 | 0 |
+| counters in parts with carries and the compare for arm taken one edge ahead, load from a set flip-flop (commit a45989b) | -2.672 | -0.361 | 0.165 | 0 |
+| the coarse code's compares registered in the reference domain, load from two reset flip-flops (commit c9feefb) | 0.034 | 0.088 | 0.129 | 0 |
+
+In the first, a reset flip-flop's clock-to-output (0.83 ns) and its setup (0.37 ns) leave about 1.2 ns of a
+2.48 ns period, about three gates at ss, -40 C, against a 10-bit increment. In the second, the edge
+counters met, but the load flag came from a flip-flop with an asynchronous set (1.42 ns clock-to-output) and
+the synthesis folded the compares of the coarse code into the load's multiplexers through two slow or4
+gates.
+
 ## Whole circuit at start-up
 
 The first codestep run at tt (before the synchroniser change below) showed two faults.
