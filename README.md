@@ -26,7 +26,8 @@ unequal rise and fall paths, so that no code change can make a glitch at the lin
 The delay line and its driving chain are drawn (layout/dcdl.py) and pass DRC in KLayout and Magic and LVS;
 every bench simulates the netlist extracted from the whole array, and the DCO's eight elements as the drawn
 tile. The DCO, the latch and rivel_core stay schematic with estimated wire loads. The datasheet
-(doc/datasheet.md) gives every row at every corner with its source and run. README_RUN
+(doc/datasheet.md) gives every row at every corner with its source and run.
+The figures come from one run of `.ci/run` here on a clean clone of commit 796f6e7 (2026-12-21, 79.5 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations and caught every planted fault.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

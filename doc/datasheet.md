@@ -109,7 +109,8 @@ The DCO-domain logic must finish every path in one DCO period: 2.48 ns at the sl
 The delay line and its driving chain are simulated as extracted from their drawn array, and the DCO's
 eight elements as the drawn delay tile. The DCO's other devices, the latch and rivel_core are schematic with
 estimated wire loads. Each figure below names its source (extracted, schematic with the extracted array,
-model or logic) and its run. RESULTS_RUN
+model or logic) and its run. The figures come from one run of `.ci/run` here on a clean clone of commit 796f6e7 (2026-12-21, 79.5 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations and caught every planted fault. Its figures at
+every corner equal those of the earlier runs of commits d034cb8 and f54d128.
 
 | Row (limit) | Source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -144,7 +145,8 @@ one lost pulse, no runt, dead time 0.360 ns, pulses of 100.85 ns (the overrun), 
 
 The logic (Icarus, rivel_ctrl with the model): the logic bench's 3470 checks pass with no unknown output
 after the first reference edge under rst_n. Through the kit's OpenROAD flow (sky130_fd_sc_hd, routed at the
-slow corner's clocks, timed at both corners with a 5 % derate): FLOW_RESULTS
+slow corner's clocks, timed at both corners with a 5 % derate), the flow bench of the same run gave a setup slack of 0.034 ns
+at the slow corner and 0.088 ns at the fast one, a hold slack of 0.129 ns (fast) and no routing violation.
 
 The model's figures at the other corners come from `make model-corners`, the first-pulse figures from the
 first_pulse bench (`make first-pulse`, outside CI, commit d034cb8's run, where it was CI's calibration bench),

@@ -288,7 +288,26 @@ first-pulse`), and CI's calibration bench runs the DCO, the latch and the logic 
 `.ci/run` (clean clone of commit f54d128) took 69.7 minutes: the array's configuration 5, the main one's
 runs 54.5 (the line runs 20 with other runs sharing the machine, the calibration bench 8 to 22, the pwm
 bench 17 to 34, the drift bench 19), the planted DCO fault 10. It is still over the 40 minutes allowed; the
-pwm bench at ff_cold, with its own calibration of the DCO, is now the longest run.
+pwm bench at ff_cold, with its own calibration of the DCO, is now the longest run. The run of `.ci/run` on a clean clone of
+commit 796f6e7, with the model, logic and flow benches and three planted faults in the main configuration,
+took 79.5 minutes (exit 0, SIGNOFF PASS on both configurations): the array's configuration 5, the main one's
+runs 55, its faults 20. Its runs add up to about 380 minutes, so eight cores need at least 48 for them:
+
+| Bench | Minutes a run (tt, ss_cold, ss_hot, ff_cold) |
+|---|---|
+| line, nominal devices | 9.6, 10.7, 9.5, 12.0 |
+| line, one of 20 mismatch samples at tt | 3.8 to 4.6 |
+| pwm | 25.8, 20.0, 17.4, 36.6 |
+| calibration | 15.6, 11.1, 9.4, 24.1 |
+| codestep | 8.3, 8.0, 7.2, 10.2 |
+| chain | 4.0 to 4.3 |
+| drift (tt) | 19.1 |
+| model (tt) | 11.6 |
+| flow | 12.7 |
+| logic | under 1 |
+
+The faults' 20 minutes ran with the machine mostly idle: the DCO fault reruns the line bench at four corners
+and the model fault the model bench at tt.
 
 A 330 ns start of the first_pulse deck at tt (the whole circuit on the extracted array, 80 ns of it with
 the ring running, commit 689aabe, ngspice's rusage) shows where the time goes. Alone on the machine it took
