@@ -129,9 +129,9 @@ module rivel_ctrl #(
 
         START: begin
           limit    <= next_limit;
-          coarse   <= on_steps[10:4];
-          coarse_zero <= on_steps[10:4] == '0;
-          coarse_one  <= on_steps[10:4] == 7'd1;
+          coarse          <= on_steps[10:4];
+          coarse_zero     <= on_steps[10:4] == '0;
+          coarse_one      <= on_steps[10:4] == 7'd1;
           coarse_low_zero <= on_steps[7:4] == '0;
           tcode    <= rivel_pkg::t_code(on_steps[3:0]);
           hold     <= 1'b0;
@@ -141,9 +141,9 @@ module rivel_ctrl #(
         end
 
         ACTIVE: begin
-          coarse   <= on_steps[10:4];
-          coarse_zero <= on_steps[10:4] == '0;
-          coarse_one  <= on_steps[10:4] == 7'd1;
+          coarse          <= on_steps[10:4];
+          coarse_zero     <= on_steps[10:4] == '0;
+          coarse_one      <= on_steps[10:4] == 7'd1;
           coarse_low_zero <= on_steps[7:4] == '0;
           tcode    <= rivel_pkg::t_code(on_steps[3:0]);
           pulse_en <= duty != '0 && en_sync;
