@@ -27,10 +27,17 @@ $(GDS) &: layout/dcdl.py
 check: all
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed whole in turn
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; rm -f build/logs/signoff-*.rc; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.rc ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+	  [ "$$(cat build/logs/signoff-$$name.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

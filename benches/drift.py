@@ -12,37 +12,12 @@ DUTY = 1843
 FIRST_SET = 250e-9
 PERIODS = 4
 RUNT_NS = 1.0
-FREE_END = 20e-9
-
-
-def free_period(env):
-    """The DCO's period over two free periods, the ring started by free at the first reference edge."""
-    lines = deck.preamble(env, "drift bench, free dco")
-    lines += deck.clock(delay=1e-9)
-    lines += deck.driven("free", deck.steps([(0, 1)]))
-    lines += deck.driven("hold", deck.steps([(0, 1)]))
-    lines += deck.driven("pulse_en", deck.steps([(0, 0)]))
-    lines += deck.driven("line_idle", deck.steps([(0, 1)]))
-    lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
-    lines += [line for line in deck.loads() if "q_" not in line]
-    lines += [
-        *deck.saves(["clk_dco"]),
-        ".control",
-        deck.tran(FREE_END),
-        f"meas tran t_second when v(clk_dco)={env['vdd'] / 2:.4g} rise=2",
-        f"meas tran t_fourth when v(clk_dco)={env['vdd'] / 2:.4g} rise=4",
-        ".endc",
-    ]
-    log = deck.run(env, "free", lines)
-    return (deck.measured(log, "t_fourth") - deck.measured(log, "t_second")) / 2
 
 
 def main():
     env = deck.environment()
-    t_dco = free_period(env)
-    word = round(DRIFT * 16 * deck.T_CLK / t_dco)
-    if word > 2047:
-        sys.exit(f"drift: word {word} does not fit 11 bits")
+    t_dco = deck.free_period(env, "drift bench")
+    word = deck.free_word(t_dco, DRIFT)
     lines = deck.whole_circuit(env, "drift bench, whole circuit", [(0, DUTY)], word=word)
     end = FIRST_SET + PERIODS * deck.T_CLK + 5e-9
     lines += [

@@ -1,6 +1,8 @@
 """line bench: the DCO's period, then the line's delay at every fine code, each loaded through the chain.
 
-A mismatch sample simulates the line and its chain alone: INL and DNL need only the 16 delays.
+The line and its driving chain are swept alone through their clock gate, one clk_dco pulse a code (the
+array bench's deck), and the DCO alone gives its first period after a restart. A mismatch sample runs the
+sweep alone: INL and DNL need only the 16 delays.
 """
 
 import os
@@ -21,17 +23,12 @@ def main():
         return
 
     try:
-        window = restart.window(env, "line bench")
-        deck.run(env, "line", restart.deck_lines(env, "line bench, dco and dcdl", window, "line_edges.txt"))
-        delays, periods = restart.delays_and_periods(env["dir"] / "line_edges.txt", env["vdd"])
-        step, inl, dnl = measure.line_linearity(delays)
+        t_dco = restart.dco_period(env, "line bench")
     except measure.MeasureError as error:
         sys.exit(f"line: {error}")
-    print(f"step_ps = {step * 1e12:.4g}")
-    t_dco = sum(periods) / len(periods)
+    delays = sweep.report(env, "line", "line bench, dcdl alone through its clock gate", "line")
+    step, _, _ = measure.line_linearity(delays)
     print(f"span_error_lsb = {abs(t_dco - 16 * step) / step:.4g}")
-    print(f"inl_lsb = {inl:.4g}")
-    print(f"dnl_min_lsb = {dnl:.4g}")
     print(f"t_dco_ns = {t_dco * 1e9:.4g}")
     print(f"delay_code0_ps = {delays[0] * 1e12:.4g}")
 

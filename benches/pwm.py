@@ -1,4 +1,10 @@
-"""pwm bench: a calibration of the DCO with the logic, then the whole circuit from that word."""
+"""pwm bench: the whole circuit from the word 16 T_CLK / T_DCO of its own DCO, at 10, 50 and 90 % duty.
+
+The word is loaded through cal_set, rounded from two free periods of the DCO alone at the same corner, as
+the drift bench does. The logic's own calibration word is judged against the same quotient by the
+calibration bench (cal_word_error, at most 2 counts), and the whole circuit through a calibration to its
+first pulses by the first_pulse bench outside CI.
+"""
 
 import sys
 from pathlib import Path
@@ -10,13 +16,6 @@ from rivel import deck, measure  # noqa: E402
 DUTIES = [205, 1024, 1843]
 LABELS = ["10", "50", "90"]
 FIRST_SET = 250e-9
-CALIBRATION_END = 1080e-9
-
-
-def calibration(env):
-    """The DCO with the logic, enabled at 30 ns; cal_done comes at about 1000 ns."""
-    _, word = deck.calibration(env, "pwm bench, calibration of the dco", 30e-9, CALIBRATION_END)
-    return word
 
 
 def whole_circuit(env, word):
@@ -56,7 +55,7 @@ def whole_circuit(env, word):
 def main():
     env = deck.environment()
     try:
-        word = calibration(env)
+        word = deck.free_word(deck.free_period(env, "pwm bench"))
         figures = whole_circuit(env, word)
     except measure.MeasureError as error:
         sys.exit(f"pwm: {error}")

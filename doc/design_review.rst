@@ -125,8 +125,11 @@ and case 17 by the logic bench's drift sweep around the real-number model.
        11.7 ns of activity at ss on the schematic, so a slower extracted array or a
        crossing corner would run one code into the next.
      - Risk to the line rows
-     - The window follows the DCO period measured in the same run.
-     - line bench at every corner and at the crossings
+     - The line bench sweeps the array alone, one clk_dco pulse a code in 12 ns
+       windows, and fails unless the line is idle 1 ns before each reference edge; the
+       DCO's period comes from the DCO alone in the same run. The model bench, which
+       runs rivel_core whole, keeps restart windows that follow that period.
+     - line and array benches at every corner, line bench at the crossings
    * - 14
      - At ff_cold the whole-circuit deck's operating point needed gmin stepping and
        put both outputs at 0.70 V at time zero. The hold rows read 0 only because

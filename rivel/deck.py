@@ -39,13 +39,14 @@ def k_off():
 
 
 # klu: the default sparse solver spent a third of a whole-circuit run factoring.
-# trtol=1 with a 200 ps largest step: the step follows the truncation error, so the idle stretches of a
-# period cost little; against a fixed 20 ps step it ran the pwm bench's whole-circuit part at tt 1.6 times
-# faster, and on the line bench at tt it gave a step of 120.2 ps and a DCO period of 1.935 ns where a fixed
-# 10 ps step gives 119.2 ps and 1.915 ns (doc/design_notes.md, simulation time).
 # bypass=1 skips devices whose terminals did not move: 12 % faster, line delay within 0.05 ps.
-OPTIONS = ".option klu bypass=1 trtol=1"
-STEP, LARGEST_STEP = 20e-12, 200e-12
+# trtol=0.7 with a 1 ns largest step: the step follows the truncation error, so the idle stretches of a
+# period cost little. Against a 10 ps step on the extracted array at tt it puts the fine step 0.75 % and
+# the DCO period 0.83 % high (trtol 1: 1.21 and 1.21 %); against trtol 1 with a 200 ps largest step it
+# takes 6 % more time points on the array sweep and fewer on the mostly idle whole-circuit decks
+# (doc/design_notes.md, simulation time).
+OPTIONS = ".option klu bypass=1 trtol=0.7"
+STEP, LARGEST_STEP = 20e-12, 1e-9
 
 
 def tran(end):
@@ -233,6 +234,39 @@ def calibration(env, title, enable, end, latch=False, measures=(), saved=()):
     lines += [".endc"]
     log = run(env, "calibration", lines)
     return log, word_read(env, log, end)
+
+
+FREE_END = 20e-9
+
+
+def free_period(env, title):
+    """The DCO's period over two free periods, the ring started by free at the first reference edge."""
+    lines = preamble(env, f"{title}, free dco")
+    lines += clock(delay=1e-9)
+    lines += driven("free", steps([(0, 1)]))
+    lines += driven("hold", steps([(0, 1)]))
+    lines += driven("pulse_en", steps([(0, 0)]))
+    lines += driven("line_idle", steps([(0, 1)]))
+    lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
+    lines += [line for line in loads() if "q_" not in line]
+    lines += [
+        *saves(["clk_dco"]),
+        ".control",
+        tran(FREE_END),
+        f"meas tran t_second when v(clk_dco)={env['vdd'] / 2:.4g} rise=2",
+        f"meas tran t_fourth when v(clk_dco)={env['vdd'] / 2:.4g} rise=4",
+        ".endc",
+    ]
+    log = run(env, "free", lines)
+    return (measured(log, "t_fourth") - measured(log, "t_second")) / 2
+
+
+def free_word(t_dco, scale=1.0):
+    """The calibration word 16 T_CLK / T_DCO of a free period, scaled and rounded; it must fit 11 bits."""
+    word = round(scale * 16 * T_CLK / t_dco)
+    if not 0 < word < 2048:
+        sys.exit(f"word {word} does not fit 11 bits")
+    return word
 
 
 # the ring runs free from the rising edge at 250 ns for eight periods; 200 of its periods from 300 ns

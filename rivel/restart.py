@@ -106,8 +106,3 @@ def sweep_timing(time, clk_ref, clk_dco, line_out, level):
         raise measure.MeasureError(f"the line was idle only {idle * 1e9:.3g} ns before a reference edge")
     return delays, periods
 
-
-def delays_and_periods(table, vdd):
-    """The line's delay at each code and the DCO period of each restart, from the line bench's table."""
-    time, (clk_ref, clk_dco, line_out) = measure.read_table(table, 3)
-    return sweep_timing(time, clk_ref, clk_dco, line_out, vdd / 2)

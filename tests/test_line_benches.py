@@ -100,7 +100,7 @@ def test_sweep_deck_kit_cells_are_listed_for_the_array_bench():
 
 
 def write_line_table(path, delays, period, window, overrun=0.0):
-    """The line bench's wrdata table: clk_ref, clk_dco and line_out for the given delays."""
+    """A restart deck's wrdata table: clk_ref, clk_dco and line_out for the given delays."""
     first = restart.FIRST_EDGE
     end = first + (len(delays) + 1) * window
     references = [first + k * window for k in range(len(delays) + 1)]
@@ -120,28 +120,34 @@ def write_line_table(path, delays, period, window, overrun=0.0):
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_line_reads_delays_and_periods(tmp_path):
+def restart_table(table, vdd):
+    """The delays and periods of a restart deck's table (clk_ref, clk_dco, line_out), as the model bench reads it."""
+    time, (clk_ref, clk_dco, line_out) = measure.read_table(table, 3)
+    return restart.sweep_timing(time, clk_ref, clk_dco, line_out, vdd / 2)
+
+
+def test_restart_reads_delays_and_periods(tmp_path):
     delays = [490e-12 + 120e-12 * k + 2e-12 * (k % 3) for k in range(16)]
     table = tmp_path / "line_edges.txt"
     write_line_table(table, delays, 1.9e-9, 9e-9)
-    measured, periods = restart.delays_and_periods(table, 1.8)
+    measured, periods = restart_table(table, 1.8)
     assert measured == pytest.approx(delays, abs=1e-13)
     assert periods == pytest.approx([1.9e-9] * 16, abs=1e-13)
     write_line_table(table, list(reversed(delays)), 2.1e-9, 10e-9)
-    measured, periods = restart.delays_and_periods(table, 1.8)
+    measured, periods = restart_table(table, 1.8)
     assert measured == pytest.approx(list(reversed(delays)), abs=1e-13)
     assert periods == pytest.approx([2.1e-9] * 16, abs=1e-13)
 
 
-def test_line_fails_on_an_overrun_or_a_garbled_table(tmp_path):
+def test_restart_fails_on_an_overrun_or_a_garbled_table(tmp_path):
     delays = [490e-12 + 120e-12 * k for k in range(16)]
     table = tmp_path / "line_edges.txt"
     # code 5 returns 4 ns late, 0.16 ns before the next reference edge
     write_line_table(table, delays, 1.9e-9, 9e-9, overrun=4e-9)
     with pytest.raises(measure.MeasureError):
-        restart.delays_and_periods(table, 1.8)
+        restart_table(table, 1.8)
     table.write_text("0 0 0 0\n1e-9 1.8 1e-9 0\n")
     with pytest.raises(measure.MeasureError):
-        restart.delays_and_periods(table, 1.8)
+        restart_table(table, 1.8)
     with pytest.raises(measure.MeasureError):
-        restart.delays_and_periods(tmp_path / "missing.txt", 1.8)
+        restart_table(tmp_path / "missing.txt", 1.8)

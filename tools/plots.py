@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rivel import measure, restart  # noqa: E402
+from rivel import measure, sweep  # noqa: E402
 
 CORNERS = {"tt": ("tt", 1.8), "ss_cold": ("ss", 1.62), "ss_hot": ("ss", 1.62), "ff_cold": ("ff", 1.98)}
 
@@ -31,7 +31,8 @@ CORNERS = {"tt": ("tt", 1.8), "ss_cold": ("ss", 1.62), "ss_hot": ("ss", 1.62), "
 def plot_line(spec, out):
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner, (_, vdd) in CORNERS.items():
-        delays, _ = restart.delays_and_periods(spec / "line" / corner / "line_edges.txt", vdd)
+        time, (clk_dco, line_out) = measure.read_table(spec / "line" / corner / "line_edges.txt", 2)
+        delays = sweep.delays(time, clk_dco, line_out, vdd)
         step, deviations = measure.line_fit(delays)
         codes = range(len(delays))
         left.plot(codes, [d * 1e9 for d in delays], marker=".", label=f"{corner}, {step * 1e12:.1f} ps")

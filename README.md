@@ -60,8 +60,9 @@ row at every corner (worst 0.283 ns at ss_cold) but takes 84 minutes at ff_cold,
 
 `make` builds the logic for the benches (Icarus, for ngspice's d_cosim) and the drawn array (build/gds/, from
 layout/dcdl.py with the klayout module of `$PYTHON_EXE`). `make pwm` runs the main job, the pwm bench at the
-typical corner: a calibration of the DCO with the logic, then the whole circuit from that word at 10, 50
-and 90 % duty. `make logic` runs the logic's self-checking bench and reset test around the real-number
+typical corner: the whole circuit at 10, 50 and 90 % duty from the word 16 T_CLK / T_DCO that two free
+periods of its own DCO give, loaded through cal_set (the logic's own calibration word is judged by the
+calibration bench). `make logic` runs the logic's self-checking bench and reset test around the real-number
 model, and `make flow` takes the logic through the kit's OpenROAD flow. `make test` is what CI runs: the
 product tests, then `signoff run` on each configuration in signoff/ (rivel.toml for the whole IP, dcdl.toml
 for the drawn array), then the list of open items.

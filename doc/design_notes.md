@@ -198,7 +198,7 @@ hours. Settings and bench timing changed after measurement:
   | trtol 1, up to 200 ps | 120.2 | 1.935 | 0.034 | -0.059 | 8.9 |
 
   The 1 % slower ring is the same in the calibration and in operation, so it cancels in the on-time. All
-  benches now use trtol 1 with a 200 ps largest step.
+  benches then took trtol 1 with a 200 ps largest step (trtol 0.7 and 1 ns later in this section).
 - bypass=1 (devices whose terminals did not move are not evaluated again) ran the first 32 ns of the line
   bench at tt in 93 s against 106 s, with the code-0 delay within 0.05 ps and the DCO period within 0.1 ps.
 - The line bench's restart window follows the process corner (9 ns at tt, 12 ns at ss, 8 ns at ff) in place
@@ -329,6 +329,47 @@ Huge pages give the same time points and figures 7 % sooner, and every deck now 
 The looser tolerances gain 3 and 7 % and move the figures, so they are not taken. With these costs the
 whole-circuit calibration through the first pulses (about 900 ns of ring on the whole netlist) cannot run
 inside CI's 40 minutes at every corner, and it stays a record (`make first-pulse`).
+
+The run of 796f6e7 ended at 79.5 minutes for three reasons: the pwm bench calibrated the DCO with the logic
+before its whole-circuit part (11 to 18 of its 17 to 37 minutes), although the calibration bench runs the
+same calibration with the latch present at every corner; the line bench's nominal run simulated the DCO and
+the line together in restart windows (9.5 to 12 minutes), where the array bench's sweep of the array alone
+gives the same delays; and the array's configuration ran before the main one. Changes, each measured:
+- The pwm bench loads through `cal_set` the word round(16 T_CLK / T_DCO) of two free periods of its own DCO
+  (a 20 ns deck, as in the drift bench) in place of its own calibration. The calibration bench judges the
+  logic's word against the same quotient (cal_word_error, at most 2 counts; 0.40 to 1.52 counts in the run
+  of 796f6e7), and the first_pulse bench runs the whole circuit through a calibration to its first pulses.
+  A word 2 counts off moves the 90 % on-time by 0.25 ns at tt against the 1.5 ns row.
+- The line bench's nominal run is the DCO's first period after two restarts (restart.dco_period, as before)
+  and the sweep of the array alone through its clock gate (the array bench's and the mismatch samples'
+  deck), so the span compares that period with 16 steps of the sweep. In the run of 796f6e7 the array
+  bench's step was within 0.6 ps of the line bench's at every corner (141.3 against 140.7 ps at tt), and the
+  DCO alone's two periods within 0.2 % of the line deck's mean. The sweep's windows are 12 ns at every
+  corner, and the bench fails if the line is not idle 1 ns before a reference edge; the array bench shows
+  that margin at all four corners. The restart window that follows the DCO period stays in the model bench,
+  which runs rivel_core whole.
+- `make test` runs the two configurations side by side, each into its own log, and prints both.
+- The time step. The sweep of the extracted array at tt (a mismatch sample's deck, seed 3, standalone with
+  three to six other runs on the machine) against a step of at most 10 ps showed that trtol 1 now puts the
+  fine step 1.2 % high, above the 1 % allowed (it was 0.8 to 1.0 % on the schematic). The DCO alone over six
+  periods (the free deck) gave 2.2216 ns with 10 ps and 2.2485 ns with trtol 1 (1.21 %). With a 1 ns largest
+  step the idle stretches cost fewer points, and a lower trtol brings the step back inside 1 %:
+
+  | Setting | Step (ps) | INL; lowest DNL (LSB) | Code-0 delay (ps) | Accepted points | Seconds |
+  |---|---|---|---|---|---|
+  | at most 10 ps | 138.86 | 0.073; -0.076 | 593.3 | 21496 | 698 |
+  | trtol 1, up to 200 ps (before) | 140.54 (+1.21 %) | 0.073; -0.073 | 599.7 | 4145 | 189 |
+  | trtol 1, up to 1 ns | 140.56 (+1.23 %) | 0.073; -0.073 | 598.8 | 3758 | 208 |
+  | trtol 0.7, up to 1 ns (taken) | 139.90 (+0.75 %) | 0.073; -0.086 | 596.1 | 4398 | 234 |
+  | trtol 0.5, up to 1 ns | 139.56 (+0.50 %) | 0.074; -0.068 | 595.8 | 5087 | 210 |
+
+  The DCO's period with trtol 0.7 and a 1 ns step is 2.2399 ns (+0.83 %). The seconds vary with the load;
+  the points do not. On the codestep bench's whole-circuit deck at tt (commit 796f6e7's deck), the on-times
+  at steps 0, 15, 16 and 17 were 3141.6, 5261.0, 5384.5 and 5531.7 ps with trtol 1 and 200 ps (6084 points,
+  359 s), 3142.1, 5261.0, 5380.7 and 5533.6 ps with trtol 1 and 1 ns (4084 points, 280 s) and 3122.9,
+  5225.4, 5355.0 and 5500.5 ps with trtol 0.5 and 1 ns (5429 points, 327 s). On the pwm bench's whole-circuit
+  deck the 1 ns step moved the on-times by at most 3.2 ps and the power by 0.01 % (9526 points against 8220).
+  Every bench now runs with trtol 0.7 and a 1 ns largest step.
 
 ## Offset of the reset path
 
