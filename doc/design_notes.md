@@ -365,10 +365,13 @@ gives the same delays; and the array's configuration ran before the main one. Ch
 
   The DCO's period with trtol 0.7 and a 1 ns step is 2.2399 ns (+0.83 %). The seconds vary with the load;
   the points do not. On the codestep bench's whole-circuit deck at tt (commit 796f6e7's deck), the on-times
-  at steps 0, 15, 16 and 17 were 3141.6, 5261.0, 5384.5 and 5531.7 ps with trtol 1 and 200 ps (6084 points,
-  359 s), 3142.1, 5261.0, 5380.7 and 5533.6 ps with trtol 1 and 1 ns (4084 points, 280 s) and 3122.9,
-  5225.4, 5355.0 and 5500.5 ps with trtol 0.5 and 1 ns (5429 points, 327 s). On the pwm bench's whole-circuit
-  deck the 1 ns step moved the on-times by at most 3.2 ps and the power by 0.01 % (9526 points against 8220).
+  at steps 0, 15, 16 and 17 were 3111.2, 5205.8, 5332.2 and 5477.2 ps with a step of at most 10 ps (60253
+  points, 2561 s), 3141.6, 5261.0, 5384.5 and 5531.7 ps (0.98 to 1.06 % longer) with trtol 1 and 200 ps
+  (6084 points, 359 s), 3142.1, 5261.0, 5380.7 and 5533.6 ps with trtol 1 and 1 ns (4084 points, 280 s) and 3122.9,
+  5225.4, 5355.0 and 5500.5 ps (0.38 to 0.43 % longer) with trtol 0.5 and 1 ns (5429 points, 327 s). On the pwm bench's whole-circuit
+  deck the 1 ns step moved the on-times by at most 3.2 ps and the power by 0.01 % (9526 points against 8220),
+  and trtol 0.7 with 1 ns gave a supply current of 211.18 uA against 211.44 uA. The DCO alone drew 327.7 uA
+  over six periods with 10 ps and 326.6 to 326.7 uA with every other setting.
   Every bench now runs with trtol 0.7 and a 1 ns largest step.
 
 ## Offset of the reset path
