@@ -27,30 +27,33 @@ The delay line and its driving chain are drawn (layout/dcdl.py) and pass DRC in 
 every bench simulates the netlist extracted from the whole array, and the DCO's eight elements as the drawn
 tile. The DCO, the latch and rivel_core stay schematic with estimated wire loads. The datasheet
 (doc/datasheet.md) gives every row at every corner with its source and run.
-The figures come from one run of `.ci/run` here on a clean clone of commit 796f6e7 (2026-12-21, 79.5 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations and caught every planted fault.
+The figures come from one run of `.ci/run` here on a clean clone of commit 1401a0b (2026-12-21, 54.9 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations and caught every planted fault.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Fine step, extracted line | 50 to 300 ps | 103.7 / 209.8 ps | ff_cold / ss_cold |
-| Fine step at the slow corners (own row) | at least 155 ps | 206.3 ps | ss_hot |
-| Fine step at the slow corners (stretch) | at most 200 ps | 209.8 ps, missed | ss_cold |
-| Span error, T_DCO against 16 steps | at most 1 LSB | 0.093 LSB | ss_cold |
-| Best-fit INL, 20 mismatch samples | at most 1.5 LSB | 0.102 LSB | tt, sample 17 |
-| Lowest DNL, 20 mismatch samples | at least -1 LSB | -0.137 LSB | tt, sample 12 |
-| On-time error at 10, 50 and 90 % (function_tt at tt: 0.197 ns) | at most 1.5 ns | 0.352 ns | ss_cold |
-| Dead time between q_hs and q_ls | at least 0 | 0.268 ns | ff_cold |
+| Fine step, extracted line | 50 to 300 ps | 103.7 / 209.2 ps | ff_cold / ss_cold |
+| Fine step at the slow corners (own row) | at least 155 ps | 205.6 ps | ss_hot |
+| Fine step at the slow corners (stretch) | at most 200 ps | 209.2 ps, missed | ss_cold |
+| Span error, T_DCO against 16 steps | at most 1 LSB | 0.070 LSB | ss_cold |
+| Best-fit INL, 20 mismatch samples | at most 1.5 LSB | 0.113 LSB | tt, sample 17 |
+| Lowest DNL, 20 mismatch samples | at least -1 LSB | -0.147 LSB | tt, sample 17 |
+| On-time error at 10, 50 and 90 % (function_tt at tt: 0.132 ns) | at most 1.5 ns | 0.310 ns | ss_hot |
+| Dead time between q_hs and q_ls | at least 0 | 0.267 ns | ff_cold |
 | Calibration, enable to cal_done | at most 12 cycles | 10.49 cycles | every corner |
-| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 1.52 counts | ss_hot |
+| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 1.52 counts | ff_cold |
 | Runts across code steps of 1, 15 and a coarse boundary | 0 | 0 | every corner |
-| Coarse 0 to coarse 1 step against one fine step (own row) | at most 1 LSB | 0.125 LSB | tt |
+| Coarse 0 to coarse 1 step against one fine step (own row) | at most 1 LSB | 0.118 LSB | ss_cold |
 | Output high under hold after the supply ramp, and during a calibration (own rows) | 0 ns | 0 ns | every corner |
 | Lost pulses after a 12 % drift of the word, 90 % duty (own row, tt) | at most 1 | 1 | tt |
-| Line output's excursion over code changes with the line idle (own row) | at most 50 % of VDD | 0.064 % | ff_cold |
-| Power of DCO, line, chain and latch at 50 % duty, tt | at most 0.8 mW | 0.381 mW | tt |
-| Model against the extracted line, on-time over the fine sweep | at most 1 LSB | 0.076 LSB | tt |
+| Line output's excursion over code changes with the line idle (own row) | at most 50 % of VDD | 0.061 % | ff_cold |
+| Power of DCO, line, chain and latch at 50 % duty, tt | at most 0.8 mW | 0.394 mW | tt |
+| Model against the extracted line, on-time over the fine sweep | at most 1 LSB | 0.054 LSB | tt |
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus |
 | Flow: setup and hold slack at both corners, routing violations | at least 0; at least 0; 0 | 0.034 ns (slow); 0.129 ns (fast); 0 | slow / fast |
-| Array step, extracted array alone (array configuration) | 50 to 300 ps | 103.9 / 209.8 ps | ff_cold / ss_cold |
+| Array step, extracted array alone (array configuration) | 50 to 300 ps | 103.8 / 209.3 ps | ff_cold / ss_cold |
+
+The pwm bench loads through cal_set the word that two free periods of its own DCO give; the calibration
+bench judges the logic's own word against the same quotient.
 
 The whole circuit from enable through a calibration to its first two pulses at 50 % duty met its 1.5 ns
 row at every corner (worst 0.283 ns at ss_cold) but takes 84 minutes at ff_cold, so it runs outside CI

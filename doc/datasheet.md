@@ -109,52 +109,64 @@ The DCO-domain logic must finish every path in one DCO period: 2.48 ns at the sl
 The delay line and its driving chain are simulated as extracted from their drawn array, and the DCO's
 eight elements as the drawn delay tile. The DCO's other devices, the latch and rivel_core are schematic with
 estimated wire loads. Each figure below names its source (extracted, schematic with the extracted array,
-model or logic) and its run. The figures come from one run of `.ci/run` here on a clean clone of commit 796f6e7 (2026-12-21, 79.5 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations and caught every planted fault. Its figures at
-every corner equal those of the earlier runs of commits d034cb8 and f54d128.
+model or logic) and its run. The figures come from one run of `.ci/run` here on a clean clone of commit
+1401a0b (2026-12-21, 54.9 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations
+and caught every planted fault. Its benches run with trtol 0.7 and a 1 ns largest step, which put the fine
+step and the DCO period 0.75 and 0.83 % above a 10 ps step at tt (design notes, Simulation time); the
+pwm bench loads the word that two free periods of its own DCO give, and the calibration bench judges the
+logic's own word against the same quotient.
 
 | Row (limit) | Source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Fine step t_R (50 to 300 ps) | extracted line | 140.7 ps | 209.8 ps | 206.3 ps | 103.7 ps |
-| Fine step at the slow corners (own row: at least 155 ps; stretch: at most 200 ps) | extracted line | | 209.8 ps | 206.3 ps | |
-| Fine step of the array alone (array configuration, 50 to 300 ps) | extracted array | 141.3 ps | 209.8 ps | 207.1 ps | 103.9 ps |
-| Span error, T_DCO against 16 t_R (1 LSB) | extracted line | 0.024 LSB | 0.093 LSB | 0.056 LSB | 0.057 LSB |
-| DCO period T_DCO (no row) | extracted line | 2.249 ns | 3.338 ns | 3.289 ns | 1.665 ns |
-| Best-fit INL, nominal devices (no row) | extracted line | 0.044 LSB | 0.048 LSB | 0.054 LSB | 0.039 LSB |
-| Lowest DNL, nominal devices (no row) | extracted line | -0.069 LSB | -0.075 LSB | -0.060 LSB | -0.073 LSB |
-| On-time error at 10, 50 and 90 % (1.5 ns) | whole circuit | 0.197 ns | 0.352 ns | 0.253 ns | 0.106 ns |
-| On-times for 10, 50 and 90 ns | whole circuit | 10.029 / 50.109 / 90.187 ns | 10.220 / 50.289 / 90.342 ns | 10.263 / 50.211 / 90.142 ns | 9.988 / 50.044 / 90.097 ns |
-| Dead time between q_hs and q_ls (at least 0) | whole circuit | 0.360 ns | 0.526 ns | 0.516 ns | 0.268 ns |
+| Fine step t_R (50 to 300 ps) | extracted line | 140.4 ps | 209.2 ps | 205.6 ps | 103.7 ps |
+| Fine step at the slow corners (own row: at least 155 ps; stretch: at most 200 ps) | extracted line | | 209.2 ps | 205.6 ps | |
+| Fine step of the array alone (array configuration, 50 to 300 ps) | extracted array | 140.5 ps | 209.3 ps | 205.7 ps | 103.8 ps |
+| Span error, T_DCO against 16 t_R (1 LSB) | extracted line | 0.045 LSB | 0.070 LSB | 0.048 LSB | 0.012 LSB |
+| DCO period T_DCO, first period after a restart (no row) | DCO with the drawn tile | 2.240 ns | 3.332 ns | 3.280 ns | 1.660 ns |
+| Best-fit INL, nominal devices (no row) | extracted line | 0.033 LSB | 0.047 LSB | 0.023 LSB | 0.042 LSB |
+| Lowest DNL, nominal devices (no row) | extracted line | -0.042 LSB | -0.073 LSB | -0.035 LSB | -0.060 LSB |
+| On-time error at 10, 50 and 90 % (1.5 ns) | whole circuit | 0.132 ns | 0.172 ns | 0.310 ns | 0.061 ns |
+| On-times for 10, 50 and 90 ns | whole circuit | 10.121 / 50.132 / 90.027 ns | 10.182 / 50.102 / 90.000 ns | 10.229 / 50.310 / 90.194 ns | 9.949 / 49.970 / 89.988 ns |
+| Word loaded for those on-times, round(16 T_CLK / T_DCO) of the free DCO (no row) | DCO with the drawn tile | 715 | 480 | 489 | 964 |
+| Dead time between q_hs and q_ls (at least 0) | whole circuit | 0.359 ns | 0.526 ns | 0.515 ns | 0.267 ns |
 | Time high under hold after the supply ramp (own row, 0) | whole circuit | 0 ns | 0 ns | 0 ns | 0 ns |
 | Calibration cycles (12) | DCO, latch and logic | 10.49 | 10.49 | 10.49 | 10.49 |
-| Calibration word; error against 16 T_CLK / T_DCO (own row, 2 counts) | DCO, latch and logic | 712; 0.40 | 480; 0.94 | 488; 1.52 | 962; 1.20 |
+| Calibration word; error against 16 T_CLK / T_DCO (own row, 2 counts) | DCO, latch and logic | 716; 1.29 | 482; 1.25 | 490; 1.14 | 966; 1.52 |
 | Time high during a calibration (own row, 0) | DCO, latch and logic | 0 ns | 0 ns | 0 ns | 0 ns |
 | Runts across code steps of 15, a coarse boundary and 1 (0) | whole circuit | 0 | 0 | 0 | 0 |
-| Coarse 0 to coarse 1 step against one fine step (own row, 1 LSB) | whole circuit | 0.125 LSB | 0.089 LSB | 0.065 LSB | 0.107 LSB |
-| Line output's excursion over code changes, line idle (own row, 50 % of VDD) | extracted array | 0.055 % | 0.060 % | 0.051 % | 0.064 % |
-| Least race margin of the thesis's cases (4.4.6) to (4.4.9) (no row) | extracted array | 123.2 ps | 175.4 ps | 166.6 ps | 89.0 ps |
-| Power at 50 % duty (0.8 mW, tt only) | whole circuit | 0.381 mW | | | |
+| Coarse 0 to coarse 1 step against one fine step (own row, 1 LSB) | whole circuit | 0.111 LSB | 0.118 LSB | 0.117 LSB | 0.057 LSB |
+| Line output's excursion over code changes, line idle (own row, 50 % of VDD) | extracted array | 0.054 % | 0.057 % | 0.051 % | 0.061 % |
+| Least race margin of the thesis's cases (4.4.6) to (4.4.9) (no row) | extracted array | 120.6 ps | 168.5 ps | 166.6 ps | 87.7 ps |
+| Power at 50 % duty (0.8 mW, tt only) | whole circuit | 0.394 mW | | | |
 | Lost pulses after a 12 % drift, 90 % duty (own row, at most 1, tt only) | whole circuit | 1 | | | |
-| Model against transistors, on-time over the fine sweep (1 LSB, tt only) | model and extracted line | 0.076 LSB | 0.074 LSB | 0.082 LSB | 0.058 LSB |
+| Model against transistors, on-time over the fine sweep (1 LSB, tt only) | model and extracted line | 0.054 LSB | 0.074 LSB | 0.082 LSB | 0.058 LSB |
 | First two pulses after a calibration, error at 50 % (own row outside CI, 1.5 ns) | whole circuit | 0.106 ns | 0.283 ns | 0.194 ns | 0.051 ns |
 
-Mismatch, 20 samples at tt with the signoff's fixed seeds, the array alone (extracted): best-fit INL 0.042 to
-0.102 LSB (limit 1.5 LSB, stretch row 1 LSB), lowest DNL -0.137 to -0.041 LSB (limit -1 LSB).
+The model row at ss_cold, ss_hot and ff_cold comes from `make model-corners` (commits d4c8ec6 and e2155ee
+of the model bench, with trtol 1 and a 200 ps largest step; design notes, Real-number model), and the first-pulse row
+from the first_pulse bench (`make first-pulse`, outside CI, commit d034cb8's run with the same older time
+step, where it was CI's calibration bench). The power at tt reads 0.394 mW at word 715 where the run of
+796f6e7 read 0.381 mW at word 712; the same deck at word 712 with the new time step drew 211.18 uA against
+211.44 uA, so the change follows the word, which moves the fine code of the 50 % pulse.
 
-Drift at tt (whole circuit, word 797, 12 % above the 712 that the free DCO gives, 90 % duty, four periods):
-one lost pulse, no runt, dead time 0.360 ns, pulses of 100.85 ns (the overrun), then 93.69 and 93.68 ns.
+Mismatch, 20 samples at tt with the signoff's fixed seeds, the array alone (extracted): best-fit INL 0.042 to
+0.113 LSB (limit 1.5 LSB, stretch row 1 LSB), lowest DNL -0.147 to -0.040 LSB (limit -1 LSB), both worst at
+sample 17.
+
+Drift at tt (whole circuit, word 800, 12 % above the 715 that the free DCO gives, 90 % duty, four periods):
+one lost pulse, no runt, dead time 0.359 ns, pulses of 100.79 ns (the overrun), then 93.52 and 93.52 ns.
 
 The logic (Icarus, rivel_ctrl with the model): the logic bench's 3470 checks pass with no unknown output
 after the first reference edge under rst_n. Through the kit's OpenROAD flow (sky130_fd_sc_hd, routed at the
-slow corner's clocks, timed at both corners with a 5 % derate), the flow bench of the same run gave a setup slack of 0.034 ns
-at the slow corner and 0.088 ns at the fast one, a hold slack of 0.129 ns (fast) and no routing violation.
+slow corner's clocks, timed at both corners with a 5 % derate), the flow bench of the same run gave a setup
+slack of 0.034 ns at the slow corner and 0.088 ns at the fast one, a hold slack of 0.129 ns (fast) and no
+routing violation.
 
-The model's figures at the other corners come from `make model-corners`, the first-pulse figures from the
-first_pulse bench (`make first-pulse`, outside CI, commit d034cb8's run, where it was CI's calibration bench),
-and the figures at the crossings of the supply, temperature and process ranges are in the design notes
+The figures at the crossings of the supply, temperature and process ranges are in the design notes
 (Crossings). Over every duty code 0 to 2047 at each corner's own word, the model's on-time stays within
 0.31 ns of D T_CLK / 2048 between the logic's two clamps (duty codes 68 to 1945 at ss_cold, 17 to 2010 at
-ff_cold). Below them a pulse is K_OFF steps (2.3 to 4.8 ns), and above them it ends 32 steps before the next
-reference edge (93.5 to 96.7 ns).
+ff_cold; `make model-corners`). Below them a pulse is K_OFF steps (2.3 to 4.8 ns), and above them it ends 32
+steps before the next reference edge (93.5 to 96.7 ns).
 
 ## Plots
 

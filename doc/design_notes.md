@@ -372,6 +372,33 @@ gives the same delays; and the array's configuration ran before the main one. Ch
   deck the 1 ns step moved the on-times by at most 3.2 ps and the power by 0.01 % (9526 points against 8220),
   and trtol 0.7 with 1 ns gave a supply current of 211.18 uA against 211.44 uA. The DCO alone drew 327.7 uA
   over six periods with 10 ps and 326.6 to 326.7 uA with every other setting.
+
+The run of `.ci/run` on a clean clone of commit 1401a0b, with these changes, took 54.9 minutes on 8 cores
+(exit 0, SIGNOFF PASS on both configurations, every planted fault caught). The array's configuration ran
+beside the main one's first runs (its four array runs 6 to 8 minutes with 12 runs on the machine), the main
+configuration's runs took 48.8 minutes and its faults 6.0 (the DCO fault's four line runs 2.1 to 2.8
+minutes each, two at a time, and the model fault's run 6.0). The runs add up to about 336 minutes:
+
+| Bench | Minutes a run (tt, ss_cold, ss_hot, ff_cold) | Before (796f6e7) |
+|---|---|---|
+| line, nominal devices (DCO period and array sweep) | 7.7, 7.3, 7.1, 8.7 | 9.6, 10.7, 9.5, 12.0 |
+| line, one of 20 mismatch samples at tt | 4.3 to 7.6 (104 in all) | 3.8 to 4.6 |
+| pwm | 15.4, 11.2, 10.7, 22.3 | 25.8, 20.0, 17.4, 36.6 |
+| calibration | 17.7, 12.0, 10.9, 23.2 | 15.6, 11.1, 9.4, 24.1 |
+| codestep | 7.3, 6.9, 6.3, 8.6 | 8.3, 8.0, 7.2, 10.2 |
+| chain | 3.0 to 4.0 | 4.0 to 4.3 |
+| drift (tt) | 14.1 | 19.1 |
+| model (tt) | 10.3 | 11.6 |
+| flow | 9.1 | 12.7 |
+| logic | under 1 | under 1 |
+
+The line runs took longer than alone because the array's configuration ran beside them. The run is set by
+its order: signoff starts the benches in the order of the specification's rows, so the 24 line runs go
+first (to 17 minutes), the pwm and calibration runs at ff_cold end at 39 and 41 minutes, and the drift run,
+whose rows come after the specification's, starts only at 34.8 minutes and ends the main runs at 48.9; the
+faults follow. The work itself (336 run-minutes, 42 minutes on 8 cores if it packed perfectly) is over the
+40 minutes allowed, and a third of it is the 20 mismatch samples of the array, whose time goes to the line's
+edges: about 4400 time points of which most fall while an edge crosses the line.
   Every bench now runs with trtol 0.7 and a 1 ns largest step.
 
 ## Offset of the reset path
@@ -422,6 +449,10 @@ the same code. From `make model-corners` (outside CI, commits d4c8ec6 and e2155e
 | ss_cold | 209.2 | 3.339 | 1077 | 932.2 | 1069 | 504.9 | 527.7 | 479 | 0.074 |
 | ss_hot | 206.2 | 3.285 | 1085 | 905.2 | 1065 | 497.0 | 517.5 | 487 | 0.082 |
 | ff_cold | 103.8 | 1.663 | 477.9 | 433.6 | 548.5 | 264.0 | 268.4 | 962 | 0.058 |
+
+With trtol 0.7 and a 1 ns largest step, the model bench at tt in the clean-clone run of commit 1401a0b gave
+t_R 140.2 ps, T_DCO 2.236 ns, T_START 686.8 ps, T_LINE 594.6 ps, T_SET 737.8 ps, T_RESET 348.5 ps, T_DEAD
+359.4 ps, word 716 and 0.054 LSB. The model's defaults in model/rivel_model.sv are the tt row above.
 
 Over every duty code 0 to 2047 at each corner's own word, the model's on-time less D T_CLK / 2048 is:
 
@@ -606,7 +637,9 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
   d034cb8: faults 1 of 1 passed).
 - dco_tap (signoff/rivel.toml): the DCO ring is closed at code 6 instead of code 5, two NAND delays longer
   on each half period, so T_DCO is about 18 steps. A patched copy of commit f54d128 gave a span error of
-  1.96 LSB at tt against the limit of 1 LSB (`signoff sim signoff/rivel.toml line --corner tt`).
+  1.96 LSB at tt against the limit of 1 LSB (`signoff sim signoff/rivel.toml line --corner tt`). In the
+  clean-clone run of 1401a0b, whose line bench takes the DCO alone and the array sweep, the fault gave span
+  errors of 1.92 to 2.02 LSB at the four corners.
 
 - cal_window (signoff/rivel.toml): the calibration window of rivel_ctrl closes one reference period
   early, so the word is 12.5 % low. The logic bench caught it with 2330 failures (a patched copy, `signoff
@@ -614,7 +647,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 - tcode_crossed (signoff/rivel.toml): tcode4 and tcode7 are crossed where rivel_core wires the line, a slip
   the model cannot follow because the line is no longer linear in the code. A patched copy of commit
   4ccecf2 gave a model error of 3.045 LSB at code 7 (its delay is code 4's, 1159 ps) against 0.076 LSB
-  without it (`signoff sim signoff/rivel.toml model --corner tt`).
+  without it (`signoff sim signoff/rivel.toml model --corner tt`). In the clean-clone run of 1401a0b it gave 3.012 LSB at code 7.
 
 Failures met: the first dco_tap closed the ring at code 3. The ring was then two steps short, the line
 bench's restart window (4.65 measured DCO periods) became shorter than the line's activity at the highest
