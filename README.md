@@ -27,7 +27,8 @@ The delay line and its driving chain are drawn (layout/dcdl.py) and pass DRC in 
 every bench simulates the netlist extracted from the whole array, and the DCO's eight elements as the drawn
 tile. The DCO, the latch and rivel_core stay schematic with estimated wire loads. The datasheet
 (doc/datasheet.md) gives every row at every corner with its source and run.
-The figures come from one run of `.ci/run` here on a clean clone of commit 1401a0b (2026-12-21, 54.9 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations and caught every planted fault.
+The figures come from one run of `.ci/run` here on a clean clone of commit 1401a0b (2026-12-21, 54.9 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations and caught every planted fault. A second clean-clone run, of commit 80a9279 (documents only since), printed the same
+figures in 38.4 minutes.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

@@ -111,7 +111,8 @@ eight elements as the drawn delay tile. The DCO's other devices, the latch and r
 estimated wire loads. Each figure below names its source (extracted, schematic with the extracted array,
 model or logic) and its run. The figures come from one run of `.ci/run` here on a clean clone of commit
 1401a0b (2026-12-21, 54.9 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations
-and caught every planted fault. Its benches run with trtol 0.7 and a 1 ns largest step, which put the fine
+and caught every planted fault; a second clean-clone run, of commit 80a9279 (documents only since), printed the
+same figures in 38.4 minutes. Its benches run with trtol 0.7 and a 1 ns largest step, which put the fine
 step and the DCO period 0.75 and 0.83 % above a 10 ps step at tt (design notes, Simulation time); the
 pwm bench loads the word that two free periods of its own DCO give, and the calibration bench judges the
 logic's own word against the same quotient.

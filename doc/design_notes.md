@@ -399,6 +399,15 @@ whose rows come after the specification's, starts only at 34.8 minutes and ends 
 faults follow. The work itself (336 run-minutes, 42 minutes on 8 cores if it packed perfectly) is over the
 40 minutes allowed, and a third of it is the 20 mismatch samples of the array, whose time goes to the line's
 edges: about 4400 time points of which most fall while an edge crosses the line.
+
+A second run of `.ci/run` on a clean clone of commit 80a9279 (the same benches and design; only documents,
+plots and the pending list changed) took 38.4 minutes (exit 0, SIGNOFF PASS on both configurations, every
+fault caught) and printed the same figures in every row. Its runs added up to 209 minutes: line 4.1 to 5.2
+(samples 2.9 to 4.7), pwm 6.4 to 13.3, calibration 6.4 to 14.2, codestep 3.6 to 5.3, chain 2.2 to 2.7,
+drift 11.3, model 7.2, flow 6.6. The main runs ended at 32.3 minutes (drift from 20.9) and the faults took
+6.1. The same runs were 1.4 to 1.7 times slower in the run of 1401a0b an hour earlier, so the machine's
+speed, which its other guests share, moves the CI time by more than the benches' changes; both runs count,
+and the slower one stands against the limit.
   Every bench now runs with trtol 0.7 and a 1 ns largest step.
 
 ## Offset of the reset path
