@@ -10,7 +10,7 @@ from rivel import deck, sweep  # noqa: E402
 
 def main():
     env = deck.environment()
-    delays = sweep.report(env, "array", "array bench, dcdl alone through its clock gate", "array")
+    delays, _ = sweep.report(env, "array", "array bench, dcdl alone through its clock gate", "array")
     print(f"delay_code0_ps = {delays[0] * 1e12:.4g}")
 
 

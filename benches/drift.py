@@ -17,7 +17,10 @@ RUNT_NS = 1.0
 def main():
     env = deck.environment()
     t_dco = deck.free_period(env, "drift bench")
-    word = deck.free_word(t_dco, DRIFT)
+    try:
+        word = deck.word(t_dco, DRIFT)
+    except measure.MeasureError as error:
+        sys.exit(f"drift: {error}")
     lines = deck.whole_circuit(env, "drift bench, whole circuit", [(0, DUTY)], word=word)
     end = FIRST_SET + PERIODS * deck.T_CLK + 5e-9
     lines += [

@@ -26,8 +26,7 @@ def main():
         t_dco = restart.dco_period(env, "line bench")
     except measure.MeasureError as error:
         sys.exit(f"line: {error}")
-    delays = sweep.report(env, "line", "line bench, dcdl alone through its clock gate", "line")
-    step, _, _ = measure.line_linearity(delays)
+    delays, step = sweep.report(env, "line", "line bench, dcdl alone through its clock gate", "line")
     print(f"span_error_lsb = {abs(t_dco - 16 * step) / step:.4g}")
     print(f"t_dco_ns = {t_dco * 1e9:.4g}")
     print(f"delay_code0_ps = {delays[0] * 1e12:.4g}")

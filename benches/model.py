@@ -39,7 +39,7 @@ def main():
     recording = os.environ.get("RIVEL_MODEL") == "record"
     try:
         values, on_times, minutes = transistor_run(env)
-        cal_word = model.word(values["T_DCO"])
+        cal_word = deck.word(values["T_DCO"])
         error, code, _ = model.fine_sweep_error(env["dir"], values, cal_word, on_times)
         record = model.duty_record(env["dir"], values, cal_word) if recording else None
     except measure.MeasureError as failure:

@@ -55,7 +55,7 @@ def whole_circuit(env, word):
 def main():
     env = deck.environment()
     try:
-        word = deck.free_word(deck.free_period(env, "pwm bench"))
+        word = deck.word(deck.free_period(env, "pwm bench"))
         figures = whole_circuit(env, word)
     except measure.MeasureError as error:
         sys.exit(f"pwm: {error}")

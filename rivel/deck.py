@@ -240,7 +240,11 @@ FREE_END = 20e-9
 
 
 def free_period(env, title):
-    """The DCO's period over two free periods, the ring started by free at the first reference edge."""
+    """The DCO's period over two free periods, the ring started by free at the first reference edge.
+
+    This is the free-running period that a calibration counts; restart.dco_period gives the first period
+    after a restart, which the line's span is judged against.
+    """
     lines = preamble(env, f"{title}, free dco")
     lines += clock(delay=1e-9)
     lines += driven("free", steps([(0, 1)]))
@@ -261,12 +265,12 @@ def free_period(env, title):
     return (measured(log, "t_fourth") - measured(log, "t_second")) / 2
 
 
-def free_word(t_dco, scale=1.0):
-    """The calibration word 16 T_CLK / T_DCO of a free period, scaled and rounded; it must fit 11 bits."""
-    word = round(scale * 16 * T_CLK / t_dco)
-    if not 0 < word < 2048:
-        sys.exit(f"word {word} does not fit 11 bits")
-    return word
+def word(t_dco, scale=1.0):
+    """The calibration word 16 T_CLK / T_DCO that a calibration at this period gives, scaled and rounded."""
+    value = round(scale * 16 * T_CLK / t_dco)
+    if not 0 < value < 2048:
+        raise measure.MeasureError(f"word {value} does not fit 11 bits")
+    return value
 
 
 # the ring runs free from the rising edge at 250 ns for eight periods; 200 of its periods from 300 ns
@@ -342,9 +346,8 @@ def run(env, name, lines):
         link.symlink_to(COSIM)
     if ".control" not in lines:
         sys.exit(f"{name}: the deck has no control section")
-    # one thread a run, whatever start-up file ngspice finds
-    start = lines.index(".control") + 1
-    lines = lines[:start] + ["set num_threads=1"] + lines[start:]
+    # the threads and the kit's compatibility mode come from the signoff's start-up file, which ngspice
+    # finds through SPICE_USERINIT_DIR
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
     # malloc backs the 1.3 GB of per-device model data with huge pages: 7 % less run time with 8 runs

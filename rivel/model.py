@@ -63,14 +63,6 @@ def parameters(rows):
     }
 
 
-def word(t_dco):
-    """The calibration word 16 T_CLK / T_DCO that a calibration at this period gives."""
-    value = round(16 * deck.T_CLK / t_dco)
-    if not 0 < value < 2048:
-        raise measure.MeasureError(f"word {value} does not fit 11 bits")
-    return value
-
-
 def read_run(text):
     """Set edges (time, duty, on_steps, coarse, tcode) and q_hs changes (time, level) printed by the bench.
 

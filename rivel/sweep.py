@@ -95,7 +95,8 @@ def run(env, name, title):
 
 
 def report(env, name, title, bench):
-    """Run the sweep, print its step, INL and lowest DNL, and return the delays; a failure ends the bench."""
+    """Run the sweep, print its step, INL and lowest DNL, and return the delays and the step; a failure ends
+    the bench."""
     try:
         found = run(env, name, title)
         step, inl, dnl = measure.line_linearity(found)
@@ -104,4 +105,4 @@ def report(env, name, title, bench):
     print(f"step_ps = {step * 1e12:.4g}")
     print(f"inl_lsb = {inl:.4g}")
     print(f"dnl_min_lsb = {dnl:.4g}")
-    return found
+    return found, step

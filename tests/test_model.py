@@ -86,10 +86,11 @@ def test_core_timing_fails_on_a_reset_before_the_line_or_a_missing_edge():
 
 
 def test_word_from_the_period():
-    assert model.word(2.249e-9) == 711
-    assert model.word(1.665e-9) == 961
+    assert deck.word(2.249e-9) == 711
+    assert deck.word(1.665e-9) == 961
+    assert deck.word(2.249e-9, 1.12) == 797
     with pytest.raises(measure.MeasureError):
-        model.word(0.5e-9)
+        deck.word(0.5e-9)
 
 
 def test_read_run_and_widths():

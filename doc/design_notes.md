@@ -349,10 +349,13 @@ gives the same delays; and the array's configuration ran before the main one. Ch
   that margin at all four corners. The restart window that follows the DCO period stays in the model bench,
   which runs rivel_core whole.
 - `make test` runs the two configurations side by side, each into its own log, and prints both.
-- The time step. The sweep of the extracted array at tt (a mismatch sample's deck, seed 3, standalone with
-  three to six other runs on the machine) against a step of at most 10 ps showed that trtol 1 now puts the
+- Shorter sweep windows failed: 7 ns in place of 12 (the same sample deck at tt, standalone) saved 13 % of
+  its time but left the line idle only 0.105 ns before a reference edge, under the 1 ns guard, so the bench
+  stopped; the windows stay 12 ns.
+- The time step. The sweep of the extracted array at tt (mismatch sample 3's deck from the clean-clone run of
+  796f6e7, standalone with three to six other runs on the machine) against a step of at most 10 ps showed that trtol 1 now puts the
   fine step 1.2 % high, above the 1 % allowed (it was 0.8 to 1.0 % on the schematic). The DCO alone over six
-  periods (the free deck) gave 2.2216 ns with 10 ps and 2.2485 ns with trtol 1 (1.21 %). With a 1 ns largest
+  periods (the drift bench's free deck of the same run) gave 2.2216 ns with 10 ps and 2.2485 ns with trtol 1 (1.21 %). With a 1 ns largest
   step the idle stretches cost fewer points, and a lower trtol brings the step back inside 1 %:
 
   | Setting | Step (ps) | INL; lowest DNL (LSB) | Code-0 delay (ps) | Accepted points | Seconds |
@@ -369,7 +372,7 @@ gives the same delays; and the array's configuration ran before the main one. Ch
   points, 2561 s), 3141.6, 5261.0, 5384.5 and 5531.7 ps (0.98 to 1.06 % longer) with trtol 1 and 200 ps
   (6084 points, 359 s), 3142.1, 5261.0, 5380.7 and 5533.6 ps with trtol 1 and 1 ns (4084 points, 280 s) and 3122.9,
   5225.4, 5355.0 and 5500.5 ps (0.38 to 0.43 % longer) with trtol 0.5 and 1 ns (5429 points, 327 s). On the pwm bench's whole-circuit
-  deck the 1 ns step moved the on-times by at most 3.2 ps and the power by 0.01 % (9526 points against 8220),
+  deck (same run) the 1 ns step moved the on-times by at most 3.2 ps and the power by 0.01 % (9526 points against 8220),
   and trtol 0.7 with 1 ns gave a supply current of 211.18 uA against 211.44 uA. The DCO alone drew 327.7 uA
   over six periods with 10 ps and 326.6 to 326.7 uA with every other setting.
 
