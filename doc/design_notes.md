@@ -411,6 +411,9 @@ drift 11.3, model 7.2, flow 6.6. The main runs ended at 32.3 minutes (drift from
 6.1. The same runs were 1.4 to 1.7 times slower in the run of 1401a0b an hour earlier, so the machine's
 speed, which its other guests share, moves the CI time by more than the benches' changes; both runs count,
 and the slower one stands against the limit.
+A third run, of commit 5bcc7ff (the calibration word taken from one helper, the sweep's step returned
+with its delays, ngspice's threads left to the signoff's start-up file), took 60.5 minutes with the same
+figures in every row: the drift run started at 34 minutes and the faults took 7.5.
   Every bench now runs with trtol 0.7 and a 1 ns largest step.
 
 ## Offset of the reset path
