@@ -2,8 +2,8 @@
 
 // d_cosim maps one input and one output vector, most significant bit first in the deck
 module rivel_cosim (
-    input  logic [27:0] in,
-    output logic [31:0] out
+    input  logic [38:0] in,
+    output logic [33:0] out
 );
 
   logic hold;
@@ -20,13 +20,16 @@ module rivel_cosim (
       .run     (in[5]),
       .duty    (in[16:6]),
       .cal_in  (in[27:17]),
+      .phase   (in[38:28]),
       .arm     (out[0]),
       .tcode   (out[16:1]),
       .free    (out[17]),
       .pulse_en(out[18]),
       .hold    (hold),
       .cal_done(out[20]),
-      .cal_word(out[31:21])
+      .cal_word(out[31:21]),
+      .arm_set (out[32]),
+      .stop_set(out[33])
   );
 
 endmodule

@@ -3,18 +3,22 @@
 module rivel_ctrl #(
     // reset-path offset in fine steps, first DCO period included: the pwm bench at tt (commit 73bb25f,
     // K_OFF 24) measured on-times 0.27 to 0.31 ns short at a 120 ps step, 2.4 steps (doc/design_notes.md)
-    parameter int K_OFF = 22,
+    parameter int K_OFF = 0,
+    parameter int E_SET = 27,
     parameter int GUARD = 32
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        en,
     input  logic [10:0] duty,
+    input  logic [10:0] phase,
     input  logic        cal_set,
     input  logic [10:0] cal_in,
     input  logic        clk_dco,
     input  logic        run,
     output logic        arm,
+    output logic        arm_set,
+    output logic        stop_set,
     output logic [15:0] tcode,
     output logic        free,
     output logic        pulse_en,
@@ -69,8 +73,8 @@ module rivel_ctrl #(
   logic just_cut;
 
   assign overrun    = run_rise_sync && state == ACTIVE && !just_cut;
-  assign cut_limit  = limit > (cal_word >> 3) + 11'(K_OFF + 16) ? limit - (cal_word >> 3) : 11'(K_OFF + 16);
-  assign next_limit = state == START ? cal_word - 11'(GUARD) : overrun ? cut_limit : limit;
+  assign cut_limit  = limit > (cal_word >> 3) + 11'(32) ? limit - (cal_word >> 3) : 11'(32);
+  assign next_limit = state == START ? cal_word - 11'(GUARD + E_SET) : overrun ? cut_limit : limit;
   assign on_steps   = rivel_pkg::on_steps(duty, cal_word, next_limit, K_OFF);
 
   // reference domain, falling edge
@@ -198,6 +202,9 @@ module rivel_ctrl #(
   logic       borrow;
   logic       at_one;
 
+  // interim: every set on the second DCO edge, the line output stops the ring
+  assign stop_set = 1'b0;
+
   assign load = !loaded || reload;
 
   always_ff @(posedge clk_dco or negedge run) begin
@@ -210,6 +217,7 @@ module rivel_ctrl #(
       borrow     <= 1'b0;
       at_one     <= 1'b0;
       arm        <= 1'b0;
+      arm_set    <= 1'b0;
     end else if (load) begin
       loaded     <= 1'b1;
       reload     <= 1'b0;
@@ -219,6 +227,7 @@ module rivel_ctrl #(
       borrow     <= coarse_low_zero;
       at_one     <= coarse_one;
       arm        <= coarse_zero && !free;
+      arm_set    <= !reload && !free;
     end else begin
       reload     <= (fired || arm) && overrun_sync[0] && !overrun_sync[1];
       fired      <= fired || arm;
@@ -227,6 +236,7 @@ module rivel_ctrl #(
       borrow     <= count_low == 4'd1;
       at_one     <= count_high == '0 && count_low == 4'd2;
       arm        <= at_one && !free;
+      arm_set    <= 1'b0;
     end
   end
 
