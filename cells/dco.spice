@@ -1,7 +1,7 @@
 * gated ring of eight delay elements, period 16 t_R
 * sizes in um (.option scale=1e-6)
 
-.subckt dco clk_ref stop free pulse_en hold clk_dco run VDD VSS
+.subckt dco clk_ref stop set_clk stop_set free pulse_en hold clk_dco run VDD VSS
 
 * start gate, the line's forward nand with enable on the side input
 xps_a line_in feedback VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,8 +65,14 @@ xfree_delay4 free_delay3 VSS VSS VDD VDD free_late sky130_fd_sc_hd__clkdlybuf4s5
 * start
 xstart clk_ref clk_late_b start_ok free_q free_late VSS VSS VDD VDD start_b sky130_fd_sc_hd__a32oi_1
 
+* stop selection
+* stop_sel follows the line output while stop_set is low and set_clk inverted while it is high. both
+* sources idle inactive (stop high, set_clk low) and each product term takes one of them, so a change of
+* stop_set with both idle gives no stop pulse. minimum size, it drives one gate input
+xstop_select stop_set stop stop_set set_clk VSS VSS VDD VDD stop_sel sky130_fd_sc_hd__a2bb2oi_1
+
 * run latch, set wins so free_q overrides hold and stop
-xclear hold stop VSS VSS VDD VDD clear_b sky130_fd_sc_hd__nor2b_1
+xclear hold stop_sel VSS VSS VDD VDD clear_b sky130_fd_sc_hd__nor2b_1
 xrequest start_b request_b VSS VSS VDD VDD request sky130_fd_sc_hd__nand2_1
 xrequest_b request clear_b VSS VSS VDD VDD request_b sky130_fd_sc_hd__nand2_1
 
@@ -94,6 +100,7 @@ cw_free_delay2 free_delay2 VSS 0.5f
 cw_free_delay3 free_delay3 VSS 0.5f
 cw_free_late free_late VSS 0.5f
 cw_start_b start_b VSS 1.0f
+cw_stop_sel stop_sel VSS 0.5f
 cw_clear_b clear_b VSS 0.5f
 cw_request request VSS 0.8f
 cw_request_b request_b VSS 0.5f

@@ -1,26 +1,29 @@
-.subckt latch clk_ref reset_n pulse_en hold q_hs q_ls VDD VSS
+.subckt latch clk_dco arm_set reset_n hold q_hs q_ls set_clk VDD VSS
 
 * hold
 xphold hold_n hold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnhold hold_n hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* set gate
+* the line's own clock gate and size, so both gates load clk_dco alike and the set edge leaves the
+* ring through the same path as the edge that enters the line. set_clk also goes to the dco's stop
+xset_gate clk_dco arm_set VSS VSS VDD VDD set_clk sky130_fd_sc_hd__dlclkp_1
 
 * set enable
 * reset_n also blocks the set pulse, so a reset always wins over a set. minimum size keeps
 * the load on the line output low, and the gate is off the timing path
 xpena enable_n reset_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpenb enable_n hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpenc enable_n pulse_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnena enable_n reset_n en_stack_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.09 pd=1.42 ps=1.26
-xnenb en_stack_1 hold_n en_stack_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.09 as=0.09 pd=1.26 ps=1.26
-xnenc en_stack_2 pulse_en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.09 as=0.12 pd=1.26 ps=1.42
+xnenb en_stack_1 hold_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.09 as=0.12 pd=1.26 ps=1.42
 xpeni enable enable_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xneni enable enable_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * set pulse width
-* seven inverters give about 270 ps at tt and 430 ps at ss, cold, far inside the 2 ns before
-* the earliest reset
-xpdly1 clk_delay_1 clk_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xndly1 clk_delay_1 clk_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* seven inverters give about 270 ps at tt and 430 ps at ss, cold, inside the half DCO period that
+* set_clk stays high and far inside the 16 steps before the earliest reset
+xpdly1 clk_delay_1 set_clk VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndly1 clk_delay_1 set_clk VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdly2 clk_delay_2 clk_delay_1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndly2 clk_delay_2 clk_delay_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdly3 clk_delay_3 clk_delay_2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,11 +37,11 @@ xndly6 clk_delay_6 clk_delay_5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 xpdly7 clk_late_n clk_delay_6 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xndly7 clk_late_n clk_delay_6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* set pulse, clk_ref next to the output
-xpseta set_n clk_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* set pulse, set_clk next to the output
+xpseta set_n set_clk VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsetb set_n clk_late_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsetc set_n enable VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnseta set_n clk_ref set_stack_1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.26 pd=3.1 ps=2.94
+xnseta set_n set_clk set_stack_1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.26 pd=3.1 ps=2.94
 xnsetb set_stack_1 clk_late_n set_stack_2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.26 as=0.26 pd=2.94 ps=2.94
 xnsetc set_stack_2 enable VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.26 as=0.37 pd=2.94 ps=3.1
 
@@ -124,6 +127,7 @@ xnlsf5b lsf5_stack_1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.18 a
 
 * estimated wire loads, schematic only
 cw_hold_n hold_n VSS 1.5f
+cw_set_clk set_clk VSS 0.8f
 cw_enable_n enable_n VSS 0.6f
 cw_enable enable VSS 0.6f
 cw_clk_delay_1 clk_delay_1 VSS 0.6f

@@ -32,7 +32,7 @@ def environment():
 def k_off():
     """The reset-path offset of the logic, read from its one definition."""
     text = (ROOT / "rtl" / "rivel_ctrl.sv").read_text()
-    match = re.search(r"parameter\s+int\s+K_OFF\s*=\s*(\d+)", text)
+    match = re.search(r"parameter\s+int\s+K_OFF\s*=\s*(-?\d+)", text)
     if not match:
         sys.exit("K_OFF not found in rtl/rivel_ctrl.sv")
     return int(match.group(1))
@@ -108,11 +108,11 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-DRIVEN = ["arm", "free", "pulse_en"] + [f"tcode{k}" for k in range(16)]
+DRIVEN = ["arm", "arm_set", "stop_set", "free", "pulse_en"] + [f"tcode{k}" for k in range(16)]
 
 
 def logic(run_node="run", clk_dco="clk_dco", duty_nodes=None, cal_set="d_hi", cal_in_nodes=None,
-          driven=DRIVEN):
+          phase_nodes=None, driven=DRIVEN):
     """rivel_ctrl in d_cosim; outputs reach the core through kit inverters from bridge nodes.
 
     Bridge and logic delays are 1 to 20 ps, far below a DCO half period. hold crosses the bridge
@@ -120,9 +120,10 @@ def logic(run_node="run", clk_dco="clk_dco", duty_nodes=None, cal_set="d_hi", ca
     """
     duty_nodes = duty_nodes or ["d_lo"] * 11
     cal_in_nodes = cal_in_nodes or ["d_lo"] * 11
-    inputs = list(reversed(cal_in_nodes)) + list(reversed(duty_nodes))
+    phase_nodes = phase_nodes or ["d_lo"] * 11
+    inputs = list(reversed(phase_nodes)) + list(reversed(cal_in_nodes)) + list(reversed(duty_nodes))
     inputs += ["d_run", "d_clk_dco", cal_set, "d_en", "d_rst_n", "d_clk_ref"]
-    outputs = [f"d_cal_word{k}" for k in range(10, -1, -1)]
+    outputs = ["d_stop_set", "d_arm_set"] + [f"d_cal_word{k}" for k in range(10, -1, -1)]
     outputs += ["d_cal_done", "d_hold_b", "d_pulse_en", "d_free"]
     outputs += [f"d_tcode{k}" for k in range(15, -1, -1)] + ["d_arm"]
     lines = [
@@ -136,9 +137,9 @@ def logic(run_node="run", clk_dco="clk_dco", duty_nodes=None, cal_set="d_hi", ca
         f"alogic [{' '.join(inputs)}] [{' '.join(outputs)}] rivel_logic",
         "abridge_hold [d_hold_b] [hold_b] from_logic",
         "xhold hold_b 0 0 vbench vbench hold sky130_fd_sc_hd__inv_2",
-        "abridge_out [d_arm d_free d_pulse_en d_cal_done "
+        "abridge_out [d_arm d_arm_set d_stop_set d_free d_pulse_en d_cal_done "
         + " ".join(f"d_tcode{k}" for k in range(16))
-        + "] [arm_l free_l pulse_en_l cal_done "
+        + "] [arm_l arm_set_l stop_set_l free_l pulse_en_l cal_done "
         + " ".join(f"tcode{k}_l" for k in range(16))
         + "] from_logic",
         "abridge_word [" + " ".join(f"d_cal_word{k}" for k in range(11)) + "] ["
@@ -180,16 +181,24 @@ def loads():
     ]
 
 
-CORE_PORTS = "clk_ref q_hs q_ls clk_dco run arm " + " ".join(f"tcode{k}" for k in range(16))
+CORE_PORTS = "clk_ref q_hs q_ls clk_dco run arm arm_set stop_set " + " ".join(f"tcode{k}" for k in range(16))
 CORE_PORTS += " free pulse_en hold vdd 0"
 WORD_NODES = [f"cal_word{k}" for k in range(11)]
 
 
-def whole_circuit(env, title, duties, word=None, enable=30e-9):
+# the dco alone: the line output idles high, and the set gate's clock idles low and is not selected
+DCO_ALONE = [
+    *driven("set_idle", steps([(0, 0)])),
+    *driven("stop_set", steps([(0, 0)])),
+    "xdco clk_ref line_idle set_idle stop_set free pulse_en hold clk_dco run vdd 0 dco",
+]
+
+
+def whole_circuit(env, title, duties, word=None, enable=30e-9, phase=0):
     """rivel_core with its logic and loads from a ramped supply.
 
     duties is a list of (time, code) changes; with no word the logic calibrates, else the word is
-    loaded through cal_set.
+    loaded through cal_set. phase is the set-edge offset in 1/2048 of the reference period.
     """
     if len(duties) == 1:
         duty_lines, duty_nodes = [], constant_nodes("duty", duties[0][1], 11)
@@ -200,10 +209,12 @@ def whole_circuit(env, title, duties, word=None, enable=30e-9):
     lines += driven("rst_n", steps([(0, 0), (20e-9, 1)]))
     lines += driven("en", steps([(0, 0), (enable, 1)]))
     lines += duty_lines
+    phase_nodes = constant_nodes("phase", phase, 11)
     if word is None:
-        lines += logic(duty_nodes=duty_nodes, cal_set="d_lo")
+        lines += logic(duty_nodes=duty_nodes, cal_set="d_lo", phase_nodes=phase_nodes)
     else:
-        lines += logic(duty_nodes=duty_nodes, cal_set="d_hi", cal_in_nodes=constant_nodes("cal_in", word, 11))
+        lines += logic(duty_nodes=duty_nodes, cal_set="d_hi", cal_in_nodes=constant_nodes("cal_in", word, 11),
+                       phase_nodes=phase_nodes)
     lines += [f"xcore {CORE_PORTS} rivel_core"]
     lines += loads()
     return lines
@@ -219,12 +230,14 @@ def calibration(env, title, enable, end, latch=False, measures=(), saved=()):
     lines += driven("rst_n", steps([(0, 0), (20e-9, 1)]))
     lines += driven("en", steps([(0, 0), (enable, 1)]))
     lines += driven("line_idle", steps([(0, 1)]))
-    lines += logic(duty_nodes=constant_nodes("duty", 1024, 11), cal_set="d_lo", driven=["free", "pulse_en"])
-    lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
+    outputs = ["free", "pulse_en"] + (["arm_set", "stop_set"] if latch else [])
+    lines += logic(duty_nodes=constant_nodes("duty", 1024, 11), cal_set="d_lo", driven=outputs)
     if latch:
-        lines += ["xlatch clk_ref line_idle pulse_en hold q_hs q_ls vdd 0 latch"]
+        lines += ["xdco clk_ref line_idle set_clk stop_set free pulse_en hold clk_dco run vdd 0 dco"]
+        lines += ["xlatch clk_dco arm_set line_idle hold q_hs q_ls set_clk vdd 0 latch"]
         lines += loads()
     else:
+        lines += DCO_ALONE
         lines += [line for line in loads() if "q_" not in line]
     lines += saves(["cal_done"] + WORD_NODES + list(saved) + (["q_hs", "q_ls"] if latch else []))
     lines += [".control", tran(end), f"meas tran t_done when v(cal_done)={env['vdd'] / 2:.4g} rise=1", *measures]
@@ -251,7 +264,7 @@ def free_period(env, title):
     lines += driven("hold", steps([(0, 1)]))
     lines += driven("pulse_en", steps([(0, 0)]))
     lines += driven("line_idle", steps([(0, 1)]))
-    lines += ["xdco clk_ref line_idle free pulse_en hold clk_dco run vdd 0 dco"]
+    lines += DCO_ALONE
     lines += [line for line in loads() if "q_" not in line]
     lines += [
         *saves(["clk_dco"]),

@@ -107,9 +107,10 @@ def write_line_table(path, delays, period, window, overrun=0.0):
     clock, output = [], []
     for code, delay in enumerate(delays):
         edge = references[code + 1]
-        rises = [edge + 0.85e-9 + k * period for k in range(3)]
+        rises = [edge + 0.85e-9 + k * period for k in range(4)]
         clock += [t for rise in rises for t in (rise, rise + period / 2)]
-        output += [rises[1] + delay, rises[1] + delay + 1e-9 + (overrun if code == 5 else 0.0)]
+        entering = rises[restart.LINE_EDGE]
+        output += [entering + delay, entering + delay + 1e-9 + (overrun if code == 5 else 0.0)]
     ref = trapezoid([t for r in references for t in (r, r + window / 2)], end)
     clk = trapezoid(clock, end)
     out = trapezoid(output, end)
@@ -142,8 +143,8 @@ def test_restart_reads_delays_and_periods(tmp_path):
 def test_restart_fails_on_an_overrun_or_a_garbled_table(tmp_path):
     delays = [490e-12 + 120e-12 * k for k in range(16)]
     table = tmp_path / "line_edges.txt"
-    # code 5 returns 4 ns late, 0.16 ns before the next reference edge
-    write_line_table(table, delays, 1.9e-9, 9e-9, overrun=4e-9)
+    # code 5 returns 3.8 ns late, 0.16 ns before the next reference edge
+    write_line_table(table, delays, 1.9e-9, 10.7e-9, overrun=3.8e-9)
     with pytest.raises(measure.MeasureError):
         restart_table(table, 1.8)
     table.write_text("0 0 0 0\n1e-9 1.8 1e-9 0\n")
@@ -151,3 +152,61 @@ def test_restart_fails_on_an_overrun_or_a_garbled_table(tmp_path):
         restart_table(table, 1.8)
     with pytest.raises(measure.MeasureError):
         restart_table(tmp_path / "missing.txt", 1.8)
+
+
+def core_waves(delays, start=0.66e-9, period=2.2e-9, set_delay=0.6e-9, reset_delay=0.35e-9, window=13e-9,
+               set_edge=restart.SET_EDGE):
+    """clk_ref, clk_dco, line_out and q_hs of the core restart deck, on one grid."""
+    first = restart.FIRST_EDGE
+    references = [first + k * window for k in range(len(delays) + 1)]
+    end = references[-1] + window
+    clock, line, high = [], [], []
+    for code, delay in enumerate(delays):
+        edge = references[code + 1]
+        rises = [edge + start + k * period for k in range(4)]
+        clock += [t for rise in rises for t in (rise, rise + period / 2)]
+        reset = rises[restart.LINE_EDGE] + delay
+        line += [reset, reset + period / 2]
+        high += [rises[set_edge] + set_delay, reset + reset_delay]
+    waves = [
+        trapezoid([t for r in references for t in (r, r + window / 2)], end),
+        trapezoid(clock, end),
+        trapezoid(line, end),
+        trapezoid(high, end),
+    ]
+    waves[2] = (waves[2][0], [1.8 - v for v in waves[2][1]])
+    grid = sorted(set(t for wave in waves for t in wave[0]))
+    return grid, on_grid(waves, grid)
+
+
+def test_offsets_of_set_and_reset():
+    delays = [0.5e-9 + 140e-12 * k + 2e-12 * (k % 3) for k in range(16)]
+    time, waves = core_waves(delays)
+    rows, step = restart.set_reset_timing(time, *waves, 0.9)
+    assert step == pytest.approx(140e-12, abs=0.3e-12)
+    figures = restart.offsets(rows, step)
+    # E_s = (0.66 + 2.2 + 0.6) / 0.14 and E_r = (0.66 + 2.2 + 0.5 + 0.35) / 0.14, both from the reference edge
+    assert figures["e_set"] == pytest.approx(3.46e-9 / step, rel=1e-4)
+    assert figures["e_reset"] == pytest.approx(3.71e-9 / step, rel=1e-4)
+    assert figures["k_off"] == 2
+    assert figures["t_set"] == pytest.approx(0.6e-9, abs=1e-13)
+
+    # a set path longer than the reset path gives a negative offset
+    time, waves = core_waves(delays, set_delay=1.1e-9)
+    figures = restart.offsets(*restart.set_reset_timing(time, *waves, 0.9))
+    assert figures["e_set"] == pytest.approx(3.96e-9 / step, rel=1e-4)
+    assert figures["k_off"] == -2
+
+
+def test_offsets_fail_on_a_set_from_the_wrong_edge_or_a_missing_reset():
+    delays = [0.5e-9 + 140e-12 * k for k in range(16)]
+    time, waves = core_waves(delays, set_edge=0)
+    with pytest.raises(measure.MeasureError):
+        restart.set_reset_timing(time, *waves, 0.9)
+    time, waves = core_waves(delays)
+    stuck = [1.8 if t > restart.FIRST_EDGE + 12 * 13e-9 else v for t, v in zip(time, waves[3])]
+    with pytest.raises(measure.MeasureError):
+        restart.set_reset_timing(time, waves[0], waves[1], waves[2], stuck, 0.9)
+    rows, step = restart.set_reset_timing(time, *waves, 0.9)
+    with pytest.raises(measure.MeasureError):
+        restart.offsets(rows[:15], step)
