@@ -36,11 +36,14 @@ module logic_unit #(
   logic        rst_n = 1'b1;
   logic        en = 1'b0;
   logic [10:0] duty = '0;
+  logic [10:0] phase = '0;
   logic        cal_set = 1'b0;
   logic [10:0] cal_in = '0;
   wire         clk_dco;
   wire         run;
   wire         arm;
+  wire         arm_set;
+  wire         stop_set;
   wire  [15:0] tcode;
   wire         free;
   wire         pulse_en;

@@ -6,6 +6,7 @@ module rivel_model #(
     parameter real T_DCO   = 2248.0,
     parameter real T_START = 688.4,
     parameter real T_LINE  = 597.1,
+    // from the set gate's DCO edge to q_hs rising
     parameter real T_SET   = 738.6,
     parameter real T_RESET = 348.8,
     parameter real T_DEAD  = 360.1
@@ -16,6 +17,8 @@ module rivel_model #(
     output logic        clk_dco,
     output logic        run,
     input  logic        arm,
+    input  logic        arm_set,
+    input  logic        stop_set,
     input  logic [15:0] tcode,
     input  logic        free,
     input  logic        pulse_en,
@@ -64,16 +67,23 @@ module rivel_model #(
   wire free_on = free_q && free_late;
   wire start   = starting || free_on;
 
-  // line output, asserted for the gated clock's high phase
+  // line output and set pulse, each asserted for its gated clock's high phase
   logic line_out = 1'b0;
+  logic set_pulse = 1'b0;
+  logic stop;
 
-  // run latch: a start wins over hold and the line output
+  always @*
+    if (stop_set === 1'b1) stop = set_pulse;
+    else if (stop_set === 1'b0) stop = line_out;
+    else stop = set_pulse === 1'b1 || line_out === 1'b1 ? 1'bx : 1'b0;
+
+  // run latch: a start wins over hold and the stop
   logic request;
 
   always @*
     if (start === 1'b1) request = 1'b1;
-    else if (hold === 1'b1 || line_out === 1'b1) request = 1'b0;
-    else if ($isunknown(start) || $isunknown(hold)) request = 1'bx;
+    else if (hold === 1'b1 || stop === 1'b1) request = 1'b0;
+    else if ($isunknown(start) || $isunknown(hold) || $isunknown(stop)) request = 1'bx;
 
   // ring
   // the enable flop samples the run latch at each falling edge, and a stopped ring finishes the
@@ -133,10 +143,13 @@ module rivel_model #(
   assign clk_dco = ring_unknown ? 1'bx : clk_ring;
   assign run     = ring_unknown ? 1'bx : run_ring;
 
-  // clock gate, transparent while clk_dco is low
+  // clock gates of the line and of the set, transparent while clk_dco is low
   logic gate;
+  logic set_gate;
 
   always @(clk_dco or arm) if (clk_dco === 1'b0) gate = arm;
+
+  always @(clk_dco or arm_set) if (clk_dco === 1'b0) set_gate = arm_set;
 
   // line
   logic latch_q;
@@ -149,12 +162,18 @@ module rivel_model #(
       end else if (element == -2) latch_q = 1'bx;
     end else if (gate !== 1'b0) latch_q = 1'bx;
 
-  // output latch: set at a reference edge with pulse_en, reset by the line output or hold; a reset wins
-  always @(posedge clk_ref)
-    if (hold === 1'b0 && line_out === 1'b0) begin
-      if (pulse_en === 1'b1) latch_q = 1'b1;
-      else if (pulse_en !== 1'b0) latch_q = 1'bx;
-    end
+  // set pulse generator on the set gate's clock
+  always @(posedge clk_dco)
+    if (set_gate === 1'b1) begin
+      set_pulse <= 1'b1;
+      set_pulse <= #(HALF) 1'b0;
+    end else if (set_gate !== 1'b0) latch_q = 1'bx;
+
+  // output latch: set by the set pulse unless the line's reset or hold is active, reset by the line output
+  // or hold
+  always @(posedge set_pulse)
+    if (hold === 1'b0 && line_out === 1'b0) latch_q = 1'b1;
+    else if (hold !== 1'b1 && line_out !== 1'b1) latch_q = 1'bx;
 
   always @(posedge line_out) latch_q = 1'b0;
 
