@@ -2,7 +2,7 @@ current_design rivel_ctrl
 
 # corner values
 # the flow reads the slow ones; each corner's timing run sets ::rivel_corner to slow or fast first.
-# gate_setup is the setup of the line's clock gate (dlclkp GATE) at 0.1 ns edges in the corner's library.
+# gate_setup is the setup of a clock gate (dlclkp GATE) at 0.1 ns edges in the corner's library.
 # run_start and run_lead were measured on the DCO schematic alone, driven as in the line bench's period
 # probe (ss at 1.62 V, -40 and 85 C; ff at 1.98 V, -40 C): run rises 0.36 to 0.40 ns (ff 0.17) after the
 # reference edge and 0.65 to 0.68 ns (ff 0.31) ahead of the first DCO edge of a run
@@ -26,20 +26,26 @@ set_timing_derate -late 1.05
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkinv_16 -pin Y [get_ports clk_dco]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkinv_4 -pin Y [get_ports clk_ref]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {run rst_n en duty[*] cal_set cal_in[*]}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {run rst_n en duty[*] phase[*] cal_set cal_in[*]}]
 set_load 0.02 [all_outputs]
 
 # chip side, a fifth of the reference period each way
-set_input_delay [expr {0.2 * $ref_period}] -clock clk_ref [get_ports {rst_n en duty[*] cal_set cal_in[*]}]
+set_input_delay [expr {0.2 * $ref_period}] -clock clk_ref [get_ports {rst_n en duty[*] phase[*] cal_set cal_in[*]}]
 set_output_delay [expr {0.2 * $ref_period}] -clock clk_ref [get_ports {cal_done cal_word[*]}]
 
 # codes and controls into rivel_core, taken on the rising reference edge
 set_output_delay -max 0.5 -clock clk_ref [get_ports {tcode[*] free pulse_en hold}]
 set_output_delay -min 0 -clock clk_ref [get_ports {tcode[*] free pulse_en hold}]
 
-# arm into the line's clock gate, whose latch closes on the rising DCO edge
-set_output_delay -max $gate_setup -clock clk_dco [get_ports arm]
-set_output_delay -min 0 -clock clk_dco [get_ports arm]
+# arm and arm_set into the clock gates of the line and of the set, each a dlclkp_1 on clk_dco whose latch
+# closes on the rising DCO edge
+set_output_delay -max $gate_setup -clock clk_dco [get_ports {arm arm_set}]
+set_output_delay -min 0 -clock clk_dco [get_ports {arm arm_set}]
+
+# stop_set selects the stop in the dco. it changes on the first DCO edge of a run, when both sources are
+# idle, and must have settled by the next edge, the earliest that either gate passes
+set_output_delay -max 0 -clock clk_dco [get_ports stop_set]
+set_output_delay -min 0 -clock clk_dco [get_ports stop_set]
 
 # run from the DCO
 # its release of the coarse counter and arm is timed as recovery and removal before the first DCO edge.

@@ -52,13 +52,13 @@ def main():
         if [int(row["duty"]) for row in record] != list(range(2048)):
             sys.exit(f"{corner}: the record does not hold every duty code once")
         rows += [{"corner": corner, **row} for row in record]
-        entries = [(int(row["duty"]), int(row["on_steps"]), float(row["ontime_ns"]) * 1e-9,
-                    float(row["programmed_ns"]) * 1e-9, float(row["error_ns"]) * 1e-9) for row in record]
+        entries = [{"duty": int(row["duty"]), "error": float(row["error_ns"]) * 1e-9} for row in record]
         worst, failures = model.record_summary(entries, LIMIT)
         table.append(
             f"| {corner} | {figures['t_r_ps']} | {figures['t_dco_ns']} | {figures['t_start_ps']} | "
             f"{figures['t_line_ps']} | {figures['t_set_ps']} | {figures['t_reset_ps']} | {figures['t_dead_ps']} | "
-            f"{figures['cal_word']} | {figures['model_error_lsb']} | {worst[4] * 1e9:.3f} at {worst[0]} | "
+            f"{figures['e_s_steps']} | {figures['e_r_steps']} | {figures['k_off_steps']} | "
+            f"{figures['cal_word']} | {figures['model_error_lsb']} | {worst['error'] * 1e9:.3f} at {worst['duty']} | "
             f"{ranges(failures)} |"
         )
 
@@ -70,9 +70,9 @@ def main():
         writer.writerows(rows)
     header = [
         "| Corner | t_R (ps) | T_DCO (ns) | T_START (ps) | T_LINE (ps) | T_SET (ps) | T_RESET (ps) | T_DEAD (ps) "
-        "| Word | Fine sweep, model against transistors (LSB) | Worst on-time error (ns) at duty "
-        f"| Duty codes over {LIMIT * 1e9:g} ns |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| E_s (steps) | E_r (steps) | E_r - E_s (steps) | Word | Fine sweep, model against transistors (LSB) "
+        f"| Worst on-time error (ns) at duty | Duty codes over {LIMIT * 1e9:g} ns |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     (out / "model_corners.md").write_text("\n".join(header + table) + "\n")
     print("\n".join(header + table))
