@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/rivel_pkg.sv", "rtl/rivel_ctrl.sv", "model/rivel_model.sv", "benches/logic_tb.sv"]
 FIGURES = ["listed_misses", "unknown_outputs", "failures"]
+OFFSETS = ["K_OFF", "E_SET", "GUARD"]
 
 
 class BenchError(ValueError):
@@ -36,12 +37,28 @@ def summary(log):
     return figures, passed
 
 
+def offsets(text):
+    """The defaults of rivel_ctrl's offset parameters, which the bench's model and schedule follow."""
+    values = {}
+    for name in OFFSETS:
+        found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(-?\d+)\s*[,)]", text)
+        if len(found) != 1:
+            raise BenchError(f"{name} is not given once as an integer default in rtl/rivel_ctrl.sv: {found}")
+        values[name] = int(found[0])
+    return values
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / "logic_tb.vvp"
+    try:
+        values = offsets((ROOT / "rtl" / "rivel_ctrl.sv").read_text())
+    except BenchError as error:
+        sys.exit(f"logic: {error}")
+    overrides = [f"-Plogic_tb.{name}={value}" for name, value in values.items()]
     build = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(program), *(str(ROOT / source) for source in SOURCES)],
+        ["iverilog", "-g2012", *overrides, "-o", str(program), *(str(ROOT / source) for source in SOURCES)],
         capture_output=True, text=True,
     )
     if build.returncode != 0:

@@ -7,9 +7,12 @@ package logic_roles;
   localparam int DRIFT = 3;
   localparam int STEADY = 4;
   localparam int STAND_IN = 5;
+  localparam int PHASES = 6;
+  localparam int CARRY = 7;
 endpackage
 
-// rivel_ctrl with rivel_model at one set of ring delays, running the sequence of its role
+// rivel_ctrl with rivel_model at one set of ring delays, running the sequence of its role. A scoreboard
+// checks every period against the bench's own schedule
 module logic_unit #(
     parameter string NAME   = "tt",
     parameter int    ROLE   = logic_roles::CORNER,
@@ -17,20 +20,29 @@ module logic_unit #(
     parameter real   T_DCO  = 2249.0,
     parameter int    WORD   = 711,
     parameter int    DUTY   = 1843,
-    parameter int    DRIFT  = 12,
-    parameter bit    LISTED = 1'b0
+    parameter int    DRIFT  = 0,
+    parameter int    PHASE  = 0,
+    parameter int    FIRST  = 0,
+    parameter int    LAST   = 0,
+    parameter bit    LISTED = 1'b0,
+    parameter bit    BUDGET_LISTED = 1'b0,
+    parameter int    K_OFF = 0,
+    parameter int    E_SET = 27,
+    parameter int    GUARD = 32
 );
 
   localparam real T_CLK = 100_000.0;
   localparam real RUNT = 1000.0;
+  localparam real TOLERANCE = 1.0;
 
-  // offsets of the model's defaults, scaled with the step
+  // offsets of the model's defaults, scaled with the step; the set and line paths follow the logic's
+  // E_SET and K_OFF, so the model's set on code 0 lands E_SET steps after its reference edge
   localparam real SCALE = T_R / 140.7;
   localparam real T_START = 660.0 * SCALE;
-  localparam real T_LINE = 400.0 * SCALE;
-  localparam real T_SET = 740.0 * SCALE;
   localparam real T_RESET = 345.0 * SCALE;
   localparam real T_DEAD = 353.0 * SCALE;
+  localparam real T_SET = E_SET * T_R - T_START - T_DCO;
+  localparam real T_LINE = T_SET + K_OFF * T_R - T_RESET;
 
   logic        clk_ref = 1'b0;
   logic        rst_n = 1'b1;
@@ -70,33 +82,27 @@ module logic_unit #(
 
   initial while (!done) #(T_CLK / 2) clk_ref = ~clk_ref;
 
-  // the logic's own offset and guard
-  int k_off;
-  int guard;
-
-  initial begin
-    k_off = ctrl.K_OFF;
-    guard = ctrl.GUARD;
-  end
-
   // results
+  localparam int PRINTED = 40;
+
   int    passed = 0;
   int    failed = 0;
   int    missed = 0;
   int    missed_cases = 0;
+  int    printed = 0;
   string case_name = "start-up";
   bit    case_listed = 1'b0;
   int    case_failures = 0;
 
   function automatic void fail(input string what);
     case_failures++;
-    if (case_listed) begin
-      missed++;
-      $display("MISS %s, %s: %s", NAME, case_name, what);
-    end else begin
-      failed++;
-      $display("FAIL %s, %s: %s", NAME, case_name, what);
-    end
+    if (case_listed) missed++;
+    else failed++;
+    if (printed < PRINTED)
+      $display("%s %s, %s: %s at %.3f ns", case_listed ? "MISS" : "FAIL", NAME, case_name, what,
+               $realtime / 1000.0);
+    else if (printed == PRINTED) $display("note: %s prints no further failures", NAME);
+    printed++;
   endfunction
 
   function automatic void check(input bit condition, input string what);
@@ -119,31 +125,44 @@ module logic_unit #(
     case_listed = 1'b0;
   endfunction
 
+  function automatic real abs_real(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   // unknown outputs, from the first reference edge under rst_n on; the ring's free flip-flop has no
-  // reset, so the model's ring is unknown until a reference edge samples free
-  localparam int OUTPUTS = 11;
+  // reset, so the model's ring is unknown until a reference edge samples free. $isunknown of a
+  // concatenation of known values returns 1 in Icarus 13, so the fast check is a reduction and each output
+  // is then checked on its own
+  localparam int OUTPUTS = 13;
   string names[OUTPUTS] = '{
-      "arm", "tcode", "free", "pulse_en", "hold", "cal_done", "cal_word", "q_hs", "q_ls", "clk_dco", "run"
+      "arm", "arm_set", "stop_set", "tcode", "free", "pulse_en", "hold", "cal_done", "cal_word", "q_hs",
+      "q_ls", "clk_dco", "run"
   };
   bit [OUTPUTS-1:0] unknown_seen = '0;
   bit watching = 1'b0;
 
   function automatic bit [OUTPUTS-1:0] unknown_now();
     unknown_now[0]  = $isunknown(arm);
-    unknown_now[1]  = $isunknown(tcode);
-    unknown_now[2]  = $isunknown(free);
-    unknown_now[3]  = $isunknown(pulse_en);
-    unknown_now[4]  = $isunknown(hold);
-    unknown_now[5]  = $isunknown(cal_done);
-    unknown_now[6]  = $isunknown(cal_word);
-    unknown_now[7]  = $isunknown(q_hs);
-    unknown_now[8]  = $isunknown(q_ls);
-    unknown_now[9]  = $isunknown(clk_dco);
-    unknown_now[10] = $isunknown(run);
+    unknown_now[1]  = $isunknown(arm_set);
+    unknown_now[2]  = $isunknown(stop_set);
+    unknown_now[3]  = $isunknown(tcode);
+    unknown_now[4]  = $isunknown(free);
+    unknown_now[5]  = $isunknown(pulse_en);
+    unknown_now[6]  = $isunknown(hold);
+    unknown_now[7]  = $isunknown(cal_done);
+    unknown_now[8]  = $isunknown(cal_word);
+    unknown_now[9]  = $isunknown(q_hs);
+    unknown_now[10] = $isunknown(q_ls);
+    unknown_now[11] = $isunknown(clk_dco);
+    unknown_now[12] = $isunknown(run);
   endfunction
 
   function automatic void look_for_unknowns();
-    bit [OUTPUTS-1:0] found = unknown_now();
+    bit [OUTPUTS-1:0] found;
+    if ((^{arm, arm_set, stop_set, tcode, free, pulse_en, hold, cal_done, cal_word, q_hs, q_ls, clk_dco, run}) !==
+        1'bx)
+      return;
+    found = unknown_now();
     for (int i = 0; i < OUTPUTS; i++)
       if (found[i] && !unknown_seen[i]) begin
         unknown_seen[i] = 1'b1;
@@ -163,8 +182,8 @@ module logic_unit #(
     #(0.001) look_for_unknowns();
   end
 
-  always @(arm or tcode or free or pulse_en or hold or cal_done or cal_word or q_hs or q_ls or clk_dco or
-           run or clk_ref)
+  always @(arm or arm_set or stop_set or tcode or free or pulse_en or hold or cal_done or cal_word or q_hs or
+           q_ls or clk_dco or run or clk_ref)
     if (watching) #(0.001) look_for_unknowns();
 
   // output monitors: no overlap, both low under hold, no pulse under 1 ns
@@ -173,181 +192,649 @@ module logic_unit #(
   realtime ls_rise = -1.0;
 
   always @(q_hs or q_ls)
-    if (q_hs === 1'b1 && q_ls === 1'b1)
-      fail($sformatf("q_hs and q_ls both high at %.3f ns", $realtime / 1000.0));
+    if (q_hs === 1'b1 && q_ls === 1'b1) fail("q_hs and q_ls both high");
 
   always @(hold or q_hs or q_ls)
-    #(0.001)
-      if (hold === 1'b1 && (q_hs !== 1'b0 || q_ls !== 1'b0))
-        fail($sformatf("an output is not low under hold at %.3f ns", $realtime / 1000.0));
-
-  always @(posedge q_hs) if (q_hs === 1'b1) hs_rise = $realtime;
-
-  always @(negedge q_hs)
-    if (q_hs === 1'b0 && hs_rise >= 0.0) begin
-      hs_fall = $realtime;
-      if (hs_fall - hs_rise < RUNT)
-        fail($sformatf("q_hs pulse of %.0f ps at %.3f ns", hs_fall - hs_rise, $realtime / 1000.0));
-    end
+    #(0.001) if (hold === 1'b1 && (q_hs !== 1'b0 || q_ls !== 1'b0)) fail("an output is not low under hold");
 
   always @(posedge q_ls) if (q_ls === 1'b1) ls_rise = $realtime;
 
   always @(negedge q_ls)
     if (q_ls === 1'b0 && ls_rise >= 0.0 && $realtime - ls_rise < RUNT)
-      fail($sformatf("q_ls pulse of %.0f ps at %.3f ns", $realtime - ls_rise, $realtime / 1000.0));
+      fail($sformatf("q_ls pulse of %.0f ps", $realtime - ls_rise));
 
-  // pulses recorded for the drift cases
-  localparam int RECORDS = 64;
-  realtime rises[RECORDS];
-  realtime falls[RECORDS];
-  int      rise_total = 0;
-  int      fall_total = 0;
-  bit      recording = 1'b0;
+  // schedule of the bench, in fine steps from each reference edge plus E_SET: a plain search over every
+  // set code of a period, written apart from the logic's arithmetic
+  typedef enum {
+    OFF,
+    CALIBRATING,
+    FIRST_PLAN,
+    ON,
+    DRAINING
+  } mode_t;
 
-  always @(posedge q_hs)
-    if (recording && q_hs === 1'b1 && rise_total < RECORDS) rises[rise_total++] = $realtime;
+  mode_t mode = OFF;
+  int    phase_taken = 0;
+  int    calibration_edges = 0;
+  int    word = 0;
+  bit    cut = 1'b0;
+  real   position = 0.0;
+  int    pulse_index = 0;
+  bit    carry = 1'b0;
+  int    carry_code = 0;
+  int    overruns = 0;
+  int    lost = 0;
 
-  always @(negedge q_hs)
-    if (recording && q_hs === 1'b0 && fall_total < RECORDS) falls[fall_total++] = $realtime;
-
-  // expected codes, written apart from rivel_pkg
-  function automatic int expected_steps(input int d, input int word);
-    int total = (d * word + 1024) / 2048;
-    int ceiling = word - guard - k_off;
-    if (total <= k_off) return 0;
-    if (total - k_off > ceiling) return ceiling;
-    return total - k_off;
+  function automatic int cut_steps(input int w, input bit taken);
+    return taken ? w / 8 : 0;
   endfunction
 
-  function automatic logic [15:0] expected_tcode(input int fine);
+  function automatic int last_step(input int w, input bit taken);
+    return w - GUARD - E_SET - cut_steps(w, taken);
+  endfunction
+
+  function automatic int limit_steps(input int w, input bit taken);
+    return w - GUARD - 16 - cut_steps(w, taken);
+  endfunction
+
+  function automatic int on_steps(input int d, input int w, input bit taken);
+    int steps = $rtoi($floor(d * w / 2048.0 + 0.5));
+    if (steps < 16) steps = 16;
+    if (steps > limit_steps(w, taken)) steps = limit_steps(w, taken);
+    return steps;
+  endfunction
+
+  function automatic bit same_period(input int k, input int on, input int w, input bit taken);
+    return 16 * k + on <= last_step(w, taken) && 16 * k + on - K_OFF >= 0;
+  endfunction
+
+  function automatic bit crossing(input int k, input int on, input int w);
+    return 16 * k + on - w >= K_OFF;
+  endfunction
+
+  // budget of a set's distance from its ideal x: 8 steps where x lies at least 8 steps inside a stretch
+  // that may take a set, 16 steps nearer its ends, and inside a forbidden stretch (of the set, of its reset,
+  // or both joined) half the stretch's width plus 16 steps, since the nearest code past the stretch's end
+  // can lie up to 15 steps beyond it
+  function automatic real stretch_budget(input real x, input int on, input int w, input bit taken);
+    real starts[2];
+    real ends[2];
+    real below = -1.0e9;
+    real above = 1.0e9;
+    int  count = 0;
+    bit  allowed = 1'b0;
+    bit  clear = 1'b0;
+    if (last_step(w, taken) - on >= 0) begin
+      starts[count] = 0.0;
+      ends[count] = last_step(w, taken) - on;
+      count++;
+    end
+    if (w + K_OFF - on <= last_step(w, taken)) begin
+      starts[count] = w + K_OFF - on < 0 ? 0.0 : w + K_OFF - on;
+      ends[count] = last_step(w, taken);
+      count++;
+    end
+    // a return inside nested loops crashes Icarus 13, so the loops run to their end
+    for (int shift = -1; shift <= 2; shift++)
+      for (int i = 0; i < count; i++) begin
+        real low = starts[i] + shift * w;
+        real high = ends[i] + shift * w;
+        if (x >= low + 8.0 && x <= high - 8.0) clear = 1'b1;
+        if (x >= low && x <= high) allowed = 1'b1;
+        if (high < x && high > below) below = high;
+        if (low > x && low < above) above = low;
+      end
+    if (clear) return 8.0;
+    if (allowed) return 16.0;
+    return 16.0 + (above - below) / 2.0;
+  endfunction
+
+  // plans, one slot for each of the last periods
+  localparam int SLOTS = 8;
+
+  int      period = 0;
+  realtime reference[SLOTS];
+  bit      plan_pulse[SLOTS];
+  bit      plan_set[SLOTS];
+  int      plan_k[SLOTS];
+  bit      plan_reset[SLOTS];
+  int      plan_code[SLOTS];
+  bit      plan_commit[SLOTS];
+  bit      plan_rescue[SLOTS];
+  bit      plan_stop[SLOTS];
+  bit      plan_cross[SLOTS];
+  int      plan_duty[SLOTS];
+  int      plan_on[SLOTS];
+  int      plan_word[SLOTS];
+  int      plan_limit[SLOTS];
+  real     plan_x[SLOTS];
+  real     plan_budget[SLOTS];
+  int      plan_index[SLOTS];
+  bit      plan_lost[SLOTS];
+  int      deferrals = 0;
+  int      skips = 0;
+  int      crossings = 0;
+
+  function automatic void clear_plan(input int slot);
+    plan_pulse[slot] = 1'b0;
+    plan_set[slot] = 1'b0;
+    plan_reset[slot] = 1'b0;
+    plan_commit[slot] = 1'b0;
+    plan_rescue[slot] = 1'b0;
+    plan_stop[slot] = 1'b0;
+    plan_cross[slot] = 1'b0;
+    plan_lost[slot] = 1'b0;
+  endfunction
+
+  // plan of the period after the current one; an overrun at the current period's edge lost its events
+  int  searched_on = -1;
+  int  searched_word = -1;
+  bit  searched_cut = 1'b0;
+  real searched_position = 0.0;
+  int  searched_best = -1;
+  int  searched_first = -1;
+  real searched_distance = 0.0;
+  real searched_budget = 0.0;
+
+  function automatic void plan_next(input bit wanted, input int d, input bit overrun);
+    int  slot = (period + 1) % SLOTS;
+    int  here = period % SLOTS;
+    int  on = on_steps(d, word, cut);
+    int  last = last_step(word, cut);
+    int  best = -1;
+    int  first = -1;
+    real best_distance = 0.0;
+    bit  committed;
+    int  committed_code;
+
+    clear_plan(slot);
+    committed = overrun ? plan_commit[here] : carry;
+    committed_code = overrun ? 0 : carry_code;
+    carry = 1'b0;
+    if (committed) begin
+      plan_reset[slot] = 1'b1;
+      plan_commit[slot] = 1'b1;
+      plan_code[slot] = committed_code;
+      plan_rescue[slot] = overrun;
+    end
+    if (!wanted) begin
+      pulse_index++;
+      plan_pulse[slot] = plan_reset[slot];
+      return;
+    end
+
+    // the search depends only on these four, which stay put for most periods, so its last answer is kept
+    if (on != searched_on || word != searched_word || cut != searched_cut || position != searched_position) begin
+      for (int k = 0; 16 * k <= last; k++)
+        if (same_period(k, on, word, cut) || crossing(k, on, word)) begin
+          real distance = 16 * k - position;
+          if (distance < 0.0) distance = -distance;
+          if (first < 0) first = k;
+          if (best < 0 || distance <= best_distance) begin
+            best = k;
+            best_distance = distance;
+          end
+        end
+      searched_on = on;
+      searched_word = word;
+      searched_cut = cut;
+      searched_position = position;
+      searched_best = best;
+      searched_first = first;
+      searched_distance = best_distance;
+      searched_budget = best < 0 ? 0.0 : stretch_budget(position, on, word, cut);
+    end
+    best = searched_best;
+    first = searched_first;
+    best_distance = searched_distance;
+
+    if (best < 0 || abs_real(word + 16 * first - position) < best_distance) begin
+      position = position - word;
+      deferrals++;
+      plan_pulse[slot] = plan_reset[slot];
+      return;
+    end
+
+    plan_x[slot] = position;
+    plan_budget[slot] = searched_budget;
+    plan_index[slot] = pulse_index;
+    plan_duty[slot] = d;
+    plan_on[slot] = on;
+    plan_word[slot] = word;
+    plan_limit[slot] = limit_steps(word, cut);
+    pulse_index++;
+    if (committed && !(16 * best >= committed_code + K_OFF + 16 && crossing(best, on, word))) begin
+      skips++;
+      plan_pulse[slot] = 1'b1;
+      return;
+    end
+
+    plan_set[slot] = 1'b1;
+    plan_k[slot] = best;
+    if (same_period(best, on, word, cut)) begin
+      plan_reset[slot] = 1'b1;
+      plan_code[slot] = 16 * best + on - K_OFF;
+    end else begin
+      carry = 1'b1;
+      carry_code = 16 * best + on - word - K_OFF;
+      plan_cross[slot] = 1'b1;
+      crossings++;
+    end
+    plan_stop[slot] = !(same_period(best, on, word, cut) && !committed);
+    plan_pulse[slot] = 1'b1;
+  endfunction
+
+  function automatic logic [15:0] t_code(input int fine);
     logic [15:0] t;
     for (int i = 0; i < 16; i++) t[i] = (i < fine || i == fine + 1) ? 1'b0 : 1'b1;
     return t;
   endfunction
 
-  // the lowest duty code with on_steps above 0, and the lowest at the guard's ceiling
-  function automatic int lower_threshold(input int word);
-    for (int d = 1; d < 2048; d++) if (expected_steps(d, word) > 0) return d;
-    return 2048;
+  // the logic's plan against the bench's
+  function automatic void compare_plan();
+    int slot = (period + 1) % SLOTS;
+    check(pulse_en === plan_pulse[slot], $sformatf("pulse_en %b, expected %b", pulse_en, plan_pulse[slot]));
+    check(ctrl.set_plan === plan_set[slot] && (!plan_set[slot] || ctrl.set_code == plan_k[slot]),
+          $sformatf("set %b on code %0d, expected %b on code %0d (duty %0d, word %0d, x %.3f)", ctrl.set_plan,
+                    ctrl.set_code, plan_set[slot], plan_k[slot], duty, word, position));
+    check(ctrl.reset_plan === plan_reset[slot] &&
+              (!plan_reset[slot] || ctrl.coarse == plan_code[slot] / 16 &&
+               tcode === t_code(plan_code[slot] % 16)),
+          $sformatf("reset %b at coarse %0d, tcode %b, expected %b at code %0d", ctrl.reset_plan, ctrl.coarse,
+                    tcode, plan_reset[slot], plan_code[slot]));
+    check(ctrl.stop_plan === plan_stop[slot], $sformatf("stop_set %b, expected %b", ctrl.stop_plan,
+                                                        plan_stop[slot]));
   endfunction
 
-  function automatic int upper_threshold(input int word);
-    for (int d = 1; d < 2048; d++) if (expected_steps(d, word) == word - guard - k_off) return d;
-    return 2048;
+  // produced events: each q_hs edge against the plans, in two queues ordered by period
+  realtime rise_due[$];
+  bit      rise_optional[$];
+  int      rise_slot[$];
+  realtime fall_due[$];
+  bit      fall_optional[$];
+  int      fall_slot[$];
+  realtime disturbed_until = -1.0;
+  bit      judging = 1'b1;
+
+  // pulses that ended at their planned reset, for the cases that read them
+  realtime pulse_rise[$];
+  realtime pulse_fall[$];
+  int      pulse_duty[$];
+
+  // planned pulses at the 16-step floor that come out under 1 ns, in the units that sweep the low codes
+  localparam bit FLOOR = ROLE == logic_roles::TYPICAL || ROLE == logic_roles::CORNER ||
+      ROLE == logic_roles::RANGE || ROLE == logic_roles::PHASES;
+  int floor_pulses = 0;
+
+  // the slot of the set whose pulse is high, and the sets and on-times judged
+  int      high_slot = -1;
+  int      last_set_slot = -1;
+  realtime last_set_time = -1.0;
+  int      last_set_index = 0;
+  real     last_set_bound = 0.0;
+  realtime first_reference = 0.0;
+  real     first_position = 0.0;
+  int      over_budget = 0;
+  real     worst_over_budget = 0.0;
+  real     worst_set_steps = 0.0;
+  real     worst_ontime_error = 0.0;
+  real     least_margin = 1.0e9;
+  int      judged = 0;
+
+  function automatic real set_time(input int slot);
+    return reference[slot] + T_START + (plan_k[slot] + 1) * T_DCO + T_SET;
   endfunction
 
-  // on-time bound: the rounding of D * word / 2048 to whole steps (half a step); the word's error against
-  // T_CLK / T_R over the steps taken, which is the calibration's 2 counts (or a stored word's own error)
-  // plus the ring's span error in 16 T_CLK / T_DCO; the span error of each coarse count; and the model's
-  // offset (first DCO period, start, line, reset less set) against the K_OFF steps the logic takes off.
-  // the shortest on-time and the guard clamp the steps, and so the programmed on-time
-  real word_allowance = 2.0;
-  real worst_error = 0.0;
-  real worst_margin = 1.0e9;
-
-  function automatic real clamped_steps(input int d, input int word);
-    real exact = d * word / 2048.0;
-    if (exact < k_off) return k_off;
-    if (exact > word - guard) return word - guard;
-    return exact;
+  function automatic real reset_time(input int slot);
+    return reference[slot] + T_START + (plan_code[slot] / 16 + 1) * T_DCO + T_LINE + (plan_code[slot] % 16) * T_R +
+        T_RESET;
   endfunction
 
-  function automatic real programmed_ontime(input int d, input int word);
-    return clamped_steps(d, word) * T_CLK / word;
+  // expectations of the period that a rising edge begins; those still due from earlier become optional
+  // after an overrun, and the period's own events are lost
+  function automatic void expect_period(input bit overrun);
+    int slot = period % SLOTS;
+    if (overrun) begin
+      foreach (rise_optional[i]) rise_optional[i] = 1'b1;
+      foreach (fall_optional[i]) fall_optional[i] = 1'b1;
+      if (plan_set[slot]) lost++;
+      plan_lost[slot] = 1'b1;
+      disturbed_until = $realtime + T_CLK;
+      return;
+    end
+    if (plan_reset[slot]) begin
+      fall_due.push_back(reset_time(slot));
+      fall_optional.push_back(plan_rescue[slot]);
+      fall_slot.push_back(slot);
+    end
+    if (plan_set[slot]) begin
+      rise_due.push_back(set_time(slot));
+      rise_optional.push_back(1'b0);
+      rise_slot.push_back(slot);
+    end
   endfunction
 
-  function automatic real ontime_bound(input int d, input int word);
-    real steps = clamped_steps(d, word);
-    int coarse = expected_steps(d, word) / 16;
-    real offset = T_DCO + T_START + T_LINE + T_RESET - T_SET;
-    real word_error = word_allowance + abs_real(16.0 * T_CLK / T_DCO - T_CLK / T_R);
-    return 0.5 * T_R + steps / word * word_error * T_R + coarse * abs_real(T_DCO - 16.0 * T_R)
-        + abs_real(offset - k_off * T_R) + 0.01;
+  // required expectations that are past due
+  function automatic void expire();
+    while (rise_due.size() > 0 && rise_due[0] + TOLERANCE < $realtime) begin
+      if (!rise_optional[0]) fail($sformatf("planned set at %.3f ns did not come", rise_due[0] / 1000.0));
+      void'(rise_due.pop_front());
+      void'(rise_optional.pop_front());
+      void'(rise_slot.pop_front());
+    end
+    while (fall_due.size() > 0 && fall_due[0] + TOLERANCE < $realtime) begin
+      if (!fall_optional[0] && q_hs !== 1'b0)
+        fail($sformatf("planned reset at %.3f ns did not come", fall_due[0] / 1000.0));
+      void'(fall_due.pop_front());
+      void'(fall_optional.pop_front());
+      void'(fall_slot.pop_front());
+    end
   endfunction
 
-  function automatic real abs_real(input real value);
-    return value < 0.0 ? -value : value;
+  // each set against its ideal, the first set after enable plus phase T_CLK / 2048 and a whole period for
+  // each pulse: the distance of its code from x and the span over the coarse count
+  function automatic real set_bound(input int slot);
+    return abs_real(16 * plan_k[slot] - plan_x[slot]) * T_CLK / plan_word[slot] +
+        plan_k[slot] * abs_real(T_DCO - 16.0 * T_CLK / plan_word[slot]) + TOLERANCE;
   endfunction
 
-  // the pulse set at an edge, judged once the next edge has come
-  function automatic void judge_pulse(input int d, input int word, input realtime set_edge);
-    real width;
+  function automatic void judge_set(input int slot, input realtime at);
+    real ideal = first_reference + T_START + T_DCO + T_SET +
+        (first_position + plan_index[slot] * plan_word[slot]) * T_CLK / plan_word[slot];
+    real error = at - ideal;
+    real bound = set_bound(slot);
+    check(abs_real(error) <= bound,
+          $sformatf("set of pulse %0d on code %0d %.1f ps from its ideal, bound %.1f ps (x %.3f, duty %0d, word %0d)",
+                    plan_index[slot], plan_k[slot], error, bound, plan_x[slot], plan_duty[slot], plan_word[slot]));
+    if (last_set_slot >= 0) begin
+      real interval = at - last_set_time - (plan_index[slot] - last_set_index) * T_CLK;
+      check(abs_real(interval) <= bound + last_set_bound,
+            $sformatf("set-to-set interval of pulses %0d and %0d off its ideal by %.1f ps, bound %.1f ps",
+                      last_set_index, plan_index[slot], interval, bound + last_set_bound));
+    end
+    if (abs_real(16 * plan_k[slot] - plan_x[slot]) > plan_budget[slot]) begin
+      over_budget++;
+      if (abs_real(16 * plan_k[slot] - plan_x[slot]) - plan_budget[slot] > worst_over_budget)
+        worst_over_budget = abs_real(16 * plan_k[slot] - plan_x[slot]) - plan_budget[slot];
+      if (over_budget <= 3)
+        $display("note: %s, %s: set of pulse %0d on code %0d is %.1f steps from x %.3f, budget %.1f steps (duty %0d)",
+                 NAME, case_name, plan_index[slot], plan_k[slot], 16 * plan_k[slot] - plan_x[slot], plan_x[slot],
+                 plan_budget[slot], plan_duty[slot]);
+    end
+    if (abs_real(16 * plan_k[slot] - plan_x[slot]) > worst_set_steps)
+      worst_set_steps = abs_real(16 * plan_k[slot] - plan_x[slot]);
+    last_set_slot = slot;
+    last_set_time = at;
+    last_set_index = plan_index[slot];
+    last_set_bound = bound;
+  endfunction
+
+  // on-time against D T_CLK / 2048 held to [16, L] steps: the rounding to whole steps, the word's error
+  // over the steps (and once more for a pulse that crosses a reference edge), the span over the coarse
+  // counts, and the model's offset against K_OFF
+  function automatic void judge_ontime(input int slot, input realtime width, input int reset_slot);
+    int  w = plan_word[slot];
+    real exact = plan_duty[slot] * w / 2048.0;
+    real programmed;
+    real step = T_CLK / w;
     real error;
     real bound;
-    if (d == 0) begin
-      check(hs_rise < set_edge, $sformatf("duty 0 gives a pulse at %.3f ns", hs_rise / 1000.0));
-      return;
-    end
-    if (!(hs_rise > set_edge && hs_rise < set_edge + T_CLK)) begin
-      fail($sformatf("no pulse for duty %0d, word %0d", d, word));
-      return;
-    end
-    if (!(hs_fall > hs_rise)) begin
-      fail($sformatf("pulse for duty %0d, word %0d does not end inside its period", d, word));
-      return;
-    end
-    width = hs_fall - hs_rise;
-    error = width - programmed_ontime(d, word);
-    bound = ontime_bound(d, word);
-    if (abs_real(error) > worst_error) worst_error = abs_real(error);
-    if (bound - abs_real(error) < worst_margin) worst_margin = bound - abs_real(error);
+    int  counts;
+    if (exact < 16.0) exact = 16.0;
+    if (exact > plan_limit[slot]) exact = plan_limit[slot];
+    programmed = exact * step;
+    counts = plan_code[reset_slot] / 16 - plan_k[slot];
+    if (plan_cross[slot]) counts = plan_code[reset_slot] / 16 + plan_k[slot];
+    if (counts < 0) counts = -counts;
+    bound = 0.5 * step + plan_on[slot] * abs_real(T_R - step) + (plan_cross[slot] ? w * abs_real(T_R - step) : 0.0) +
+        counts * abs_real(T_DCO - 16.0 * T_R) + abs_real(T_LINE + T_RESET - T_SET - K_OFF * T_R) + TOLERANCE;
+    error = width - programmed;
+    judged++;
+    if (abs_real(error) > worst_ontime_error) worst_ontime_error = abs_real(error);
+    if (bound - abs_real(error) < least_margin) least_margin = bound - abs_real(error);
     check(abs_real(error) <= bound,
           $sformatf("duty %0d, word %0d: on-time %.3f ns, programmed %.3f ns, error %.1f ps over %.1f ps",
-                    d, word, width / 1000.0, programmed_ontime(d, word) / 1000.0, error, bound));
+                    plan_duty[slot], w, width / 1000.0, programmed / 1000.0, error, bound));
   endfunction
 
-  // duty codes one period apart, from codes; each pulse is judged at the edge after the one that set it
-  int codes[$];
-
-  task automatic sweep();
-    realtime set_edge;
-    int word = cal_word;
-    int count = codes.size();
-    @(posedge clk_ref);
-    #1000 duty = 11'(codes[0]);
-    @(posedge clk_ref);
-    set_edge = $realtime;
-    #1000 if (count > 1) duty = 11'(codes[1]);
-    for (int i = 0; i < count; i++) begin
-      @(posedge clk_ref);
-      #1;
-      judge_pulse(codes[i], word, set_edge);
-      set_edge = $realtime - 1;
-      #999 if (i + 2 < count) duty = 11'(codes[i+2]);
+  always @(posedge q_hs)
+    if (q_hs === 1'b1 && judging) begin
+      hs_rise = $realtime;
+      expire();
+      if (rise_due.size() > 0 && abs_real(rise_due[0] - $realtime) <= TOLERANCE) begin
+        if (!rise_optional[0]) begin
+          high_slot = rise_slot[0];
+          if (DRIFT == 0) judge_set(rise_slot[0], $realtime);
+        end else high_slot = -1;
+        void'(rise_due.pop_front());
+        void'(rise_optional.pop_front());
+        void'(rise_slot.pop_front());
+      end else begin
+        high_slot = -1;
+        if ($realtime >= disturbed_until) fail("q_hs rises with no planned set");
+      end
     end
+
+  always @(negedge q_hs)
+    if (q_hs === 1'b0 && hs_rise >= 0.0 && judging) begin
+      hs_fall = $realtime;
+      expire();
+      if (hs_fall - hs_rise < RUNT) begin
+        if (FLOOR && high_slot >= 0 && fall_due.size() > 0 && abs_real(fall_due[0] - $realtime) <= TOLERANCE &&
+            !fall_optional[0])
+          floor_pulses++;
+        else fail($sformatf("q_hs pulse of %.0f ps", hs_fall - hs_rise));
+      end
+      if (fall_due.size() > 0 && abs_real(fall_due[0] - $realtime) <= TOLERANCE) begin
+        if (!fall_optional[0] && high_slot >= 0) begin
+          pulse_rise.push_back(hs_rise);
+          pulse_fall.push_back(hs_fall);
+          pulse_duty.push_back(plan_duty[high_slot]);
+          if (DRIFT == 0) judge_ontime(high_slot, hs_fall - hs_rise, fall_slot[0]);
+        end
+        void'(fall_due.pop_front());
+        void'(fall_optional.pop_front());
+        void'(fall_slot.pop_front());
+      end else if ($realtime >= disturbed_until) fail("q_hs falls with no planned reset");
+      high_slot = -1;
+    end
+
+  // the DCO edges of each run: the edge that the set gate passes, the edge that enters the line, and
+  // stop_set as loaded on the first edge
+  int run_slot = -1;
+  int run_edges = 0;
+  int run_sets = 0;
+  int run_set_edge = -1;
+  int run_lines = 0;
+  int run_line_edge = -1;
+  logic run_stop = 1'bx;
+  bit run_free = 1'b0;
+  bit run_started[SLOTS];
+
+  always @(posedge run)
+    if (run === 1'b1) begin
+      run_slot = period % SLOTS;
+      run_edges = -1;
+      run_sets = 0;
+      run_lines = 0;
+      run_stop = 1'bx;
+      run_free = free === 1'b1;
+      run_started[run_slot] = 1'b1;
+      if (!run_free && !plan_pulse[run_slot] && !plan_lost[run_slot] && mode != OFF && judging)
+        fail("the ring starts in a period with no event");
+    end
+
+  always @(posedge clk_dco)
+    if (run === 1'b1) begin
+      run_edges++;
+      if (arm_set === 1'b1) begin
+        run_sets++;
+        run_set_edge = run_edges;
+      end
+      if (arm === 1'b1) begin
+        run_lines++;
+        run_line_edge = run_edges;
+      end
+      if (run_edges == 1) run_stop = stop_set;
+    end
+
+  always @(negedge run)
+    if (run === 1'b0 && run_slot >= 0 && !run_free && judging && !plan_lost[run_slot] &&
+        $realtime < reference[run_slot] + T_CLK) begin
+      int slot;
+      slot = run_slot;
+      check(plan_set[slot] ? run_sets == 1 && run_set_edge == plan_k[slot] + 1 : run_sets == 0,
+            $sformatf("set gate passed %0d edges, the last edge %0d; planned %0d on code %0d", run_sets,
+                      run_set_edge, plan_set[slot], plan_k[slot]));
+      check(plan_reset[slot] ? run_lines == 1 && run_line_edge == plan_code[slot] / 16 + 1 : run_lines == 0,
+            $sformatf("line entered %0d times, the last on edge %0d; planned %0d at coarse %0d", run_lines,
+                      run_line_edge, plan_reset[slot], plan_code[slot] / 16));
+      check(run_stop === plan_stop[slot], $sformatf("stop_set %b in the run, planned %b", run_stop,
+                                                    plan_stop[slot]));
+    end
+
+  // the falling edge plans the next period; the bench acts just after the logic
+  bit en_seen = 1'b0;
+  bit overrun_seen = 1'b0;
+  bit expect_hold = 1'b1;
+
+  always @(negedge clk_ref) begin
+    bit overrun;
+    int here;
+    overrun = overrun_seen && (mode == ON || mode == DRAINING);
+    here = period % SLOTS;
+    #(0.001);
+    if (rst_n !== 1'b1) begin
+      mode = OFF;
+      clear_plan((period + 1) % SLOTS);
+    end else begin
+      if (overrun) begin
+        cut = 1'b1;
+        overruns++;
+      end
+      case (mode)
+        OFF: begin
+          expect_hold = 1'b1;
+          phase_taken = phase;
+          clear_plan((period + 1) % SLOTS);
+          if (en_seen && cal_set) begin
+            word = cal_in;
+            mode = FIRST_PLAN;
+          end else if (en_seen) begin
+            calibration_edges = 0;
+            mode = CALIBRATING;
+          end
+        end
+        CALIBRATING: begin
+          clear_plan((period + 1) % SLOTS);
+          calibration_edges++;
+          if (!en_seen) mode = OFF;
+          else if (calibration_edges == 9) begin
+            word = cal_word;
+            mode = FIRST_PLAN;
+          end
+        end
+        FIRST_PLAN: begin
+          position = phase_taken * word / 2048.0;
+          first_position = position;
+          first_reference = $realtime + T_CLK / 2 - 0.001;
+          last_set_slot = -1;
+          pulse_index = 0;
+          cut = 1'b0;
+          carry = 1'b0;
+          expect_hold = 1'b0;
+          plan_next(en_seen && duty != 0, duty, 1'b0);
+          mode = en_seen ? ON : DRAINING;
+        end
+        ON: begin
+          plan_next(en_seen && duty != 0, duty, overrun);
+          if (!en_seen) mode = DRAINING;
+        end
+        DRAINING: begin
+          plan_next(1'b0, duty, overrun);
+          if (!plan_pulse[here] && !plan_pulse[(period + 1) % SLOTS]) begin
+            expect_hold = 1'b1;
+            mode = OFF;
+          end
+        end
+      endcase
+      if (mode != CALIBRATING) begin
+        check(hold === expect_hold, $sformatf("hold %b, expected %b", hold, expect_hold));
+        if (mode != OFF) compare_plan();
+      end
+    end
+  end
+
+  // the rising edge begins a period
+  always @(posedge clk_ref) begin
+    bit overrun;
+    en_seen = en && rst_n;
+    overrun_seen = run === 1'b1 && rst_n;
+    overrun = overrun_seen && (mode == ON || mode == DRAINING);
+    if (judging && period > 0 && plan_pulse[period % SLOTS] && !plan_lost[period % SLOTS] &&
+        !run_started[period % SLOTS] && (mode == ON || mode == DRAINING))
+      fail("no run in a period with an event");
+    period++;
+    reference[period % SLOTS] = $realtime;
+    run_started[period % SLOTS] = 1'b0;
+    plan_lost[period % SLOTS] = 1'b0;
+    if (judging) begin
+      expire();
+      if (mode == ON || mode == DRAINING) expect_period(overrun);
+    end
+  end
+
+  // rst_n clears the bench's schedule with the logic's
+  always @(negedge rst_n) begin
+    mode = OFF;
+    high_slot = -1;
+    run_slot = -1;
+    rise_due.delete();
+    rise_optional.delete();
+    rise_slot.delete();
+    fall_due.delete();
+    fall_optional.delete();
+    fall_slot.delete();
+    disturbed_until = $realtime + 2.0 * T_CLK;
+    for (int i = 0; i < SLOTS; i++) clear_plan(i);
+  end
+
+  // sequences; inputs change 1 ns after a rising edge, never on it
+  task automatic next_period(input int count = 1);
+    repeat (count) @(posedge clk_ref);
+    #1000;
   endtask
 
-  // thresholds, the datasheet's duties and every 31st code
-  function automatic void sample_codes(input int word);
-    int low = lower_threshold(word);
-    int high = upper_threshold(word);
-    codes = '{0, 1, 2, 3, low - 1, low, low + 1, 205, 1024, 1843, high - 1, high, high + 1, 2046, 2047};
-    for (int d = 31; d < 2048; d += 31) codes.push_back(d);
-  endfunction
+  // a duty code 1 ns after a rising edge, held for some periods
+  task automatic hold_duty(input int d, input int periods);
+    @(posedge clk_ref);
+    #1000 duty = 11'(d);
+    if (periods > 1) next_period(periods - 1);
+  endtask
 
-  // enable sequences
   task automatic switch_off();
-    en = 1'b0;
+    #1000 en = 1'b0;
+    repeat (2) @(negedge clk_ref);
+    #1;
     for (int i = 0; i < 8 && !hold; i++) begin
       @(negedge clk_ref);
       #1;
     end
     check(hold, "hold rises after en falls");
-    repeat (3) @(posedge clk_ref);
   endtask
 
-  task automatic enable_with_word(input int word);
+  task automatic enable_with_word(input int w, input int phase_code = 0);
     switch_off();
     cal_set = 1'b1;
-    cal_in  = 11'(word);
-    #(T_CLK / 4) en = 1'b1;
+    cal_in  = 11'(w);
+    phase   = 11'(phase_code);
+    en      = 1'b1;
     for (int i = 0; i < 8 && hold; i++) begin
       @(negedge clk_ref);
       #1;
     end
     check(!hold, "hold falls after en rises with cal_set");
-    check(cal_word == 11'(word), $sformatf("stored word %0d loaded: %0d", word, cal_word));
-    word_allowance = abs_real(word - 16.0 * T_CLK / T_DCO);
+    check(cal_word == 11'(w), $sformatf("stored word %0d loaded: %0d", w, cal_word));
     check(cal_done, "cal_done with a stored word");
   endtask
 
@@ -355,16 +842,16 @@ module logic_unit #(
 
   always @(posedge cal_done) cal_done_rise = $realtime;
 
-  task automatic calibrate(input real phase);
+  task automatic calibrate(input real at);
     realtime start;
     real cycles;
     real ideal = 16.0 * T_CLK / T_DCO;
     int i;
     switch_off();
     cal_set = 1'b0;
+    phase = '0;
     duty = 11'd1024;
-    word_allowance = 2.0;
-    #(phase * T_CLK) en = 1'b1;
+    #(at * T_CLK) en = 1'b1;
     start = $realtime;
     for (i = 0; i < 30 && cal_done_rise < start; i++) begin
       @(negedge clk_ref);
@@ -379,18 +866,24 @@ module logic_unit #(
              ideal, cycles);
     @(negedge clk_ref);
     #1;
-    check(!hold && pulse_en, "hold released with the first codes, one falling edge after cal_done");
+    check(!hold && pulse_en, "hold released with the first plan, one falling edge after cal_done");
   endtask
 
   task automatic start_up();
+    begin_case("offsets");
+    check(ctrl.K_OFF == K_OFF && ctrl.E_SET == E_SET && ctrl.GUARD == GUARD,
+          $sformatf("the logic's K_OFF %0d, E_SET %0d and GUARD %0d against the bench's %0d, %0d and %0d", ctrl.K_OFF,
+                    ctrl.E_SET, ctrl.GUARD, K_OFF, E_SET, GUARD));
+    end_case();
+
     begin_case("reset");
     #1000 rst_n = 1'b0;
     @(posedge clk_ref);
     repeat (2) @(negedge clk_ref);
     #1;
     check(unknown_now() == '0, "outputs known under reset");
-    check(hold === 1'b1 && pulse_en === 1'b0 && free === 1'b0 && arm === 1'b0,
-          "hold asserted, pulse_en, free and arm low under reset");
+    check(hold === 1'b1 && pulse_en === 1'b0 && free === 1'b0 && arm === 1'b0 && arm_set === 1'b0 &&
+              stop_set === 1'b0, "hold asserted, pulse_en, free, arm, arm_set and stop_set low under reset");
     check(q_hs === 1'b0 && q_ls === 1'b0 && run === 1'b0, "outputs low and ring stopped under reset");
     check(cal_done === 1'b0 && cal_word === '0, "no word under reset");
     rst_n = 1'b1;
@@ -401,98 +894,154 @@ module logic_unit #(
     end_case();
   endtask
 
-  // the logic's codes, read at the falling edge that computes them
-  task automatic check_codes(input int word, input int d);
-    int steps;
-    duty = 11'(d);
-    @(negedge clk_ref);
-    #1;
-    steps = expected_steps(d, word);
-    check(pulse_en == (d != 0), $sformatf("pulse_en word %0d duty %0d", word, d));
-    check(ctrl.coarse == 7'(steps / 16), $sformatf("coarse word %0d duty %0d: %0d, expected %0d", word, d,
-                                                   ctrl.coarse, steps / 16));
-    check(tcode == expected_tcode(steps % 16), $sformatf("tcode word %0d duty %0d: %b", word, d, tcode));
+  // duty codes of the list, one period each
+  int codes[$];
+
+  task automatic sweep();
+    foreach (codes[i]) hold_duty(codes[i], 1);
+    next_period(2);
   endtask
 
-  // duty codes whose on_steps are 16c, 16c + 15, 16(c + 1) and 16(c + 1) + 1
-  function automatic int duty_for_steps(input int word, input int steps);
-    for (int d = 1; d < 2048; d++) if (expected_steps(d, word) == steps) return d;
+  // the lowest duty code whose on-time exceeds the 16-step floor, and the lowest at the limit L
+  function automatic int lower_threshold(input int w);
+    for (int d = 1; d < 2048; d++) if (on_steps(d, w, 1'b0) > 16) return d;
+    return 2048;
+  endfunction
+
+  function automatic int upper_threshold(input int w);
+    for (int d = 1; d < 2048; d++) if (on_steps(d, w, 1'b0) == limit_steps(w, 1'b0)) return d;
+    return 2048;
+  endfunction
+
+  // rising codes, or high and low codes in turn, so that most changes drop across a pulse whose reset is
+  // carried
+  function automatic void duty_list(input int w, input bit alternate = 1'b0);
+    int low = lower_threshold(w);
+    int high = upper_threshold(w);
+    if (alternate) codes = '{0, 2047, 1, high + 1, low - 1, high, low, high - 1, low + 1, 1843, 205, 1024};
+    else codes = '{0, 1, low - 1, low, low + 1, 205, 1024, 1843, high - 1, high, high + 1, 2047};
+  endfunction
+
+  // thresholds, the datasheet's duties and every 31st code
+  function automatic void sample_codes(input int w);
+    duty_list(w);
+    for (int d = 31; d < 2048; d += 31) codes.push_back(d);
+  endfunction
+
+  // duty codes whose pulses at phase 0 end on reset codes 16c, 16c + 15, 16(c + 1) and 16(c + 1) + 1, from
+  // coarse 1 up, since no on-time is shorter than 16 steps
+  function automatic int duty_for_steps(input int w, input int steps);
+    for (int d = 1; d < 2048; d++) if (on_steps(d, w, 1'b0) == steps + K_OFF) return d;
     return -1;
   endfunction
 
   task automatic code_steps(input int coarse);
-    int word = cal_word;
+    int w = cal_word;
     int targets[4] = '{16 * coarse, 16 * coarse + 15, 16 * (coarse + 1), 16 * (coarse + 1) + 1};
     int step_codes[4];
     real widths[4];
     real expected[3] = '{15.0 * T_R, T_DCO - 15.0 * T_R, T_R};
-    realtime set_edge;
+    int first;
     foreach (targets[i]) begin
-      step_codes[i] = duty_for_steps(word, targets[i]);
-      check(step_codes[i] > 0, $sformatf("a duty code reaches on_steps %0d at word %0d", targets[i], word));
+      step_codes[i] = duty_for_steps(w, targets[i]);
+      check(step_codes[i] > 0, $sformatf("a duty code reaches reset code %0d at word %0d", targets[i], w));
     end
     if (step_codes[0] <= 0 || step_codes[1] <= 0 || step_codes[2] <= 0 || step_codes[3] <= 0) return;
-    @(posedge clk_ref);
-    #1000 duty = 11'(step_codes[0]);
-    @(posedge clk_ref);
-    set_edge = $realtime;
-    #1000 duty = 11'(step_codes[1]);
+    hold_duty(step_codes[0], 3);
+    first = pulse_fall.size();
+    foreach (step_codes[i]) hold_duty(step_codes[i], 1);
+    next_period(2);
     for (int i = 0; i < 4; i++) begin
-      @(posedge clk_ref);
-      #1;
-      judge_pulse(step_codes[i], word, set_edge);
-      widths[i] = hs_fall - hs_rise;
-      set_edge = $realtime - 1;
-      #999 if (i + 2 < 4) duty = 11'(step_codes[i+2]);
+      widths[i] = -1.0;
+      for (int j = pulse_fall.size() - 1; j >= first; j--)
+        if (pulse_duty[j] == step_codes[i]) widths[i] = pulse_fall[j] - pulse_rise[j];
+      check(widths[i] > 0.0, $sformatf("a pulse at duty %0d", step_codes[i]));
     end
     for (int i = 0; i < 3; i++)
       check(abs_real(widths[i+1] - widths[i] - expected[i]) <= 0.5 * T_R,
-            $sformatf("step from on_steps %0d to %0d: %.1f ps, expected %.1f ps", targets[i], targets[i+1],
+            $sformatf("step from reset code %0d to %0d: %.1f ps, expected %.1f ps", targets[i], targets[i+1],
                       widths[i+1] - widths[i], expected[i]));
   endtask
 
-  // drift: at most one lost pulse, then every pulse ends inside its period; the pulse that overruns
-  // into the lost period may end inside the next one
-  task automatic drift_case(input int word, input int d, input int periods);
-    realtime first;
-    int      found[RECORDS];
-    int      lost = 0;
-    int      pulses = 0;
-    duty = 11'(d);
-    enable_with_word(word);
-    rise_total = 0;
-    fall_total = 0;
-    recording = 1'b1;
-    @(posedge clk_ref);
-    first = $realtime;
-    repeat (periods + 1) @(posedge clk_ref);
-    recording = 1'b0;
-    for (int k = 0; k <= periods; k++) begin
-      found[k] = -1;
-      for (int i = 0; i < rise_total; i++)
-        if (rises[i] > first + k * T_CLK && rises[i] < first + (k + 1) * T_CLK) found[k] = i;
+  // every phase code of the unit's share, each enabled with cal_set, through the duty list. Two periods a
+  // code give each code a pulse: a period that defers or skips its pulse leaves the next one free to place
+  // it
+  task automatic phase_cases(input int w);
+    duty_list(w, 1'b1);
+    for (int p = FIRST; p <= LAST; p++) begin
+      duty = 11'(codes[0]);
+      enable_with_word(w, p);
+      foreach (codes[i]) hold_duty(codes[i], 2);
     end
-    for (int k = 0; k < periods; k++) begin
-      realtime ends = -1.0;
-      realtime limit = first + (found[k+1] < 0 ? k + 2 : k + 1) * T_CLK;
-      if (found[k] < 0) begin
-        lost++;
-        continue;
-      end
-      pulses++;
-      for (int j = fall_total - 1; j >= 0; j--) if (falls[j] > rises[found[k]]) ends = falls[j];
-      check(ends > 0.0 && ends < limit, $sformatf("pulse of period %0d ends %.3f ns after its edge", k,
-                                                  ends < 0.0 ? -1.0 : (ends - first - k * T_CLK) / 1000.0));
-    end
-    check(lost <= 1, $sformatf("%0d pulses lost in %0d periods", lost, periods));
-    check(pulses >= periods - 2, $sformatf("%0d pulses in %0d periods", pulses, periods));
-    en = 1'b0;
-    for (int i = 0; i < 400 && run; i++) @(posedge clk_dco or negedge run);
+    $display("%s %0d to %0d at word %0d: %0d on-times, worst error %.1f ps, least margin %.1f ps", NAME, FIRST,
+             LAST, w, judged, worst_ontime_error, least_margin);
+    $display("%s %0d to %0d at word %0d: worst set %.1f steps from x; %0d deferrals, %0d skips, %0d crossing pulses",
+             NAME, FIRST, LAST, w, worst_set_steps, deferrals, skips, crossings);
   endtask
 
-  int low;
-  int high;
-  int limit;
+  // a reset carried into the next period: a duty drop across it, duty 0 and en falling while it is carried
+  task automatic carry_cases(input int w);
+    int  first;
+    int  count;
+    real width;
+    real programmed;
+
+    begin_case($sformatf("duty drop from 90 to 10 %% at phase 1024, word %0d", w));
+    duty = 11'd1843;
+    enable_with_word(w, 1024);
+    next_period(4);
+    first = skips;
+    count = pulse_fall.size();
+    hold_duty(205, 4);
+    check(skips - first == 1, $sformatf("%0d pulses skipped at the drop", skips - first));
+    for (int i = count; i < pulse_fall.size(); i++) begin
+      width = pulse_fall[i] - pulse_rise[i];
+      programmed = pulse_duty[i] * T_CLK / 2048.0;
+      check(width <= programmed + 2000.0, $sformatf("pulse of %.3f ns after the drop, duty %0d", width / 1000.0,
+                                                    pulse_duty[i]));
+    end
+    end_case();
+
+    begin_case($sformatf("duty 0 while a reset is carried, word %0d", w));
+    hold_duty(1843, 4);
+    hold_duty(0, 1);
+    @(negedge clk_ref);
+    #1;
+    check(pulse_en && ctrl.reset_plan && !ctrl.set_plan, "the carried reset is planned with duty 0");
+    @(negedge clk_ref);
+    #1;
+    check(!pulse_en, "nothing planned once the carried reset is placed");
+    next_period(2);
+    check(q_hs === 1'b0, "no pulse with duty 0 once the carried reset has fired");
+    end_case();
+
+    begin_case($sformatf("en falling while a reset is carried, word %0d", w));
+    hold_duty(1843, 4);
+    @(posedge clk_ref);
+    #1000 en = 1'b0;
+    repeat (2) @(negedge clk_ref);
+    #1;
+    check(!hold && pulse_en && ctrl.reset_plan && !ctrl.set_plan,
+          "the carried reset is planned after en falls, with hold low");
+    for (int i = 0; i < 4 && !hold; i++) begin
+      @(negedge clk_ref);
+      #1;
+    end
+    check(hold, "hold rises after the carried reset");
+    check(pulse_fall.size() > 0 && hs_fall == pulse_fall[$] && hs_fall < $realtime - T_CLK / 2,
+          "the last pulse ends at its planned reset, a period before hold rises");
+    end_case();
+  endtask
+
+  // drift: at most one lost pulse, and every later pulse as planned with the cut limits
+  task automatic drift_case(input int w, input int d, input int phase_code, input int periods);
+    int first_lost = lost;
+    duty = 11'(d);
+    enable_with_word(w, phase_code);
+    next_period(periods);
+    check(lost - first_lost <= 1, $sformatf("%0d pulses lost in %0d periods", lost - first_lost, periods));
+    switch_off();
+  endtask
 
   initial begin
     start_up();
@@ -509,17 +1058,17 @@ module logic_unit #(
         for (int d = 0; d < 2048; d++) codes.push_back(d);
         sweep();
         $display("%s: every duty code at word %0d, worst on-time error %.1f ps, least margin %.1f ps", NAME,
-                 cal_word, worst_error, worst_margin);
+                 cal_word, worst_ontime_error, least_margin);
         end_case();
 
         begin_case("code steps");
-        code_steps(0);
+        code_steps(1);
         code_steps(20);
         end_case();
 
         begin_case("enable, disable and enable again");
-        repeat (2) @(negedge clk_ref);
-        en = 1'b0;
+        hold_duty(1024, 2);
+        #1000 en = 1'b0;
         for (int i = 0; i < 4 && pulse_en; i++) begin
           @(negedge clk_ref);
           #1;
@@ -573,7 +1122,7 @@ module logic_unit #(
         sweep();
         end_case();
         begin_case("code steps");
-        code_steps(0);
+        code_steps(1);
         code_steps(20);
         end_case();
         begin_case("cal_set with cal_in");
@@ -589,19 +1138,22 @@ module logic_unit #(
         end_case();
         begin_case($sformatf("codes at word %0d", WORD));
         enable_with_word(WORD);
-        low = (k_off * 2048 + WORD - 1) / WORD;
-        high = upper_threshold(WORD);
-        codes = '{0, 1, low - 1, low, low + 1, low + 2, 205, 1024, 1843, high - 1, high, high + 1, 2046,
-                  2047};
-        foreach (codes[i]) check_codes(WORD, codes[i]);
         sample_codes(WORD);
         sweep();
         end_case();
       end
 
+      logic_roles::PHASES: begin
+        begin_case($sformatf("phase codes %0d to %0d at word %0d", FIRST, LAST, WORD));
+        phase_cases(WORD);
+        end_case();
+      end
+
+      logic_roles::CARRY: carry_cases(WORD);
+
       logic_roles::DRIFT: begin
-        begin_case($sformatf("drift of %0d %% at word %0d, duty %0d", DRIFT, WORD, DUTY), LISTED);
-        drift_case(WORD, DUTY, 10);
+        begin_case($sformatf("drift of %0d %% at word %0d, duty %0d, phase %0d", DRIFT, WORD, DUTY, PHASE), LISTED);
+        drift_case(WORD, DUTY, PHASE, 10);
         end_case();
       end
 
@@ -609,30 +1161,16 @@ module logic_unit #(
         begin_case("no drift");
         duty = 11'd2047;
         enable_with_word(WORD);
-        repeat (2) @(negedge clk_ref);
-        #1;
-        begin
-          limit = ctrl.limit;
-          check(limit == WORD - guard, $sformatf("limit %0d after enable", limit));
-          @(posedge clk_ref);
-          rise_total = 0;
-          recording = 1'b1;
-          repeat (5) begin
-            @(posedge clk_ref);
-            check(run === 1'b0, "ring stopped at the reference edge");
-          end
-          #(T_CLK / 2) recording = 1'b0;
-          check(rise_total == 6 && ctrl.limit == limit,
-                $sformatf("no drift: %0d pulses in 6 periods, limit %0d", rise_total, ctrl.limit));
-        end
+        next_period(8);
+        check(overruns == 0 && ctrl.cut == 1'b0, $sformatf("no drift: %0d overruns, cut %b", overruns, ctrl.cut));
         end_case();
       end
 
       logic_roles::STAND_IN: begin
         begin_case("calibration against the ring of 1.92 ns");
         calibrate(0.1);
-        repeat (2) @(negedge clk_ref);
-        en = 1'b0;
+        hold_duty(1024, 2);
+        #1000 en = 1'b0;
         for (int i = 0; i < 4 && pulse_en; i++) begin
           @(negedge clk_ref);
           #1;
@@ -647,15 +1185,39 @@ module logic_unit #(
       default: fail($sformatf("no role %0d", ROLE));
     endcase
 
-    en = 1'b0;
-    repeat (2) @(posedge clk_ref);
+    if (FLOOR) begin
+      begin_case("no planned pulse under 1 ns", 16.0 * T_R < RUNT);
+      check(floor_pulses == 0, $sformatf("%0d planned pulses at the 16-step floor of %.0f ps", floor_pulses,
+                                         16.0 * T_R));
+      end_case();
+    end
+
+    if (DRIFT == 0) begin
+      begin_case("sets within the stretch budget", BUDGET_LISTED);
+      check(over_budget == 0, $sformatf("%0d sets beyond the budget, the worst %.1f steps over it", over_budget,
+                                        worst_over_budget));
+      end_case();
+    end
+
+    begin_case("end");
+    if (DRIFT == 0) check(overruns == 0, $sformatf("%0d overruns without a drift", overruns));
+    #1000 en = 1'b0;
+    repeat (4) @(posedge clk_ref);
+    check(rise_due.size() == 0 && fall_due.size() == 0, "every planned event came");
+    end_case();
+    judging = 1'b0;
     done = 1'b1;
     logic_tb.report(passed, failed, missed_cases, $countones(unknown_seen));
   end
 
 endmodule
 
-module logic_tb;
+// the logic's offsets, which benches/logic.py reads from rtl/rivel_ctrl.sv
+module logic_tb #(
+    parameter int K_OFF = 0,
+    parameter int E_SET = 27,
+    parameter int GUARD = 32
+);
 
   int passed = 0;
   int failed = 0;
@@ -673,22 +1235,51 @@ module logic_tb;
   endtask
 
   // extracted array at each corner (t_R, T_DCO), and the ends of the word's range
-  logic_unit #(.NAME("tt"), .ROLE(logic_roles::TYPICAL), .T_R(140.7), .T_DCO(2249.0)) tt ();
-  logic_unit #(.NAME("ss_cold"), .ROLE(logic_roles::CORNER), .T_R(209.8), .T_DCO(3338.0), .WORD(479))
-      ss_cold ();
-  logic_unit #(.NAME("ss_hot"), .ROLE(logic_roles::CORNER), .T_R(206.3), .T_DCO(3289.0), .WORD(486))
-      ss_hot ();
-  logic_unit #(.NAME("ff_cold"), .ROLE(logic_roles::CORNER), .T_R(103.7), .T_DCO(1665.0), .WORD(961))
-      ff_cold ();
+  logic_unit #(.NAME("tt"), .ROLE(logic_roles::TYPICAL), .T_R(140.7), .T_DCO(2249.0),
+               .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) tt ();
+  logic_unit #(.NAME("ss_cold"), .ROLE(logic_roles::CORNER), .T_R(209.8), .T_DCO(3338.0), .WORD(479),
+               .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) ss_cold ();
+  logic_unit #(.NAME("ss_hot"), .ROLE(logic_roles::CORNER), .T_R(206.3), .T_DCO(3289.0), .WORD(486),
+               .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) ss_hot ();
+  logic_unit #(.NAME("ff_cold"), .ROLE(logic_roles::CORNER), .T_R(103.7), .T_DCO(1665.0), .WORD(961),
+               .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) ff_cold ();
   logic_unit #(.NAME("word 333"), .ROLE(logic_roles::RANGE), .T_R(1.6e6 / 333 / 16), .T_DCO(1.6e6 / 333),
-               .WORD(333)) low_end ();
-  logic_unit #(.NAME("word 2000"), .ROLE(logic_roles::RANGE), .T_R(50.0), .T_DCO(800.0), .WORD(2000))
-      high_end ();
+               .WORD(333), .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) low_end ();
+  logic_unit #(.NAME("word 2000"), .ROLE(logic_roles::RANGE), .T_R(50.0), .T_DCO(800.0), .WORD(2000),
+               .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) high_end ();
 
   // a steady word, and the ring of the schematic at tt
-  logic_unit #(.NAME("word 1000"), .ROLE(logic_roles::STEADY), .T_R(100.0), .T_DCO(1600.0), .WORD(1000))
-      steady ();
-  logic_unit #(.NAME("ring 1.92 ns"), .ROLE(logic_roles::STAND_IN), .T_R(120.0), .T_DCO(1920.0)) stand_in ();
+  logic_unit #(.NAME("word 1000"), .ROLE(logic_roles::STEADY), .T_R(100.0), .T_DCO(1600.0), .WORD(1000),
+               .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) steady ();
+  logic_unit #(.NAME("ring 1.92 ns"), .ROLE(logic_roles::STAND_IN), .T_R(120.0), .T_DCO(1920.0),
+               .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) stand_in ();
+
+  // every phase code at three words, each word's codes shared by eight units
+  function automatic int phase_word(input int i);
+    return i == 0 ? 333 : i == 1 ? 715 : 2000;
+  endfunction
+
+  // a pulse deferred at a low duty code keeps its later period when a higher code would place it nearer
+  // at the end of the period before, so these shares set codes beyond the stretch budget
+  function automatic bit budget_miss(input int word, input int share);
+    return word == 333 && share >= 6 || word == 715 && share == 7 || word == 2000 && share == 7;
+  endfunction
+
+  for (genvar i = 0; i < 3; i++) begin : phases
+    for (genvar j = 0; j < 8; j++) begin : share
+      logic_unit #(.NAME("phases"), .ROLE(logic_roles::PHASES), .T_R(1.0e5 / phase_word(i)),
+                   .T_DCO(1.6e6 / phase_word(i)), .WORD(phase_word(i)), .FIRST(256 * j), .LAST(256 * j + 255),
+                   .BUDGET_LISTED(budget_miss(phase_word(i), j)), .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD))
+          unit ();
+    end
+  end
+
+  // a reset carried across a reference edge
+  for (genvar i = 0; i < 3; i++) begin : carry
+    logic_unit #(.NAME("carry"), .ROLE(logic_roles::CARRY), .T_R(1.0e5 / phase_word(i)),
+                 .T_DCO(1.6e6 / phase_word(i)), .WORD(phase_word(i)), .K_OFF(K_OFF), .E_SET(E_SET),
+                 .GUARD(GUARD)) unit ();
+  end
 
   // drift: the ring 12 % slower than the one that gave the word, at 90 % duty
   function automatic int corner_word(input int i);
@@ -705,7 +1296,8 @@ module logic_tb;
 
   for (genvar i = 0; i < 4; i++) begin : corner_drift
     logic_unit #(.NAME("drift"), .ROLE(logic_roles::DRIFT), .T_R(1.12 * corner_step(i)),
-                 .T_DCO(1.12 * corner_period(i)), .WORD(corner_word(i)), .DUTY(1843)) unit ();
+                 .T_DCO(1.12 * corner_period(i)), .WORD(corner_word(i)), .DUTY(1843), .DRIFT(12),
+                 .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) unit ();
   end
 
   // the same at the words of the schematic's corners and at the ends of the range
@@ -715,24 +1307,41 @@ module logic_tb;
 
   for (genvar i = 0; i < 6; i++) begin : word_drift
     logic_unit #(.NAME("drift"), .ROLE(logic_roles::DRIFT), .T_R(1.12e5 / schematic_word(i)),
-                 .T_DCO(16 * 1.12e5 / schematic_word(i)), .WORD(schematic_word(i)), .DUTY(1843)) unit ();
+                 .T_DCO(16 * 1.12e5 / schematic_word(i)), .WORD(schematic_word(i)), .DUTY(1843), .DRIFT(12),
+                 .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) unit ();
   end
 
   // drift of 1 to 11 % at the typical corner's word, at 90 % duty and at the top code
-  function automatic bit listed_miss(input int percent, input int duty);
+  function automatic bit listed_miss(input int percent, input int duty, input int phase);
     return 1'b0;
   endfunction
 
   for (genvar percent = 1; percent <= 11; percent++) begin : drift_sweep
     logic_unit #(.NAME("drift"), .ROLE(logic_roles::DRIFT), .T_R(140.7 * (1.0 + percent / 100.0)),
                  .T_DCO(2249.0 * (1.0 + percent / 100.0)), .WORD(711), .DUTY(1843), .DRIFT(percent),
-                 .LISTED(listed_miss(percent, 1843))) ninety ();
+                 .LISTED(listed_miss(percent, 1843, 0)), .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) ninety ();
     logic_unit #(.NAME("drift"), .ROLE(logic_roles::DRIFT), .T_R(140.7 * (1.0 + percent / 100.0)),
                  .T_DCO(2249.0 * (1.0 + percent / 100.0)), .WORD(711), .DUTY(2047), .DRIFT(percent),
-                 .LISTED(listed_miss(percent, 2047))) top_code ();
+                 .LISTED(listed_miss(percent, 2047, 0)), .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) top_code ();
   end
 
-  localparam int UNITS = 8 + 4 + 6 + 22;
+  // drift of 5 and 12 % at phase 0 and at a late phase, at the three words of the phase units
+  for (genvar i = 0; i < 3; i++) begin : phase_drift
+    for (genvar percent = 5; percent <= 12; percent += 7) begin : amount
+      for (genvar late = 0; late < 2; late++) begin : at
+        logic_unit #(.NAME("drift"), .ROLE(logic_roles::DRIFT), .T_R(1.0e5 / phase_word(i) * (1.0 + percent / 100.0)),
+                     .T_DCO(1.6e6 / phase_word(i) * (1.0 + percent / 100.0)), .WORD(phase_word(i)), .DUTY(1843),
+                     .DRIFT(percent), .PHASE(late ? 1843 : 0), .LISTED(listed_miss(percent, 1843, late ? 1843 : 0)),
+                     .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) ninety ();
+        logic_unit #(.NAME("drift"), .ROLE(logic_roles::DRIFT), .T_R(1.0e5 / phase_word(i) * (1.0 + percent / 100.0)),
+                     .T_DCO(1.6e6 / phase_word(i) * (1.0 + percent / 100.0)), .WORD(phase_word(i)), .DUTY(2047),
+                     .DRIFT(percent), .PHASE(late ? 1843 : 0), .LISTED(listed_miss(percent, 2047, late ? 1843 : 0)),
+                     .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) top_code ();
+      end
+    end
+  end
+
+  localparam int UNITS = 8 + 24 + 3 + 4 + 6 + 22 + 24;
 
   initial begin
     for (int i = 0; i < 100_000 && finished < UNITS; i++) #(1.0e6);

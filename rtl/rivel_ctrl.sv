@@ -1,8 +1,10 @@
 `timescale 1ps / 1ps
 
 module rivel_ctrl #(
-    // reset-path offset in fine steps, first DCO period included: the pwm bench at tt (commit 73bb25f,
-    // K_OFF 24) measured on-times 0.27 to 0.31 ns short at a 120 ps step, 2.4 steps (doc/design_notes.md)
+    // offsets in fine steps: K_OFF is the reset path less the set path and must stay under the 16-step
+    // floor of the on-time, so that a reset in its own set's period never takes a negative code. E_SET is
+    // the set path from a reference edge to q_hs for a set on the second DCO edge, and GUARD the time the
+    // ring must be idle before each reference edge
     parameter int K_OFF = 0,
     parameter int E_SET = 27,
     parameter int GUARD = 32
@@ -32,26 +34,17 @@ module rivel_ctrl #(
     MEASURE,
     START,
     ACTIVE,
-    STOP
+    DRAIN
   } state_t;
 
   state_t      state;
   logic        en_rise_sync;
   logic        en_sync;
   logic        run_rise_sync;
-  logic        overrun;
-  logic [10:0] cut_limit;
-  logic [10:0] next_limit;
   logic        count_clear;
   logic [3:0]  window;
   logic [9:0]  rise_count;
   logic [9:0]  fall_count;
-  logic [10:0] limit;
-  logic [6:0]  coarse;
-  logic        coarse_zero;
-  logic        coarse_one;
-  logic        coarse_low_zero;
-  logic [10:0] on_steps;
 
   // enable synchroniser: the rising edge samples en, and the state register on the falling
   // edge is the second stage, so the ring can start on the next rising edge
@@ -61,46 +54,178 @@ module rivel_ctrl #(
 
   assign en_sync = en_rise_sync;
 
-  // ring still running at a reference edge means the on-time limit is too long
+  // a ring still running at a reference edge loses that period's events
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) run_rise_sync <= 1'b0;
     else run_rise_sync <= run;
 
-  // one cut of an eighth of the word after an overrun, so a drift of up to 12 % loses only the
-  // pulse that found the ring running; the codes of the next period already take the cut limit.
-  // the pulse that the edge after a cut finds running was started under the old limit, so that
-  // overrun takes no second cut
-  logic just_cut;
+  // schedule state, in fine steps from each reference edge plus E_SET: the ideal set of the next pulse
+  // with 11 fractional bits, the reset carried into the next period, and the cut taken after an overrun
+  logic signed [24:0] position;
+  logic               carry;
+  logic [10:0]        carry_code;
+  logic               committed;
+  logic               cut;
+  logic        [10:0] phase_taken;
 
-  assign overrun    = run_rise_sync && state == ACTIVE && !just_cut;
-  assign cut_limit  = limit > (cal_word >> 3) + 11'(32) ? limit - (cal_word >> 3) : 11'(32);
-  assign next_limit = state == START ? cal_word - 11'(GUARD + E_SET) : overrun ? cut_limit : limit;
-  assign on_steps   = rivel_pkg::on_steps(duty, cal_word, next_limit, K_OFF);
+  // plan of the next period, loaded by the DCO domain on the first edge of its run
+  logic [6:0] coarse;
+  logic       coarse_zero;
+  logic       coarse_one;
+  logic       coarse_low_zero;
+  logic       reset_plan;
+  logic [6:0] set_code;
+  logic       set_zero;
+  logic       set_one;
+  logic       set_low_zero;
+  logic       set_plan;
+  logic       stop_plan;
+
+  // planning. duty arrives a fifth of the period after the rising edge, so its path to the falling edge
+  // is kept short: positions are compared as whole steps, both candidate codes are followed to the end and
+  // one is selected last
+  localparam int FRACTION = 11;
+
+  logic               overrun;
+  logic               cut_now;
+  logic               wanted;
+  logic               defer;
+  logic               place;
+  logic               late_chosen;
+  logic signed [13:0] word;
+  logic signed [13:0] x_end;
+  logic signed [13:0] limit;
+  logic signed [13:0] on_time;
+  logic signed [24:0] ideal;
+  logic               next_committed;
+  logic signed [13:0] committed_code;
+  logic signed [10:0] best;
+  logic signed [13:0] next_reset;
+  logic               next_reset_on;
+  logic               next_carry;
+  logic signed [13:0] next_carry_code;
+  logic signed [24:0] next_position;
+
+  // x as whole steps and its fraction
+  logic signed [13:0] whole;
+  logic               fraction;
+  logic               over_half;
+
+  assign ideal     = state == START ? 25'(phase_taken * cal_word) : position;
+  assign whole     = 14'(ideal >>> FRACTION);
+  assign fraction  = ideal[FRACTION-1:0] != '0;
+  assign over_half = ideal[FRACTION-1] && ideal[FRACTION-2:0] != '0;
+
+  always_comb begin
+    logic signed [10:0] target;
+    logic signed [10:0] last_code;
+    logic signed [10:0] room_code;
+    logic signed [13:0] same_last;
+    logic signed [13:0] cross_first;
+    logic signed [10:0] same_code;
+    logic signed [10:0] cross_code;
+    logic               early_free;
+    logic               late_free;
+    logic signed [10:0] early;
+    logic signed [10:0] late;
+    logic signed [14:0] next_first;
+    logic signed [14:0] early_gap;
+    logic signed [14:0] late_gap;
+    logic               early_defer;
+    logic               late_defer;
+    logic signed [13:0] early_reset;
+    logic signed [13:0] late_carry;
+
+    // limits of the period, cut by an eighth of the word from the plan made just after an overrun
+    overrun   = run_rise_sync && (state == ACTIVE || state == DRAIN);
+    cut_now   = state != START && (cut || overrun);
+    word      = 14'(cal_word);
+    x_end     = word - 14'(GUARD + E_SET) - (cut_now ? 14'(cal_word >> 3) : 14'd0);
+    limit     = word - 14'(GUARD + 16) - (cut_now ? 14'(cal_word >> 3) : 14'd0);
+    last_code = 11'(x_end >>> 4);
+    wanted    = state != DRAIN && en_sync && duty != '0;
+
+    // the code nearest x, halves rounded up
+    target = 11'((whole + 14'sd8) >>> 4);
+
+    // a lost period drops the reset carried from its set. a reset committed to it may have been lost
+    // with it after its set fired, so the next period ends that pulse on its first line edge. a set after
+    // a committed reset must come 16 steps later, from room_code on
+    next_committed = overrun ? committed : carry;
+    committed_code = overrun ? 14'sd0 : 14'(carry_code);
+    room_code      = 11'((committed_code + 14'(K_OFF + 16 + 15)) >>> 4);
+
+    // set codes whose reset ends in the same period (0 to same_code), and those whose reset crosses into
+    // the next (cross_code to last_code)
+    on_time     = rivel_pkg::on_time(duty, cal_word, limit);
+    same_last   = x_end - on_time;
+    cross_first = word + 14'(K_OFF) - on_time;
+    same_code   = 11'(same_last >>> 4);
+    cross_code  = 11'((cross_first + 14'sd15) >>> 4);
+    early_free  = same_last >= 0;
+    late_free   = cross_code <= last_code;
+    early       = target > same_code ? same_code : target < 0 ? 11'sd0 : target;
+    late        = target > last_code ? last_code : target < cross_code ? cross_code : target;
+    early_reset = (14'(early) <<< 4) + on_time - 14'(K_OFF);
+    late_carry  = (14'(late) <<< 4) + on_time - word - 14'(K_OFF);
+
+    // the next period's first free code is strictly nearer when 2 x exceeds the sum of both positions
+    next_first  = 15'(word) + (15'(early_free ? 11'sd0 : cross_code) <<< 4);
+    early_gap   = (15'(early) <<< 4) + next_first - (15'(whole) <<< 1);
+    late_gap    = (15'(late) <<< 4) + next_first - (15'(whole) <<< 1);
+    early_defer = early_gap < 0 || early_gap == 0 && fraction || early_gap == 1 && over_half;
+    late_defer  = late_gap < 0 || late_gap == 0 && fraction || late_gap == 1 && over_half;
+
+    // the nearer of the two codes, ties to the later one: the later is nearer once x reaches the midpoint
+    late_chosen = late_free && (!early_free || whole >= (14'(early) + 14'(late)) <<< 3);
+    best        = late_chosen ? late : early;
+    defer       = !(early_free || late_free) || (late_chosen ? late_defer : early_defer);
+
+    // after a committed reset the set must leave room and its own reset must cross, since the line has
+    // one code a period; otherwise the pulse is skipped
+    place = wanted && !defer && (!next_committed || late_chosen && best >= room_code);
+
+    next_carry      = place && late_chosen;
+    next_carry_code = late_carry;
+    next_reset_on   = next_committed || place && !late_chosen;
+    next_reset      = next_committed ? committed_code : early_reset;
+    next_position   = wanted && defer ? ideal - (25'(cal_word) <<< FRACTION) : ideal;
+  end
 
   // reference domain, falling edge
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= IDLE;
-      just_cut    <= 1'b0;
-      hold        <= 1'b1;
-      free        <= 1'b0;
-      pulse_en    <= 1'b0;
-      count_clear <= 1'b1;
-      window      <= '0;
-      cal_done    <= 1'b0;
-      cal_word    <= '0;
-      limit       <= '0;
-      coarse      <= '0;
-      coarse_zero <= 1'b1;
-      coarse_one  <= 1'b0;
+      state           <= IDLE;
+      hold            <= 1'b1;
+      free            <= 1'b0;
+      pulse_en        <= 1'b0;
+      count_clear     <= 1'b1;
+      window          <= '0;
+      cal_done        <= 1'b0;
+      cal_word        <= '0;
+      position        <= '0;
+      carry           <= 1'b0;
+      carry_code      <= '0;
+      committed       <= 1'b0;
+      cut             <= 1'b0;
+      phase_taken     <= '0;
+      coarse          <= '0;
+      coarse_zero     <= 1'b0;
+      coarse_one      <= 1'b0;
       coarse_low_zero <= 1'b1;
-      tcode       <= rivel_pkg::t_code(4'd0);
+      reset_plan      <= 1'b0;
+      set_code        <= '0;
+      set_zero        <= 1'b0;
+      set_one         <= 1'b0;
+      set_low_zero    <= 1'b1;
+      set_plan        <= 1'b0;
+      stop_plan       <= 1'b0;
+      tcode           <= rivel_pkg::t_code(4'd0);
     end else begin
-      just_cut <= overrun;
       case (state)
         IDLE: begin
-          hold     <= 1'b1;
-          pulse_en <= 1'b0;
+          hold        <= 1'b1;
+          phase_taken <= phase;
           if (en_sync && cal_set) begin
             cal_word <= cal_in;
             cal_done <= 1'b1;
@@ -131,35 +256,33 @@ module rivel_ctrl #(
           end
         end
 
-        START: begin
-          limit    <= next_limit;
-          coarse          <= on_steps[10:4];
-          coarse_zero     <= on_steps[10:4] == '0;
-          coarse_one      <= on_steps[10:4] == 7'd1;
-          coarse_low_zero <= on_steps[7:4] == '0;
-          tcode    <= rivel_pkg::t_code(on_steps[3:0]);
-          hold     <= 1'b0;
-          pulse_en <= duty != '0 && en_sync;
-          if (en_sync) state <= ACTIVE;
-          else state <= STOP;
-        end
+        // hold rises once a period holds no event and nothing is carried out of it
+        START, ACTIVE, DRAIN: begin
+          cut <= cut_now;
+          if (state != DRAIN && !en_sync) state <= DRAIN;
+          else if (state == START) state <= ACTIVE;
+          if (state == DRAIN && !pulse_en && !next_committed) begin
+            hold  <= 1'b1;
+            state <= IDLE;
+          end else hold <= 1'b0;
 
-        ACTIVE: begin
-          coarse          <= on_steps[10:4];
-          coarse_zero     <= on_steps[10:4] == '0;
-          coarse_one      <= on_steps[10:4] == 7'd1;
-          coarse_low_zero <= on_steps[7:4] == '0;
-          tcode    <= rivel_pkg::t_code(on_steps[3:0]);
-          pulse_en <= duty != '0 && en_sync;
-          limit    <= next_limit;
-          if (!en_sync) state <= STOP;
-        end
-
-        // pulse_en fell one period ago, so no pulse is running when hold rises
-        STOP: begin
-          hold     <= 1'b1;
-          pulse_en <= 1'b0;
-          state    <= IDLE;
+          position        <= next_position;
+          committed       <= next_committed;
+          carry           <= next_carry;
+          carry_code      <= 11'(next_carry_code);
+          reset_plan      <= next_reset_on;
+          coarse          <= next_reset[10:4];
+          coarse_zero     <= next_reset_on && next_reset[10:4] == '0;
+          coarse_one      <= next_reset[10:4] == 7'd1;
+          coarse_low_zero <= next_reset[7:4] == '0;
+          if (next_reset_on) tcode <= rivel_pkg::t_code(next_reset[3:0]);
+          set_plan        <= place;
+          set_code        <= best[6:0];
+          set_zero        <= place && best == '0;
+          set_one         <= best == 11'sd1;
+          set_low_zero    <= best[3:0] == '0;
+          stop_plan       <= place && (next_committed || next_carry);
+          pulse_en        <= place || next_committed;
         end
 
         default: state <= IDLE;
@@ -180,63 +303,97 @@ module rivel_ctrl #(
       .count(fall_count)
   );
 
-  // a reference edge that finds the ring still stopping after its line output restarts it with no
-  // fall of run, and the counter would wrap through 128 periods. that edge's sample of run, taken
-  // through two DCO flip-flops, loads the counter again once the line has been entered
+  // a reference edge that finds the ring running loses that period's events. the edge's sample of run
+  // reaches the DCO domain through two flip-flops
   logic [1:0] overrun_sync;
 
   always_ff @(posedge clk_dco or negedge rst_n)
     if (!rst_n) overrun_sync <= '0;
     else overrun_sync <= {overrun_sync[0], run_rise_sync};
 
-  // coarse counter, DCO domain; the first edge of a run loads it. a DCO period at the slow corner
-  // holds no 7-bit decrement, so the low four bits lend to the upper three through a borrow taken one
-  // edge ahead, the compares for arm are taken one edge ahead or in the reference domain, and a
-  // reload is decided one edge ahead
+  // DCO domain: the first edge of a run loads the plan, and a counter for each event arms its clock gate
+  // one edge ahead. a DCO period at the slow corner holds no 7-bit decrement, so the low four bits lend to
+  // the upper three through a borrow taken one edge ahead
   logic       loaded;
-  logic       reload;
-  logic       load;
-  logic       fired;
+  logic       abort;
+  logic       line_on;
+  logic       line_fired;
   logic [3:0] count_low;
   logic [2:0] count_high;
   logic       borrow;
   logic       at_one;
+  logic       set_on;
+  logic       set_fired;
+  logic [3:0] set_low;
+  logic [2:0] set_high;
+  logic       set_borrow;
+  logic       set_at_one;
 
-  // interim: every set on the second DCO edge, the line output stops the ring
-  assign stop_set = 1'b0;
+  // a restart that finds the ring still stopping resumes it with no fall of run, and nothing would stop
+  // it again. once every event of the run has passed, the line is armed at once so that it stops the
+  // ring, and the latch is reset in place of a committed reset that the lost period held. an event still
+  // waiting ends the run itself
+  logic line_waiting;
+  logic set_waiting;
 
-  assign load = !loaded || reload;
+  assign line_waiting = line_on && !line_fired && !arm;
+  assign set_waiting  = set_on && !set_fired && !arm_set;
 
   always_ff @(posedge clk_dco or negedge run) begin
     if (!run) begin
       loaded     <= 1'b0;
-      reload     <= 1'b0;
-      fired      <= 1'b0;
+      abort      <= 1'b0;
+      line_on    <= 1'b0;
+      line_fired <= 1'b0;
       count_low  <= '0;
       count_high <= '0;
       borrow     <= 1'b0;
       at_one     <= 1'b0;
       arm        <= 1'b0;
+      set_on     <= 1'b0;
+      set_fired  <= 1'b0;
+      set_low    <= '0;
+      set_high   <= '0;
+      set_borrow <= 1'b0;
+      set_at_one <= 1'b0;
       arm_set    <= 1'b0;
-    end else if (load) begin
+      stop_set   <= 1'b0;
+    end else if (!loaded) begin
       loaded     <= 1'b1;
-      reload     <= 1'b0;
-      fired      <= 1'b0;
+      abort      <= 1'b0;
+      line_on    <= reset_plan;
+      line_fired <= 1'b0;
       count_low  <= coarse[3:0];
       count_high <= coarse[6:4];
       borrow     <= coarse_low_zero;
       at_one     <= coarse_one;
-      arm        <= coarse_zero && !free;
-      arm_set    <= !reload && !free;
+      arm        <= coarse_zero;
+      set_on     <= set_plan;
+      set_fired  <= 1'b0;
+      set_low    <= set_code[3:0];
+      set_high   <= set_code[6:4];
+      set_borrow <= set_low_zero;
+      set_at_one <= set_one;
+      arm_set    <= set_zero;
+      stop_set   <= stop_plan;
     end else begin
-      reload     <= (fired || arm) && overrun_sync[0] && !overrun_sync[1];
-      fired      <= fired || arm;
+      abort      <= overrun_sync[0] && !overrun_sync[1] && (line_on || set_on) && !line_waiting &&
+                    !set_waiting;
+      line_on    <= line_on && !abort;
+      line_fired <= line_fired || arm;
       count_low  <= count_low - 4'd1;
       count_high <= count_high - 3'(borrow);
       borrow     <= count_low == 4'd1;
       at_one     <= count_high == '0 && count_low == 4'd2;
-      arm        <= at_one && !free;
-      arm_set    <= 1'b0;
+      arm        <= abort || at_one && line_on;
+      set_on     <= set_on && !abort;
+      set_fired  <= set_fired || arm_set;
+      set_low    <= set_low - 4'd1;
+      set_high   <= set_high - 3'(set_borrow);
+      set_borrow <= set_low == 4'd1;
+      set_at_one <= set_high == '0 && set_low == 4'd2;
+      arm_set    <= set_at_one && set_on;
+      stop_set   <= stop_set && !abort;
     end
   end
 

@@ -58,3 +58,36 @@ def test_a_run_with_no_passed_check_fails():
 def test_empty_log_fails():
     with pytest.raises(logic.BenchError):
         logic.summary("")
+
+
+HEADER = """module rivel_ctrl #(
+    parameter int K_OFF = -3,
+    parameter int E_SET = 25,
+    parameter int GUARD = 32
+) (
+"""
+
+
+def test_offsets_are_read_with_their_signs():
+    assert logic.offsets(HEADER) == {"K_OFF": -3, "E_SET": 25, "GUARD": 32}
+
+
+def test_the_offsets_of_the_logic_are_read():
+    values = logic.offsets((ROOT / "rtl" / "rivel_ctrl.sv").read_text())
+    assert set(values) == {"K_OFF", "E_SET", "GUARD"}
+
+
+@pytest.mark.parametrize("line", ["    parameter int E_SET = 25,\n", "    parameter int GUARD = 32\n"])
+def test_a_missing_offset_fails(line):
+    with pytest.raises(logic.BenchError):
+        logic.offsets(HEADER.replace(line, ""))
+
+
+def test_an_offset_that_is_no_integer_fails():
+    with pytest.raises(logic.BenchError):
+        logic.offsets(HEADER.replace("K_OFF = -3", "K_OFF = K"))
+
+
+def test_an_offset_given_twice_fails():
+    with pytest.raises(logic.BenchError):
+        logic.offsets(HEADER + "    parameter int K_OFF = 4,\n")
