@@ -214,6 +214,7 @@ module logic_unit #(
   } mode_t;
 
   mode_t mode = OFF;
+  real   word_allowance = 2.0;
   int    phase_taken = 0;
   int    calibration_edges = 0;
   int    word = 0;
@@ -309,6 +310,7 @@ module logic_unit #(
   int      plan_limit[SLOTS];
   real     plan_x[SLOTS];
   real     plan_budget[SLOTS];
+  real     plan_allowance[SLOTS];
   int      plan_index[SLOTS];
   bit      plan_lost[SLOTS];
   int      deferrals = 0;
@@ -401,6 +403,7 @@ module logic_unit #(
     plan_duty[slot] = d;
     plan_on[slot] = on;
     plan_word[slot] = word;
+    plan_allowance[slot] = word_allowance;
     plan_limit[slot] = limit_steps(word, cut);
     pulse_index++;
     if (committed && !(16 * best >= committed_code + K_OFF + 16 && crossing(best, on, word))) begin
@@ -569,9 +572,10 @@ module logic_unit #(
     last_set_bound = bound;
   endfunction
 
-  // on-time against D T_CLK / 2048 held to [16, L] steps: the rounding to whole steps, the word's error
-  // over the steps (and once more for a pulse that crosses a reference edge), the span over the coarse
-  // counts, and the model's offset against K_OFF
+  // on-time against D T_CLK / 2048 held to [16, L] steps: the rounding to whole steps; the word's error
+  // over the steps, and once more for a pulse that crosses a reference edge, where the word's error is the
+  // calibration's 2 counts (or a stored word's own error) plus the ring's span error in 16 T_CLK / T_DCO;
+  // the span over the coarse counts; and the model's offset against K_OFF
   function automatic void judge_ontime(input int slot, input realtime width, input int reset_slot);
     int  w = plan_word[slot];
     real exact = plan_duty[slot] * w / 2048.0;
@@ -579,6 +583,7 @@ module logic_unit #(
     real step = T_CLK / w;
     real error;
     real bound;
+    real word_error;
     int  counts;
     if (exact < 16.0) exact = 16.0;
     if (exact > plan_limit[slot]) exact = plan_limit[slot];
@@ -586,7 +591,8 @@ module logic_unit #(
     counts = plan_code[reset_slot] / 16 - plan_k[slot];
     if (plan_cross[slot]) counts = plan_code[reset_slot] / 16 + plan_k[slot];
     if (counts < 0) counts = -counts;
-    bound = 0.5 * step + plan_on[slot] * abs_real(T_R - step) + (plan_cross[slot] ? w * abs_real(T_R - step) : 0.0) +
+    word_error = plan_allowance[slot] + abs_real(16.0 * T_CLK / T_DCO - T_CLK / T_R);
+    bound = 0.5 * step + (plan_on[slot] + (plan_cross[slot] ? w : 0)) * word_error / w * T_R +
         counts * abs_real(T_DCO - 16.0 * T_R) + abs_real(T_LINE + T_RESET - T_SET - K_OFF * T_R) + TOLERANCE;
     error = width - programmed;
     judged++;
@@ -828,6 +834,7 @@ module logic_unit #(
     cal_set = 1'b1;
     cal_in  = 11'(w);
     phase   = 11'(phase_code);
+    word_allowance = abs_real(w - 16.0 * T_CLK / T_DCO);
     en      = 1'b1;
     for (int i = 0; i < 8 && hold; i++) begin
       @(negedge clk_ref);
@@ -851,6 +858,7 @@ module logic_unit #(
     cal_set = 1'b0;
     phase = '0;
     duty = 11'd1024;
+    word_allowance = 2.0;
     #(at * T_CLK) en = 1'b1;
     start = $realtime;
     for (i = 0; i < 30 && cal_done_rise < start; i++) begin
