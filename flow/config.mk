@@ -13,6 +13,11 @@ export ABC_CLOCK_PERIOD_IN_PS = 2480
 # ss, 100 C); without them abc maps the adders' prefix logic itself
 export ADDER_MAP_FILE :=
 
+# the kit's non-inverting mux2 takes 0.68 ns from data to output at the slow corner, against about 0.25 ns
+# for mux2i, and every DCO-domain counter bit has a load multiplexer in its one-period loop
+export DONT_USE_CELLS = sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__mux2_2 sky130_fd_sc_hd__mux2_4 \
+  sky130_fd_sc_hd__mux2_8
+
 # both corners repaired, not the platform's typical library alone. at 1.6 V the kit's slow library is
 # slower at -40 C than at 100 C (5.2 against 4.3 ns on a rippling counter path), so the cold one is the slow corner
 LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
