@@ -1041,6 +1041,12 @@ module logic_unit #(
     end_case();
   endtask
 
+  function automatic string share_name();
+    string name = "";
+    if (ROLE == logic_roles::PHASES) name = $sformatf(" at phase codes %0d to %0d, word %0d", FIRST, LAST, WORD);
+    return name;
+  endfunction
+
   // drift: at most one lost pulse, and every later pulse as planned with the cut limits
   task automatic drift_case(input int w, input int d, input int phase_code, input int periods);
     int first_lost = lost;
@@ -1194,14 +1200,14 @@ module logic_unit #(
     endcase
 
     if (FLOOR) begin
-      begin_case("no planned pulse under 1 ns", 16.0 * T_R < RUNT);
+      begin_case($sformatf("no planned pulse under 1 ns%s", share_name()), 16.0 * T_R < RUNT);
       check(floor_pulses == 0, $sformatf("%0d planned pulses at the 16-step floor of %.0f ps", floor_pulses,
                                          16.0 * T_R));
       end_case();
     end
 
     if (DRIFT == 0) begin
-      begin_case("sets within the stretch budget", BUDGET_LISTED);
+      begin_case($sformatf("sets within the stretch budget%s", share_name()), BUDGET_LISTED);
       check(over_budget == 0, $sformatf("%0d sets beyond the budget, the worst %.1f steps over it", over_budget,
                                         worst_over_budget));
       end_case();
