@@ -1037,7 +1037,7 @@ module logic_unit #(
     end
     check(hold, "hold rises after the carried reset");
     check(pulse_fall.size() > 0 && hs_fall == pulse_fall[$] && hs_fall < $realtime - T_CLK / 2,
-          "the last pulse ends at its planned reset, a period before hold rises");
+          "the last pulse ends at its planned reset, in a period before hold rises");
     end_case();
   endtask
 
