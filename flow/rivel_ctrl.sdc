@@ -42,8 +42,8 @@ set_output_delay -min 0 -clock clk_ref [get_ports {tcode[*] free pulse_en hold}]
 set_output_delay -max $gate_setup -clock clk_dco [get_ports {arm arm_set}]
 set_output_delay -min 0 -clock clk_dco [get_ports {arm arm_set}]
 
-# stop_set selects the stop in the dco. it changes on the first DCO edge of a run, when both sources are
-# idle, and must have settled by the next edge, the earliest that either gate passes
+# stop_set selects the stop in the dco. it is loaded on the first DCO edge of a run, when both sources are
+# idle, and must have settled by the next edge, the earliest at which either gate passes an event
 set_output_delay -max 0 -clock clk_dco [get_ports stop_set]
 set_output_delay -min 0 -clock clk_dco [get_ports stop_set]
 
