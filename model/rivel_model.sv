@@ -1,15 +1,16 @@
 `timescale 1ps / 1fs
 
-// defaults: the model bench's figures at tt on the extracted array (design notes, Real-number model)
+// defaults: the model bench's figures at tt on the extracted array (design notes, Real-number model).
+// T_START is the second DCO edge of a restart less one steady period, so every gated edge falls where the
+// transistors' does, and T_SET runs from the set gate's DCO edge to q_hs rising
 module rivel_model #(
-    parameter real T_R     = 140.8,
-    parameter real T_DCO   = 2248.0,
-    parameter real T_START = 688.4,
-    parameter real T_LINE  = 597.1,
-    // from the set gate's DCO edge to q_hs rising
-    parameter real T_SET   = 738.6,
-    parameter real T_RESET = 348.8,
-    parameter real T_DEAD  = 360.1
+    parameter real T_R     = 140.06,
+    parameter real T_DCO   = 2230.26,
+    parameter real T_START = 692.39,
+    parameter real T_LINE  = 596.61,
+    parameter real T_SET   = 906.68,
+    parameter real T_RESET = 349.22,
+    parameter real T_DEAD  = 359.85
 ) (
     input  logic        clk_ref,
     output logic        q_hs,
