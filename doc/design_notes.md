@@ -446,66 +446,141 @@ count's quantisation, and it is the part to trim first if the on-time budget tig
 model/rivel_model.sv models rivel_core with the ports of its blocks, so rivel_ctrl connects to it
 unchanged. Its parameters are the fine step T_R, the DCO period T_DCO and five offsets that a transistor run
 measures: T_START (reference edge to the first DCO edge of a restart), T_LINE (the DCO edge that enters the
-line to the line output at code 0), T_SET (reference edge to q_hs rising), T_RESET (line output to q_hs
-falling) and T_DEAD. A pulse at coarse code c and fine code f then lasts
-T_START + (c + 1) T_DCO + T_LINE + f T_R + T_RESET - T_SET.
+line to the line output at code 0), T_SET (the DCO edge that the set gate passes to q_hs rising), T_RESET
+(line output to q_hs falling) and T_DEAD. A set on code k and a reset at coarse c and fine f of the same
+run give an on-time of (c - k) T_DCO + T_LINE + f T_R + T_RESET - T_SET, and
+E_s = T_START + T_DCO + T_SET and E_r = T_START + T_DCO + T_LINE + T_RESET are the delays from a reference
+edge to a set on code 0 and to a reset at code 0.
 
 The model bench takes the parameters from one run of rivel_core at the corner (the extracted line, the DCO
-and the latch with its loads), the line bench's restart deck at coarse 0 with one restart for each fine
-code. T_R is the best-fit step of the 16 line delays and T_LINE the measured delay at code 0. T_START,
-T_DCO, T_SET and T_RESET are means over the 16 restarts, and T_DEAD is the mean of both transitions.
-rivel_ctrl then runs with the model in Icarus from the word 16 T_CLK / T_DCO, loaded through `cal_set`, at
-the duty codes whose on_steps are the 16 fine codes, and each on-time is compared with the transistors' for
-the same code. From `make model-corners` (outside CI, commits d4c8ec6 and e2155ee of the model bench):
+and the latch with its loads), a restart deck with one restart for each fine code, in which the set gate
+passes the second DCO edge and the line is entered on the third (set code 0, reset code 16 + f). T_R is the
+best-fit step of the 16 line delays and T_LINE the measured delay at code 0. T_DCO is the steady period
+from the second to the third DCO edge, because the first period of a restart is 0.19 to 0.37 % longer
+(2238.1 against 2230.3 ps at tt), and T_START is the second edge less one steady period, so every gated edge
+of the model falls where the transistors' does. T_SET, T_RESET and T_START are means over the 16 restarts,
+and T_DEAD is the mean of both transitions. rivel_ctrl then runs with the model in Icarus from the word
+16 T_CLK / T_DCO, loaded through `cal_set`, at the duty codes round(N 2048 / W) with N = 16 + f + K_OFF,
+and the bench fails unless the logic places each set on code 0 and its reset at code 16 + f. Each on-time is
+compared with the transistors' for the same code. From `make model-corners` (outside CI, the model bench
+and the logic's schedule at commit bddc637 of the model branch, phase 0, each corner's own word):
 
-| Corner | t_R (ps) | T_DCO (ns) | T_START (ps) | T_LINE (ps) | T_SET (ps) | T_RESET (ps) | T_DEAD (ps) | Word | Model against transistors (LSB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 140.8 | 2.248 | 688.4 | 597.1 | 738.6 | 348.8 | 360.1 | 712 | 0.076 |
-| ss_cold | 209.2 | 3.339 | 1077 | 932.2 | 1069 | 504.9 | 527.7 | 479 | 0.074 |
-| ss_hot | 206.2 | 3.285 | 1085 | 905.2 | 1065 | 497.0 | 517.5 | 487 | 0.082 |
-| ff_cold | 103.8 | 1.663 | 477.9 | 433.6 | 548.5 | 264.0 | 268.4 | 962 | 0.058 |
+| Corner | t_R (ps) | T_DCO (ns) | T_START (ps) | T_LINE (ps) | T_SET (ps) | T_RESET (ps) | T_DEAD (ps) | E_s; E_r (steps) | Word | Model against transistors (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 140.1 | 2.230 | 692.4 | 596.6 | 906.7 | 349.2 | 359.9 | 27.34; 27.64 | 717 | 0.051 |
+| ss_cold | 208.5 | 3.319 | 1080 | 938.5 | 1373 | 504.7 | 526.9 | 27.69; 28.05 | 482 | 0.046 |
+| ss_hot | 205.3 | 3.261 | 1093 | 907.2 | 1333 | 497.6 | 516.8 | 27.71; 28.08 | 491 | 0.045 |
+| ff_cold | 103.6 | 1.656 | 478.4 | 433.1 | 671.0 | 264.0 | 267.9 | 27.07; 27.34 | 966 | 0.051 |
 
-With trtol 0.7 and a 1 ns largest step, the model bench at tt in the clean-clone run of commit 1401a0b gave
-t_R 140.2 ps, T_DCO 2.236 ns, T_START 686.8 ps, T_LINE 594.6 ps, T_SET 737.8 ps, T_RESET 348.5 ps, T_DEAD
-359.4 ps, word 716 and 0.054 LSB. The model's defaults in model/rivel_model.sv are the tt row above.
+E_r - E_s is 0.26 to 0.37 steps at every corner, so K_OFF is 0, and E_s rounds to 27 or 28, so E_SET is 27.
+The model's defaults in model/rivel_model.sv are the tt row. The model bench at tt on the merged design
+(`signoff sim signoff/rivel.toml model --corner tt`, commit 0e41577 of the model branch) gave 0.051 LSB at
+code 11 in 5.6 minutes.
 
-Over every duty code 0 to 2047 at each corner's own word, the model's on-time less D T_CLK / 2048 is:
+Over every duty code 0 to 2047 at each corner's own word, at phase 0, the model's on-time less D T_CLK / 2048
+is -0.079 to 0.117 ns at tt, -0.049 to 0.185 ns at ss_cold, -0.023 to 0.257 ns at ss_hot and -0.043 to
+0.079 ns at ff_cold between the two clamps. Every miss of the 1.5 ns on-time limit comes from one of them:
+the floor of 16 steps (duty codes 1 to 15 at tt, 1 to 38 at ss_cold, 1 to 37 at ss_hot, 1 to 3 at ff_cold,
+2.27 ns at tt) and the limit W - 48 (codes from 1943 at tt, 1877, 1880 and 1978; 93.35 ns at tt, the worst
+-6.60 ns at code 2047). Pulses cross a reference edge from duty 1881 at tt (1800, 1804 and 1924 at the
+other corners), because the limit W - 48 lies 11 steps beyond the end of the window W - 59, so at phase 0
+the set of a pulse that long moves three DCO periods late and its reset falls in the next period.
 
-| Corner | Error between the two clamps (ns) | Duty codes within 1.5 ns | Shortest on-time (ns) | Longest on-time (ns) | Worst error (ns) |
-|---|---|---|---|---|---|
-| tt | -0.012 to 0.147 | 34 to 1988 | 3.14 | 95.58 | -4.37 at 2047 |
-| ss_cold | 0.060 to 0.299 | 68 to 1945 | 4.78 | 93.48 | -6.47 at 2047 |
-| ss_hot | 0.090 to 0.305 | 66 to 1948 | 4.71 | 93.62 | -6.33 at 2047 |
-| ff_cold | -0.050 to 0.056 | 17 to 2010 | 2.29 | 96.68 | -3.27 at 2047 |
+The model does not follow a slip that breaks the line's linearity, such as two crossed tcode wires (the
+planted fault tcode_crossed, which gave 3.013 LSB at code 7 on a patched copy of commit 0e41577 at tt).
 
-Every miss of the 1.5 ns on-time limit is one of the logic's two clamps. At low codes on_steps is 0 and the
-pulse has the shortest on-time, K_OFF steps (T_START + T_DCO + T_LINE + T_RESET - T_SET). At high codes the
-on-time stops at the word less 32 steps, so every pulse ends before the next reference edge. The
-specification's on-time row is held at 10, 50 and 90 %, where the model gives 0.017, 0.068 and 0.113 ns at
-tt and at most 0.305 ns elsewhere. doc/model_ontime_error.png is drawn by tools/plots.py from
-build/model_corners.csv of that run. The model bench's deck takes 11 to 12 minutes at tt with 8 to 10 runs
-sharing the machine, about 1.2 times the line bench's deck, because it carries the latch and its two
-inv_16 loads.
+## Schedule of the set edge
 
-The model's defaults are the tt figures above. The model does not follow a slip that breaks the line's
-linearity, such as two crossed tcode wires (the planted fault tcode_crossed).
+The set edge comes from a DCO edge through the set gate, so a pulse can start anywhere in the period, and
+`phase` (taken at enable) delays every set by phase/2048 of the period. rivel_ctrl plans each period on the
+falling reference edge before it, in fine steps measured from the reference edge plus E_SET, so a set on code
+k falls at x = 16k. The registers of the plan:
+
+| Register | Meaning |
+|---|---|
+| position (25 bits, 11 of them fractional) | x of the next pulse's ideal set, relative to the period being planned |
+| carry, carry_code | the reset that this period's set carries into the next period |
+| committed | the period being planned holds a committed reset (carried, or a rescue after an overrun) |
+| cut | the one cut of an eighth of the word after an overrun, cleared at enable |
+| phase_taken | `phase` registered at enable |
+| reset_plan, coarse, tcode; set_plan, set_code; stop_plan; pulse_en | the plan that the DCO domain loads on the first edge of the run |
+
+The free set codes of a period are two ranges: 0 to same_code, whose reset falls in the same period by
+X_END = W - GUARD - E_SET (less the cut), and cross_code to last_code, whose reset falls in the next period
+at a code of at least 0. Each range gives the code nearest x, the later one is taken once x reaches the
+midpoint of the two, and the pulse is deferred to the next period when that period's first free code is
+strictly nearer. x is compared as whole steps with two fraction flags, which is exact because every point it
+is compared with is a whole step. After a committed reset the set must come at least 16 steps later and its
+own reset must cross, else the pulse is skipped. The state machine's DRAIN state follows a falling `en`
+with the committed resets, and `hold` rises only on a falling edge in a period with no event and nothing
+carried out of it.
+
+`duty` arrives a fifth of the period after the rising edge (the flow's input delay), which leaves 30 ns to
+the falling edge, not 100. The first schedule took 35 ns at the slow corner and the flow's repair stalled
+at about -4 ns. Both candidate codes are now followed to their reset codes side by side and one is selected
+last, and `phase` is registered at enable, which left 1.57 ns of slack on that path after routing.
+
+The DCO domain loads both counters and stop_set on the first edge of a run. Each counter arms its own clock
+gate one edge ahead from its own compare, as the line's did alone before, so no DCO-domain path grew. A
+reference edge that finds the ring still running reaches the DCO domain through two flip-flops. If every
+event of the run has passed by then (the restart found the ring stopping and resumed it, with no fall of
+`run`), the run is aborted: the line is armed at once, the set is cleared and stop_set falls, so the line
+output stops the ring and resets the latch. If an event is still waiting, the old run completes late, the
+period's plan is lost, and the next period is planned with the cut; where the lost period held a committed
+reset, the next period holds a rescue reset at code 0, so no pulse is left high.
+
+Failures met while building it, each found by the logic bench:
+- The plan made right after an overrun took the registered cut, one period late, and the drift units at 6
+  to 12 % disagreed with the bench's schedule. The cut now applies to that plan at once.
+- A set still pending at an overrun that passes within about two DCO edges of the reference edge stops the
+  ring before the logic can react, and its carried reset is lost with the period. The rescue reset covers
+  it; the disturbed pulse can last about one reference period.
+- The on-time bound first took the word's actual error, so the planted cal_window fault drew only 8
+  failures. It takes the word's allowed error (2 counts, or a stored word's own error against
+  16 T_CLK / T_DCO), and the fault draws 2331.
+- After a cut at phase 0 and 90 % duty the limit exceeds the window's end, so each set moves 144 steps late
+  (at the tt word) and its pulse crosses the reference edge. The drift cases hold (at most one lost pulse).
 
 ## Logic bench
 
-The logic bench runs rivel_ctrl with rivel_model in Icarus: one unit per set of ring delays (the extracted
-corners' t_R and T_DCO, words 333 and 2000, drifted rings), each starting under rst_n, with the model's tt
-offsets. It covers calibration at every word (cal_word within 2 counts of 16 T_CLK / T_DCO, cal_done within
-12 cycles), every duty code at the tt word and a sample at the others against D T_CLK / 2048 within the
-rounding, the word's allowed error, the span and the model's net offset less K_OFF, duty 0, the
-saturation thresholds and their neighbours at words 333 and 2000, the codestep bench's code changes,
-enable, disable and enable again, `cal_set`, both outputs low under `hold`, and drift: 12 % at every
-corner's word and a sweep of 1 to 11 % at the tt word at 90 % duty and at code 2047 (at most one lost
-pulse, then every pulse inside its period). The reset test checks every output of rivel_ctrl and of the
-model for X or Z on every change and every edge of both clocks from the first reference edge under rst_n.
-Before that edge arm, clk_dco and run are unknown, because the ring's free flip-flop has no reset; the bench
-prints this as a note. Its run of the merged logic (`signoff sim signoff/rivel.toml logic`, under a minute)
-gave 3470 passed checks, no failure and no unknown output. Icarus 13 returns 1 from `$isunknown` on a
-concatenation of known values, so the bench checks each output on its own.
+The logic bench runs rivel_ctrl with rivel_model in Icarus, 91 units side by side in one simulation, each
+with its own ring delays, starting under rst_n. The model's offsets follow K_OFF and E_SET, which
+benches/logic.py reads from rtl/rivel_ctrl.sv. Every unit runs a scoreboard with a schedule of its own, a
+plain search over every set code written apart from the logic's arithmetic, and each period checks the
+plan registers against it, the DCO edges that each gate passes and stop_set, every q_hs edge against its
+predicted time within 1 ps, each set against its ideal position (phase T_CLK / 2048 plus whole periods) and
+the interval between sets, each on-time against D T_CLK / 2048 within the rounding, the word's allowed error
+(once more for a pulse that crosses a reference edge), the span and the model's net offset less K_OFF, no
+unplanned pulse under 1 ns, no overlap, and both outputs low under `hold`. The reset test checks every output
+of rivel_ctrl and of the model for X or Z on every change and every edge of both clocks from the first
+reference edge under rst_n.
+
+| Case | Units |
+|---|---|
+| every phase code 0 to 2047 at words 333, 715 and 2000, duty 0, 1, the floor and limit thresholds and their neighbours, 10, 50 and 90 % and 2047, each code two periods | 24 |
+| duty drop from 90 to 10 % at phase 1024 (one skipped pulse, none stretched); duty 0 and `en` falling with a reset carried | 3 |
+| drift of 5 and 12 % at phase 0 and 1843, words 333, 715 and 2000, duty 1843 and 2047 | 24 |
+| calibration at every corner's ring, every duty code at phase 0 at the tt word, code steps from coarse 1, enable and disable, `hold` under rst_n, `cal_set`, the drift sweep of 1 to 11 % and 12 % at every word | 40 |
+
+Its run at commit 42e3a26 of the logic branch (`signoff sim signoff/rivel.toml logic`, 2 min 35 s with other
+runs sharing the machine) gave 1,584,115 passed checks, no failure, no unknown output and 13 listed misses.
+The phase units judged 99,025 on-times, the worst error half a step (150.2 ps at word 333, 69.9 ps at 715,
+21.1 ps at 2000), with 455 deferrals, 29,519 skipped pulses (duty changes across crossing pulses) and 64,082
+crossing pulses. The listed misses are two checks that the design does not meet as planned:
+- At word 2000 (50 ps steps) the 16-step floor is 0.8 ns, so a planned pulse at the floor is under 1 ns (the
+  eight word-2000 phase units and the word-2000 range unit). The extracted corners' words, 482 to 966, put
+  the floor at 1.66 to 3.32 ns.
+- The set error against the budget of half the forbidden stretches' joint width plus 16 steps (the plan's 8
+  steps plus the 16-step grid) is exceeded in four shares of phase codes (word 333 codes 1536 to 2047, words
+  715 and 2000 codes 1792 to 2047). A pulse deferred at a low duty code keeps its later period when the next
+  code would have placed it at the end of the period before, and the rules cannot move it back: the worst
+  is 109.4 steps (15.3 ns) at word 715, 39 steps over the budget. At a steady duty code the set-to-set
+  interval is exact.
+
+Icarus 13 crashes on a `return` inside nested loops of an automatic function, so those loops run to their
+end, and it returns 1 from `$isunknown` on a concatenation of known values, so the bench checks each output
+on its own. Inputs change 1 ns after a reference edge, since a change on the edge let the bench and the
+logic see different values.
 
 ## Logic through the flow
 
@@ -537,6 +612,26 @@ In the first, a reset flip-flop's clock-to-output (0.83 ns) and its setup (0.37 
 counters met, but the load flag came from a flip-flop with an asynchronous set (1.42 ns clock-to-output) and
 the synthesis folded the compares of the coarse code into the load's multiplexers through two slow or4
 gates.
+
+The schedule of the set edge adds `phase` (given the chip side's input delay, as `duty`), `arm_set` (the
+line gate's setup on clk_dco, as `arm`) and `stop_set` (settled by the next DCO edge, the earliest at which
+either gate passes an event). The logic grew from 1493 to 3625 cells:
+
+| Logic | Slow setup (ns) | Fast setup (ns) | Hold (ns) | Routing violations |
+|---|---|---|---|---|
+| interim schedule, every set on the second DCO edge (merge 413cc53 of the model branch) | 0.056 | 0.062 | 0.139 | 0 |
+| the schedule of the set edge (merge bddc637) | -0.047 | 0.089 | 0.183 | 0 |
+| the same, the kit's non-inverting mux2 cells left unused (commit bef84ba) | 0.028 | 0.084 | 0.117 | 0 |
+
+The miss was the reset counter's own loop: a dfrtp_1's clock-to-output of 0.94 ns, a buf_4 that the repair
+inserted (0.36 ns), an xnor2 (0.20 ns), the load's mux2_2 (0.68 ns) and 0.35 ns of setup. The flow's repair
+after global routing stopped at -0.105 ns against its 0.05 ns margin. Without the non-inverting mux2 cells
+the load multiplexers map to mux2i (about 0.25 ns), and the worst path is the calibration counter's
+(falling.low[0] to falling.full), which the interim run already had at 0.056 ns; the two plan counters keep at
+least 0.13 ns at both corners. Dozens of DCO-domain endpoints lie within 0.2 ns at the slow corner. If a
+later change costs slack, the counters can drop their load multiplexers by counting up from the zero that
+`run` low gives and comparing with the plan held in the reference domain, registered one edge ahead, which
+saves about 0.5 ns on each loop.
 
 ## Whole circuit at start-up
 
