@@ -1,12 +1,21 @@
 `timescale 1ps / 1ps
 
-// d_cosim maps one input and one output vector, most significant bit first in the deck
+// d_cosim maps the ports in order, each most significant bit first in the deck. ngspice's Icarus shim
+// holds at most 32 bits a port, so each vector is two ports, and the deck's order is that of one vector
 module rivel_cosim (
-    input  logic [38:0] in,
-    output logic [33:0] out
+    input  logic [38:32] in_high,
+    input  logic [31:0]  in_low,
+    output logic [33:32] out_high,
+    output logic [31:0]  out_low
 );
 
-  logic hold;
+  logic [38:0] in;
+  logic [33:0] out;
+  logic        hold;
+
+  assign in = {in_high, in_low};
+  assign out_high = out[33:32];
+  assign out_low = out[31:0];
 
   // hold leaves inverted, so the bridge's start-up zero reads as asserted in the operating point
   assign out[19] = !hold;
