@@ -54,13 +54,17 @@ xlate clk_late VSS VSS VDD VDD clk_late_b sky130_fd_sc_hd__inv_1
 xok hold pulse_en VSS VSS VDD VDD start_ok sky130_fd_sc_hd__nor2b_1
 
 * free flip-flop
-* a calibration run starts about 0.8 T_DCO after free_q rises but stops without that delay,
-* which centres the window's edge count on 16 T_CLK / T_DCO; without it the count reads 1 to 3 high
+* the window counts every DCO edge up to 0.82 to 0.94 T_DCO after its closing reference edge, because the
+* run latch clears only at a falling feedback edge, so its start is held back to 1.23 to 1.48 T_DCO after
+* free_q rises, half a period beyond that, to round the count to the nearest. five slow buffers and a short
+* one put the word's error in -1.07 to 1.24 counts at every corner; four slow buffers gave -0.33 to 1.67
 xfree clk_ref free VSS VSS VDD VDD free_q sky130_fd_sc_hd__dfxtp_1
 xfree_delay1 free_q VSS VSS VDD VDD free_delay1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xfree_delay2 free_delay1 VSS VSS VDD VDD free_delay2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xfree_delay3 free_delay2 VSS VSS VDD VDD free_delay3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xfree_delay4 free_delay3 VSS VSS VDD VDD free_late sky130_fd_sc_hd__clkdlybuf4s50_1
+xfree_delay4 free_delay3 VSS VSS VDD VDD free_delay4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xfree_delay5 free_delay4 VSS VSS VDD VDD free_delay5 sky130_fd_sc_hd__clkdlybuf4s50_1
+xfree_delay6 free_delay5 VSS VSS VDD VDD free_late sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * start
 xstart clk_ref clk_late_b start_ok free_q free_late VSS VSS VDD VDD start_b sky130_fd_sc_hd__a32oi_1
@@ -98,6 +102,8 @@ cw_free_q free_q VSS 0.5f
 cw_free_delay1 free_delay1 VSS 0.5f
 cw_free_delay2 free_delay2 VSS 0.5f
 cw_free_delay3 free_delay3 VSS 0.5f
+cw_free_delay4 free_delay4 VSS 0.5f
+cw_free_delay5 free_delay5 VSS 0.5f
 cw_free_late free_late VSS 0.5f
 cw_start_b start_b VSS 1.0f
 cw_stop_sel stop_sel VSS 0.5f
