@@ -1,4 +1,4 @@
-"""codestep bench: four periods stepping the on-time by 15 elements, across a coarse boundary and by 1."""
+"""codestep bench: four periods stepping the reset code by 15 elements, across a coarse boundary and by 1."""
 
 import sys
 from pathlib import Path
@@ -15,10 +15,17 @@ WORD = 2047
 STEPS = [0, 15, 16, 17]
 
 
+def first_coarse(offset):
+    """The first coarse code whose fine code 0 a set on code 0 can reach: the shortest on-time is 16 steps,
+    and its reset code is the on-time less K_OFF."""
+    return -(-(16 - offset) // 16)
+
+
 def main():
     env = deck.environment()
     offset = deck.k_off()
-    duties = [offset + step for step in STEPS]
+    coarse = first_coarse(offset)
+    duties = [16 * coarse + step + offset for step in STEPS]
     changes = [(0, duties[0])] + [
         (FIRST_SET + k * deck.T_CLK + 10e-9, duty) for k, duty in enumerate(duties[1:])
     ]
@@ -43,8 +50,7 @@ def main():
             for runt in measure.runts(time, wave, half, RUNT_NS * 1e-9)
             if runt[0] >= release
         ]
-        sets = [FIRST_SET + k * deck.T_CLK for k in range(len(STEPS))]
-        widths = measure.on_times(time, q_hs, half, sets, deck.T_CLK)
+        widths = [fall - rise for rise, fall in measure.train(time, q_hs, half, FIRST_SET, len(STEPS))]
     except measure.MeasureError as error:
         sys.exit(f"codestep: {error}")
     step = (widths[1] - widths[0]) / (STEPS[1] - STEPS[0])
@@ -57,6 +63,7 @@ def main():
         print(f"runt at {start * 1e9:.3f} ns, {(end_time - start) * 1e12:.0f} ps, {'high' if polarity > 0 else 'low'}")
     print(f"runts = {len(found)}")
     print(f"boundary_error_lsb = {boundary:.4g}")
+    print(f"boundary_coarse = {coarse}")
     print(f"codestep_step_ps = {step * 1e12:.4g}")
 
 

@@ -17,13 +17,17 @@ DUTIES = [205, 1024, 1843]
 LABELS = ["10", "50", "90"]
 FIRST_SET = 250e-9
 
+# a long pulse whose reset must leave its forbidden stretch ends in the next period (at the slow corners),
+# so a fourth period at duty 0 runs the ring only for that carried reset, which comes within 60 steps
+TAIL = 20e-9
+
 
 def whole_circuit(env, word):
     changes = [(0, DUTIES[0])] + [
-        (FIRST_SET + k * deck.T_CLK + 10e-9, duty) for k, duty in enumerate(DUTIES[1:])
+        (FIRST_SET + k * deck.T_CLK + 10e-9, duty) for k, duty in enumerate(DUTIES[1:] + [0])
     ]
     lines = deck.whole_circuit(env, "pwm bench, whole circuit", changes, word=word)
-    end = FIRST_SET + len(DUTIES) * deck.T_CLK
+    end = FIRST_SET + len(DUTIES) * deck.T_CLK + TAIL
     middle = FIRST_SET + deck.T_CLK
     lines += [
         *deck.saves(["hold", "q_hs", "q_ls"], sources=["vcore"]),
@@ -37,8 +41,8 @@ def whole_circuit(env, word):
     log = deck.run(env, "whole", lines)
     time, (q_hs, q_ls) = measure.read_table(env["dir"] / "pwm_outputs.txt", 2)
     half = env["vdd"] / 2
-    sets = [FIRST_SET + k * deck.T_CLK for k in range(len(DUTIES))]
-    widths = measure.on_times(time, q_hs, half, sets, deck.T_CLK)
+    found = measure.train(time, q_hs, half, FIRST_SET, len(DUTIES))
+    widths = [fall - rise for rise, fall in found]
     programmed = [duty / 2048 * deck.T_CLK for duty in DUTIES]
     error, _ = measure.worst_error(widths, programmed)
     release = deck.measured(log, "t_release")

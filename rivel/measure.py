@@ -98,6 +98,28 @@ def on_times(time, value, level, set_times, period):
     return widths
 
 
+def train(time, value, level, start, count):
+    """The first count whole high pulses that rise at or after start, as (rise, fall), in order.
+
+    A pulse may end in a later reference period than the one it rose in; one cut by the record's end
+    is not whole and does not count.
+    """
+    found = [pulse for pulse in pulses(time, value, level, 1) if pulse[0] >= start]
+    if len(found) < count:
+        raise MeasureError(f"{len(found)} whole pulses after {start:g} s, expected {count}")
+    return found[:count]
+
+
+def interval_error(times, period):
+    """Largest |interval - period| between successive times, with the index of the later time."""
+    if len(times) < 2:
+        raise MeasureError("two times at least are needed for an interval")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("times must rise")
+    error, index = worst_error([b - a for a, b in zip(times, times[1:])], [period] * (len(times) - 1))
+    return error, index + 1
+
+
 def lost_pulses(time, value, level, set_times, period):
     """Periods from each set edge in which no high pulse starts; the record must cover every period."""
     if not set_times:

@@ -315,3 +315,35 @@ def test_idle_margin_rejects_a_short_record_and_bad_windows():
     with pytest.raises(measure.MeasureError):
         measure.idle_margin(grid, [flat], 0.9, [], 10e-9)
     assert measure.idle_margin(grid, [flat], 0.9, [0.0, 4e-9], 10e-9) == pytest.approx(4e-9)
+
+
+def test_train_follows_pulses_across_reference_edges():
+    # the second pulse rises late in its period and ends after the next reference edge
+    edges = [5e-9, 15e-9, 180e-9, 230e-9, 305e-9, 355e-9, 420e-9]
+    time, value = square(edges, False, 430e-9)
+    found = measure.train(time, value, 0.9, 100e-9, 2)
+    assert [rise for rise, _ in found] == pytest.approx([180e-9, 305e-9], abs=1e-12)
+    assert [fall - rise for rise, fall in found] == pytest.approx([50e-9, 50e-9], abs=1e-12)
+    # the pulse that rises at 420 ns is cut by the record's end
+    with pytest.raises(measure.MeasureError):
+        measure.train(time, value, 0.9, 100e-9, 3)
+    assert measure.train(time, value, 0.9, 0.0, 1) == [pytest.approx((5e-9, 15e-9), abs=1e-12)]
+
+
+def test_interval_error_picks_the_worst_in_either_order():
+    error, index = measure.interval_error([10e-9, 110e-9, 212e-9, 311e-9], 100e-9)
+    assert error == pytest.approx(2e-9, abs=1e-15) and index == 2
+    error, index = measure.interval_error([10e-9, 107e-9, 208e-9, 309e-9], 100e-9)
+    assert error == pytest.approx(3e-9, abs=1e-15) and index == 1
+    # a set that came a period late reads as the period's error, not as half of it
+    error, _ = measure.interval_error([10e-9, 210e-9], 100e-9)
+    assert error == pytest.approx(100e-9, abs=1e-15)
+
+
+def test_interval_error_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.interval_error([10e-9], 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.interval_error([110e-9, 10e-9], 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.interval_error([], 100e-9)
