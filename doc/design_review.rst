@@ -7,7 +7,10 @@ arithmetic on the kit's Liberty tables, without simulation. A second reading of 
 plan added cases 8 to 12. Each of these held for the plan as first written, and the
 design was changed as the table says. Cases 13 to 16 were found in the first
 whole-circuit runs on the schematic and in a reading of the plan for the drawn core,
-and case 17 by the logic bench's drift sweep around the real-number model.
+and case 17 by the logic bench's drift sweep around the real-number model. Cases 18
+to 21 come from a reading of the plan for the set edge from the DCO and the phase
+offset, by one reviewer who had the specification, the plan and the project, again
+without simulation.
 
 .. list-table::
    :header-rows: 1
@@ -170,3 +173,60 @@ and case 17 by the logic bench's drift sweep around the real-number model.
      - logic bench (drift sweep of 1 to 11 % at two duty codes, drift at every
        corner's word); drift bench at tt; a whole-circuit run at a 9 % drift,
        recorded in the design notes (Drift)
+   * - 18
+     - At phase 0 every set falls on the first DCO edge of a run, so ``arm_set`` must
+       be high before the run. Raised on the falling reference edge, the set gate
+       passes every edge of a ring still running from the period before (tt, 90 %:
+       the latch sets again about 0.3 ns after the reset, a 1 ns pulse on q_ls and
+       the next pulse 8 ns long). Raised on the rising edge, it misses the first DCO
+       edge at ss_cold (1.23 ns of flip-flop and setup against 1.08 ns). A reset on
+       the first edge leaves the chain 85 to 150 ps to settle.
+     - Breaks the on-time and glitch rows
+     - No event is ever placed on the first DCO edge of a run. Both gates are armed
+       on it at the earliest by the DCO domain, so E_s and E_r each hold one DCO
+       period (27.1 to 28.1 steps at the four corners).
+     - phase bench at every corner (phase rows); pwm and codestep benches (ontime,
+       glitch and coarse_boundary rows); logic bench (the gates' edges in every
+       period)
+   * - 19
+     - A reset carried into the next period is lost: duty 0 drops that period's
+       restart and q_hs stays high; ``en`` falling gives a 74 ns pulse in place of
+       50 ns; a duty drop from 90 % to 10 % at phase 1024 puts two resets in one
+       period and the output stays high for 110 ns.
+     - Breaks function
+     - A carried reset is committed: its period restarts the ring whatever ``duty``,
+       ``en`` and ``pulse_en`` say, ``hold`` rises only after it, and a pulse whose
+       reset would share a period with a carried reset is skipped.
+     - logic bench (duty 0 and ``en`` falling with a reset carried, the duty drop at
+       phase 1024 with one skipped pulse, every phase code at three words); phase
+       bench
+   * - 20
+     - The on-time limit W - 32 cuts a 90 % pulse at full spread, and a limit of
+       T_i - 32 lets the next set land before the previous reset when a set moves
+       early out of its stretch, so that pulse is lost. The set-error budget of 40
+       steps is exceeded where the set's and the reset's stretches join at short
+       on-times.
+     - Breaks a row, or function at high duty
+     - The on-time limit is the period less 32 and 16 steps; each set comes at least
+       16 steps after the previous reset; the set-error budget is taken from the
+       union of the stretches. On-times under 16 steps are raised to 16, and a duty
+       code of 0 gives no pulse.
+     - logic bench (every phase code at duty 0, 1, the floor and limit thresholds,
+       10, 50 and 90 % and 2047). Two of its checks stand as listed misses: at word
+       2000 the 16-step floor is 0.8 ns, under the 1 ns runt width, and after a duty
+       change a deferred set can land up to 39 steps beyond the set-error budget
+       (design notes, Logic bench). The spread-spectrum half of the case comes with
+       that mode.
+   * - 21
+     - An overrun cuts only the on-time limit, but at a late phase the overrunning
+       event is a set or a reset placed near W - 32. With a word 5 % high the limit
+       falls to its floor in about 13 us, and at phase 1843 with the drift bench's
+       word every set lands after the next reference edge. The DCO domain's reload
+       covers only the line.
+     - Breaks function under drift
+     - An overrun also pulls the end of both windows in by an eighth of the word, a
+       committed reset that the lost period held is placed at code 0 of the next
+       period, and a ring that a restart resumes with every event passed is stopped
+       by the line at once, whichever event was pending.
+     - logic bench (drift of 5 and 12 % at phase 0 and 1843, at three words and two
+       duty codes; the drift sweep of 1 to 11 %); drift bench at tt
