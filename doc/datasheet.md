@@ -1,76 +1,106 @@
 # RIVEL datasheet
 
 RIVEL is a self-calibrating hybrid digital pulse-width modulator for SKY130. It sets the on-time of a buck
-converter's power switches from an 11-bit duty code, once in every period of a 10 MHz reference clock. The
-on-time is a coarse count of DCO periods followed by a fine NAND delay line of 16 elements, and both are
-calibrated against the reference clock at each enable, so one duty code gives the same on-time at every
-corner. The fine step is 104 to 210 ps over the corners, extracted from the drawn array.
+converter's power switches from an 11-bit duty code, once in every period of a 10 MHz reference clock, and
+places the start of each pulse at an 11-bit phase of the period, so converters on one reference clock can
+interleave. Both edges of a pulse come from a gated ring DCO that restarts at each reference edge: a coarse
+count of DCO periods and a fine NAND delay line of 16 elements place them, and both are calibrated against
+the reference clock at each enable, so one duty code gives the same on-time at every corner. The fine step
+is 104 to 209 ps over the corners, extracted from the drawn array.
 
-The IP is rivel_core (transistor level: DCO, delay line with its driving chain, output latch) and rivel_ctrl
-(SystemVerilog: calibration, duty scaling, coarse counter). model/rivel_model.sv is a real-number model of
-rivel_core for chip-level simulation.
+The IP is rivel_core (transistor level: DCO, delay line with its driving chain, output latch with its set
+gate) and rivel_ctrl (SystemVerilog: calibration, duty scaling, the schedule of set and reset edges, the DCO
+counters). model/rivel_model.sv is a real-number model of rivel_core for chip-level simulation.
 
 ```
- clk_ref ─┬───────────────────────────────────────────────► latch.set ──► q_hs, q_ls
-          ├─► dco.ref ──► clk_dco ─┬─► rivel_ctrl (DCO domain) ── arm ──┐      ▲
-          │      ▲                 └──────────► dcdl.clk (clock gate) ◄─┘      │
-          │      └── stop ◄──────────────────────────────── dcdl.out ──────────┘ latch.reset
+ clk_ref ─┬─► dco.ref ──► clk_dco ─┬─► rivel_ctrl (DCO domain) ── arm, arm_set, stop_set
+          │      ▲                 ├─► dcdl.clk (line gate, arm) ──► dcdl.out ──────┬─► latch.reset
+          │      │                 └─► latch.set (set gate, arm_set) ──────────┐    │    latch ──► q_hs, q_ls
+          │      └── stop ◄── stop_set selects the set gate's edge or dcdl.out ◄┴────┘
           └─► dcdl.load (chain flip-flops) ◄── tcode[15:0] ◄── rivel_ctrl (reference domain)
  rivel_ctrl ── hold, free, pulse_en ──► dco, latch
- en, duty[10:0], cal_set, cal_in[10:0] ──► rivel_ctrl ──► cal_done, cal_word[10:0]
+ en, duty[10:0], phase[10:0], cal_set, cal_in[10:0] ──► rivel_ctrl ──► cal_done, cal_word[10:0]
 ```
 
 ## Operation
 
-Each rising reference edge sets the output latch, loads the fine code into the line's driving chain and
-restarts the DCO from its idle phase. The DCO is a gated ring of eight of the line's delay elements, with 15
-inverting stages that add up to 16 NAND delays, so its period is 16 fine steps (T_DCO = 16 t_R). The logic
-counts rising DCO edges. One edge before the count reaches the coarse code it raises `arm`, and the kit's
-clock gate passes the next rising DCO edge into the line. The line output resets the latch and stops the
-ring, which halts only when its feedback node has returned to its idle level. The complementary outputs
-break before make, each rising a dead time after the other has fallen.
+The reference domain of rivel_ctrl plans each period on the falling reference edge before it. On the rising
+edge the chain's flip-flops load the fine code of the period's reset, and the DCO restarts from its idle
+phase if the period holds an event (`pulse_en`). The DCO is a gated ring of eight of the line's delay
+elements, with 15 inverting stages that add up to 16 NAND delays, so its period is 16 fine steps
+(T_DCO = 16 t_R). The first rising DCO edge of the run loads the plan into the DCO domain: a counter for the
+set and one for the reset, and `stop_set`. Each counter raises its arm one edge before its code, and a kit
+clock gate passes the next rising DCO edge: the set gate into the latch's set-pulse generator, the line gate
+into the line, whose output resets the latch. No event is placed on the first DCO edge of a run. The ring
+runs until the later of the period's two events, which `stop_set` selects, and halts only when its feedback
+node has returned to its idle level. The complementary outputs break before make, each rising a dead time
+after the other has fallen.
 
-The logic computes on_steps = duty * cal_word / 2048 - K_OFF, with coarse = on_steps / 16 and
-fine = on_steps mod 16. K_OFF holds the first DCO period and the difference of the reset and set paths, so
-that the on-time is (on_steps + K_OFF) t_R. on_steps is held to zero at the bottom, which gives the shortest
-on-time of K_OFF steps, and to cal_word - 32 - K_OFF at the top, so every pulse ends at least 32 steps
-before the next reference edge. A duty code of 0 gives no pulse.
+The logic computes the on-time N = duty * cal_word / 2048 steps, held to at least 16 steps (one DCO
+period) and at most cal_word - 48, so that the line is idle 32 steps before every reference edge. A duty
+code of 0 gives no pulse. The set of pulse i is ideally phase * cal_word / 2048 + i * cal_word steps after
+the earliest set of the first period, and is placed on the DCO edge nearest that time that lets both of its
+edges fall where they may (Timing of a period). The error is never carried forward, so sets keep the
+reference period on average. A pulse whose reset falls after the end of the period ends in the next one:
+its reset is carried and counted from the next reference edge.
 
 ## Timing of a period
 
-In terms of the model's parameters, a pulse at coarse code c and fine code f lasts
+Every event is placed in fine steps from its reference edge. A set on code k reaches q_hs after
+E_s + 16 k steps and a reset at code r (coarse r / 16, fine r mod 16) after E_r + r steps:
 
-    t_on = T_START + (c + 1) T_DCO + T_LINE + f t_R + T_RESET - T_SET
+    E_s = (T_START + T_DCO + T_SET) / t_R,    E_r = (T_START + T_DCO + T_LINE + T_RESET) / t_R
+
+Both hold one DCO period, since no event is placed on the first edge of a run. A set on code k and a reset
+at code r of the same period give an on-time of (r - 16 k + K_OFF) t_R, where K_OFF = E_r - E_s rounded. The
+logic takes E_s as E_SET = 27 and K_OFF as 0 (E_s 27.1 to 27.7 and E_r - E_s 0.26 to 0.37 steps at the four
+corners).
 
 | Event | Delay | tt (ps) |
 |---|---|---|
-| Rising clk_ref to q_ls falling and q_hs rising | T_SET | 739 |
-| Rising clk_ref to the first rising clk_dco of the run | T_START | 688 |
-| `arm` rises on the rising clk_dco edge before the count reaches c | | |
-| The next rising clk_dco edge to the line output, fine code 0 | T_LINE | 597 |
-| Each fine step | t_R | 140.8 |
+| Rising clk_ref to the first rising clk_dco of the run, less one steady period to its second | T_START | 692 |
+| Each DCO period | T_DCO | 2230 |
+| The DCO edge that the set gate passes to q_ls falling and q_hs rising | T_SET | 907 |
+| The DCO edge that the line gate passes to the line output, fine code 0 | T_LINE | 597 |
+| Each fine step | t_R | 140.1 |
 | Line output to q_hs falling | T_RESET | 349 |
 | q_hs falling to q_ls rising, and q_ls falling to q_hs rising | T_DEAD | 360 |
-| Falling clk_ref: rivel_ctrl computes the next period's codes | | |
+| Falling clk_ref: rivel_ctrl plans the next period | | |
 
 The delays are the model bench's at tt on the extracted array (`make model-corners`, design notes,
 Real-number model), which also gives them at the other corners.
+
+The ring must be stopped and idle GUARD = 32 steps before each reference edge, so every event must fall
+before W - 32 steps, W being the calibration word. With x counted from E_SET after the reference edge, a set
+may sit at x = 16 k up to X_END = W - 59, and its reset at x + N either in the same period (up to X_END) or
+in the next (at least K_OFF after that period's E_SET). Two stretches are therefore forbidden:
+
+| Stretch (x, taken modulo W) | Forbidden for | Why |
+|---|---|---|
+| (W - 59, W) | a set | the ring must be idle before the reference edge, and the next run's first edge is E_s away |
+| (W - 59 - N, W + K_OFF - N) | the set of an on-time of N steps | its reset would fall in the guard or before the next run's first edge |
+
+A set is placed on the free code nearest its ideal time, ties to the later edge, or deferred to the next
+period if that period's first free code is strictly nearer. After a carried reset the set must come at
+least 16 steps later and its own reset must cross into the next period, because the line has one code and
+one counter a period; otherwise the pulse is skipped. In one period there is then at most one set and one
+reset, in either order. At phase 0, pulses of more than W - 59 steps (from about 92 % duty at the
+extracted corners' words) have their set moved up to three DCO periods late so their reset crosses the
+reference edge.
 
 ## Modes
 
 | Mode | Entered by | Outputs | What happens |
 |---|---|---|---|
 | Reset | rst_n low | q_hs, q_ls low | `hold` is asserted at once, the logic is cleared |
-| Disabled | en low | q_hs, q_ls low | `hold` asserted at a rising reference edge, one period after the last pulse |
+| Disabled | en low | q_hs, q_ls low | no set is placed; a reset that a pulse carries into the next period still fires there, and `hold` rises on the first falling edge of a period with nothing pending |
 | Calibration | rising en | q_hs, q_ls low | en is synchronised (rising then falling edge), the ring runs freely for exactly eight reference periods, started and stopped by reference edges inside the DCO, and both its edges are counted. Their sum is cal_word = 16 T_CLK / T_DCO = T_CLK / t_R. cal_done rises 10.5 reference cycles after en, and `hold` falls one falling edge later |
 | Stored word | rising en with cal_set | q_hs, q_ls low until the first period | cal_in is taken as the word and the measurement is skipped |
-| Operation | after cal_done | one pulse a period | the duty code is scaled with the word each period and may change at any time |
-| Drift limit | the ring still running at a rising reference edge | that period's pulse is lost | the on-time limit is cut once by an eighth of the word, which the next period's codes already take, so a drift of up to 12 % after the calibration loses one pulse and every later pulse ends inside its period. The limit returns only at the next calibration |
-
-A reference edge that comes while the ring is still returning to its idle phase after the line output
-restarts it without a fall of `run`. The logic then loads its coarse counter again from that edge's sample of
-`run`, three DCO edges after the reference edge, so the pulse is two to three DCO periods long and the next
-period's pulse is the one lost.
+| Operation | after cal_done | one pulse a period | `duty` is scaled with the word each period and may change at any time; `phase` is taken at enable |
+| Interleaving | phase = 2048 j / M for converter j of M on one reference | one pulse a period each | sets are spaced by a whole number of steps in every period; near the forbidden stretches a set moves to the nearest free DCO edge, at most half the stretches' joint width plus 8 steps away at a steady duty code, and the interval between sets stays one reference period |
+| Crossing pulse | a reset after W - 59 | the pulse spans a reference edge | the reset is committed to the next period, which restarts the ring for it whatever `duty`, `en` and `pulse_en` then say; its on-time carries the word's error once |
+| Skipped pulse | a set whose reset would share a period with a carried reset | one period without a pulse | happens when the duty code drops across a crossing pulse (90 to 10 % at phase 1024) |
+| Drift limit | the ring still running at a rising reference edge | that period's events are lost | the on-time limit and the end of both windows are cut once by an eighth of the word, so a drift of up to 12 % after the calibration loses one pulse. A reset that the lost period held is placed at code 0 of the next period, and a ring that the restart resumed after its last event is stopped by the line at once. The limit returns only at the next calibration |
 
 ## Ports
 
@@ -81,9 +111,11 @@ period's pulse is the one lost.
 | clk_dco | out | DCO clock to the logic |
 | run | out | Ring running |
 | arm | in | The next rising DCO edge enters the line |
+| arm_set | in | The next rising DCO edge sets the output |
+| stop_set | in | The set gate's edge, not the line output, stops the ring in this run |
 | tcode[15:0] | in | T code of the fine delay, loaded on the rising reference edge |
-| free | in | Calibration: sampled on the rising reference edge, the ring runs without restarts and ignores the line |
-| pulse_en | in | A pulse is wanted in this period |
+| free | in | Calibration: sampled on the rising reference edge, the ring runs without restarts and ignores its stop |
+| pulse_en | in | This period holds an event: the ring restarts at the rising reference edge |
 | hold | in | Both outputs low, latches reset (the run latch only while `free` is low) |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -91,18 +123,22 @@ period's pulse is the one lost.
 |---|---|---|
 | clk_ref, rst_n, en | in | Reference clock, asynchronous reset, enable |
 | duty[10:0] | in | On-time as a fraction of the period, in units of 1/2048 |
+| phase[10:0] | in | Set-edge offset in units of 1/2048 of the reference period, taken at enable |
 | cal_set, cal_in[10:0] | in | Load a stored calibration word at enable |
 | clk_dco, run | in | From the DCO |
-| arm, tcode[15:0], free, pulse_en, hold | out | To rivel_core |
+| arm, arm_set, stop_set, tcode[15:0], free, pulse_en, hold | out | To rivel_core |
 | cal_done, cal_word[10:0] | out | Calibration complete, fine steps per reference period |
 
 | Parameter of rivel_ctrl | Value | Meaning |
 |---|---|---|
-| K_OFF | 22 | Reset-path offset in fine steps, first DCO period included, from the pwm bench at tt |
+| K_OFF | 0 | Reset path less set path, E_r - E_s, in fine steps |
+| E_SET | 27 | Reference edge to q_hs for a set on code 0, in fine steps |
 | GUARD | 32 | Steps kept free before each reference edge |
 
 The DCO-domain logic must finish every path in one DCO period: 2.48 ns at the slow corner (16 steps of
 155 ps, the least step that the step_slow row holds at ss) and 0.8 ns at the fast one (16 steps of 50 ps).
+The reference domain plans a period between the arrival of `duty`, a fifth of the period after the rising
+edge, and the falling edge.
 
 ## Results
 
