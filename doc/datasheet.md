@@ -84,7 +84,7 @@ A set is placed on the free code nearest its ideal time, ties to the later edge,
 period if that period's first free code is strictly nearer. After a carried reset the set must come at
 least 16 steps later and its own reset must cross into the next period, because the line has one code and
 one counter a period; otherwise the pulse is skipped. In one period there is then at most one set and one
-reset, in either order. At phase 0, pulses of more than W - 59 steps (from about 92 % duty at the
+reset, in either order. At phase 0, pulses of more than W - 59 steps (from 88 to 94 % duty at the
 extracted corners' words) have their set moved up to three DCO periods late so their reset crosses the
 reference edge.
 
