@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 CROSSINGS := ss_high_cold ff_low_hot sf_low_hot fs_high_cold
-CROSSING_BENCHES := chain line calibration pwm
+CROSSING_BENCHES := phase pwm calibration line chain
 CORNERS := tt ss_cold ss_hot ff_cold
 JOBS ?= 8
 
