@@ -6,7 +6,7 @@ xnhold hold_n hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 
 * set gate
 * the line's own clock gate and size, so both gates load clk_dco alike and the set edge leaves the
-* ring through the same path as the edge that enters the line. set_clk also goes to the dco's stop
+* ring through the same path as the edge that enters the line. set_clk also feeds the dco's stop selection
 xset_gate clk_dco arm_set VSS VSS VDD VDD set_clk sky130_fd_sc_hd__dlclkp_1
 
 * set enable
