@@ -116,6 +116,43 @@ Failures met:
 - The first enable gate put about 2.3 um of gate width on the line output. At minimum size the latch loads
   it with about 3.1 um (5 fF).
 
+## Set gate and stop selection
+
+The set edge comes from the DCO. The latch block holds the set gate, a sky130_fd_sc_hd__dlclkp_1 on clk_dco
+enabled by `arm_set`, the same cell and size as the line's gate, so both gates load clk_dco alike and the
+set edge leaves the ring through the same kind of path as the edge that enters the line. Its gated clock
+(set_clk) drives the set-pulse generator in place of clk_ref, and the latch's set enable no longer takes
+`pulse_en`, because the logic's plan changes on the falling reference edge while a late set may still be to
+come: a set is blocked only while the line's reset is active or `hold` is high. In the DCO one a2bb2oi_1
+selects the ring's stop: the line output while `stop_set` is low, set_clk inverted while it is high. Both
+sources rest inactive (line output high, set_clk low), and each product term takes one of them, so a change
+of `stop_set` with both idle, which is the only time the DCO domain changes it, gives no stop pulse.
+
+E_s and E_r from the restart deck of rivel_core with hand-armed gates (a set on the second DCO edge, the line
+entered on the third, one restart a fine code; commit d322a76, a command bench outside the project):
+
+| Corner | t_R (ps) | E_s (steps) | E_r (steps) | E_r - E_s (steps) | T_SET, set gate's edge to q_hs (ps) |
+|---|---|---|---|---|---|
+| tt | 140.1 | 27.34 | 27.64 | 0.30 | 906.7 |
+| ss_cold | 208.5 | 27.69 | 28.05 | 0.36 | 1373 |
+| ss_hot | 205.3 | 27.71 | 28.08 | 0.37 | 1333 |
+| ff_cold | 103.6 | 27.07 | 27.34 | 0.27 | 671.0 |
+
+So K_OFF is 0 and E_SET is 27 at every corner: both edges of a pulse now come from one run of the ring, and
+its restart latency T_START, which K_OFF held before (22 steps), has left the on-time.
+
+Failures met:
+- The first restart deck kept `arm` high from the second DCO edge on, as the old deck did, so the line was
+  entered on every later edge. At both slow corners the line output of the code-14 restart was still low at
+  the next reference edge, and that restart got too few DCO edges. Each gate is now armed for exactly one
+  edge, as the logic arms it, and the line's activity ends 4.79 to 4.84 T_DCO after the reference edge, with
+  at least 0.82 T_DCO idle before the next.
+- The d_cosim wrapper first carried the new ports as one 39-bit input and one 34-bit output. ngspice's Icarus
+  shim holds one 32-bit word a port, so the phase bits landed on the low input bits (clk_ref among them) and
+  `arm` and tcode0 never left the logic. The pwm and calibration decks ran over 70 CPU-minutes without ending,
+  and a 15 ns start of the pwm deck took over 16 minutes. The wrapper now splits each vector into ports of at
+  most 32 bits in the same order, and the same start takes 18 s, as before the change.
+
 ## Layout
 
 The delay line and its driving chain are drawn by layout/dcdl.py, a klayout.db script that `make` runs. A
@@ -441,6 +478,23 @@ is the calibration word's: at ss_cold the word is 1.2 counts above 16 T_CLK / T_
 at 90 ns. The word error comes from the window's start and stop latencies in the DCO against the edge
 count's quantisation, and it is the part to trim first if the on-time budget tightens.
 
+With the set edge from the DCO both edges of a pulse come from one run, and K_OFF is the reset path less the
+set path, E_r - E_s, 0.26 to 0.37 steps at the four corners, so K_OFF is 0. The pwm bench at tt (commit
+86e9659 of the core branch, the interim logic) read 10.103 ns for 10 %: 0.65 steps long, of which 0.43 steps
+are the rounding of the on-time code (71.57 steps placed as 72) and 0.03 the word, which leaves about 0.2
+steps of offset.
+
+The calibration word read 1.14 to 1.52 counts above 16 T_CLK / T_DCO at every corner. The word is always
+even, because the ring starts and stops at its idle phase and its rising and falling counts are equal, so at
+any corner its error lies in a span of 2 counts whose place follows frac(8 T_CLK / T_DCO), and only the span
+can be centred. The window counts every DCO edge up to 0.82 to 0.94 T_DCO after its closing reference edge,
+because the run latch clears only at a falling feedback edge, so the window's start is now held back to 1.23
+to 1.48 T_DCO after free_q rises (five clkdlybuf4s50_1 and a clkdlybuf4s25_1, four clkdlybuf4s50_1 before).
+A sweep of 24 window lengths on the DCO alone gave spans of -0.75 to 1.17 counts at tt, -1.07 to 0.84 at
+ss_cold, -0.93 to 0.99 at ss_hot and -0.68 to 1.24 at ff_cold (four buffers: -0.17 to 1.67 at tt). The four
+corners' fractions fall on the lower part of the span, and the calibration bench now reads -0.08 to -0.90
+counts (it prints the magnitude; commit 86e9659 of the core branch).
+
 ## Real-number model
 
 model/rivel_model.sv models rivel_core with the ports of its blocks, so rivel_ctrl connects to it
@@ -692,52 +746,68 @@ two free DCO periods give, and runs 90 % duty for four periods. On the schematic
 run before the array was drawn): T_DCO 1.936 ns, word 925, one lost pulse, no runt, dead time 0.359 ns,
 pulses of 100.75 ns (the overrun), then 94.22 and 94.23 ns.
 
+With the set edge from the DCO the drift bench at tt (commit 27e0395 of the core branch) gave word 801
+(12 % above 715), one lost pulse, no runt, dead time 0.359 ns, and pulses of 100.89 ns (the overrun), then
+79.34 ns. After the cut the limit (653 steps) lies beyond the end of the window (642), so at phase 0 the set
+moves ten DCO periods late (26.4 ns after its edge) and the reset falls in the next period. A crossing pulse
+carries the word's error once, here the drift's whole 86 steps: 653 - 801 + 715 = 567 true steps, 79.3 ns,
+where the old logic gave 94.2 ns. The drift rows hold (one lost pulse, no runt, no overlap); the on-time
+under a drift of the word is not a row, and a recalibration restores it.
+
 ## Calibration through the first pulses
 
 The first_pulse bench runs the whole circuit (rivel_core with its logic and loads, the array extracted)
-from a ramped supply, `rst_n` and `en` at 51 ns, through a calibration to the first two pulses at 50 % duty.
-Its run of `.ci/run` on a clean clone of commit d034cb8, where it was still the calibration bench:
+from a ramped supply, `rst_n` and `en` at 51 ns, through a calibration to the first two pulses at 50 % duty
+at phase 0: the logic's own word through to the pulses. On the set edge from the DCO (`make first-pulse`,
+outside CI; ss_cold and ss_hot from commit 4e877ad, tt and ff_cold from commit 27e0395 of the core branch,
+whose circuits, logic and bench are the same):
 
-| Corner | Cycles to cal_done | Word; error against 16 T_CLK / T_DCO (counts) | Time high before hold falls | First two pulses for 50 ns (ns) | Worst error (ns) |
-|---|---|---|---|---|---|
-| tt | 10.49 | 712; 0.69 | 0 | 50.106, 50.085 | 0.106 |
-| ss_cold | 10.49 | 480; 0.88 | 0 | 50.262, 50.283 | 0.283 |
-| ss_hot | 10.49 | 486; 0.06 | 0 | 50.182, 50.194 | 0.194 |
-| ff_cold | 10.49 | 962; 0.87 | 0 | 50.039, 50.051 | 0.051 |
+| Corner | Cycles to cal_done | Word; error against 16 T_CLK / T_DCO (counts) | Time high before hold falls | First two pulses for 50 ns (ns) | Worst error (ns) | Minutes |
+|---|---|---|---|---|---|---|
+| tt | 10.49 | 716; +1.07 | 0 | 50.102, 50.109 | 0.109 | 36.4 |
+| ss_cold | 10.49 | 480; -0.19 | 0 | 50.019, 50.030 | 0.030 | 24 |
+| ss_hot | 10.49 | 488; -0.81 | 0 | 49.957, 49.972 | 0.043 | 21 |
+| ff_cold | 10.49 | 964; -0.19 | 0 | 50.003, 50.006 | 0.006 | 52.6 |
 
-The first pulse after a calibration has the on-time of later ones: the pwm bench, which starts from a
-word loaded through `cal_set`, measured 50.109, 50.289, 50.211 and 50.044 ns at 50 % in the same run.
+The row of 1.5 ns holds at every corner. Before, on the old design (commit d034cb8, trtol 1 with a 200 ps
+largest step), the same record gave 0.051 to 0.283 ns with words 0.06 to 0.88 counts high.
 
 ## Crossings
 
-`make crossings` runs the chain, line, calibration and pwm benches of the configuration records/rivel.toml
-at four crossings of the specification's ranges. The runs below are of commit 6ba8647's benches on the drawn
-array, outside CI (the calibration bench of that commit is now the first_pulse bench):
+`make crossings` runs the phase, pwm, calibration, line and chain benches of the configuration
+records/rivel.toml at four crossings of the specification's ranges. The runs below are of commit 9f7f3c4's
+design and benches on the drawn array (the set edge from the DCO), outside CI, four runs at a time, 65
+minutes in all:
 
-| Crossing | t_R (ps) | Span (LSB) | INL; lowest DNL (LSB) | Chain excursion (% VDD); least margin (ps) | On-time error (ns); dead time (ns) | Power (mW) |
+| Crossing | t_R (ps) | Span (LSB) | INL; lowest DNL (LSB) | Chain excursion (% VDD); least margin (ps) | pwm on-time error (ns); dead time (ns); power (mW) | Calibration word; error (counts) |
 |---|---|---|---|---|---|---|
-| ss, 1.98 V, -40 C | 136.1 | 0.026 | 0.049; -0.082 | 0.056; 110.5 | 0.135; 0.349 | 0.487 |
-| ff, 1.62 V, 85 C | 146.4 | 0.023 | 0.026; -0.040 | 0.054; 131.7 | 0.107; 0.371 | 0.314 |
-| sf, 1.62 V, 85 C | 171.9 | 0.015 | 0.050; -0.077 | 0.065; 158.7 | 0.087; 0.447 | 0.269 |
-| fs, 1.98 V, -40 C | 114.6 | 0.005 | 0.062; -0.068 | 0.051; 93.0 | 0.209; 0.289 | 0.525 |
+| ss, 1.98 V, -40 C | 135.9 | 0.062 | 0.047; -0.067 | 0.054; 110.0 | 0.058; 0.347; 0.543 | 738; 0.02 |
+| ff, 1.62 V, 85 C | 145.8 | 0.019 | 0.030; -0.041 | 0.054; 130.0 | 0.118; 0.368; 0.316 | 688; 0.20 |
+| sf, 1.62 V, 85 C | 171.7 | 0.079 | 0.032; -0.055 | 0.063; 154.8 | 0.084; 0.447; 0.301 | 586; 0.40 |
+| fs, 1.98 V, -40 C | 114.4 | 0.039 | 0.029; -0.046 | 0.049; 91.7 | 0.121; 0.288; 0.560 | 878; 1.34 |
 
-Every row of the specification holds at the crossings. The own row of at least 155 ps at the slow corners
-reads 136.1 ps at ss with the high supply, where it does not apply: the flow's slow-corner clock of 16 x
-155 ps is for the logic's slow library at the low supply, and at 1.98 V the logic is faster in the same
-proportion. The whole circuit from enable to the first pulses (the first_pulse bench) gave 10.49 cycles and no
-output high before `hold` fell at every crossing:
+The phase bench at the same crossings (phase 1638, 50 % duty, three pulses that each cross a reference
+edge):
 
-| Crossing | Word; error (counts) | First two pulses for 50 ns (ns) | Worst error (ns) | Run |
-|---|---|---|---|---|
-| ss, 1.98 V, -40 C | 736; 0.47 | 50.143, 50.116 | 0.143 | commit 689aabe's bench, about 90 minutes |
-| ff, 1.62 V, 85 C | 684; 0.11 | 50.019, 50.010 | 0.019 | commit 6ba8647's bench |
-| sf, 1.62 V, 85 C | 582; 0.05 | 50.074, 50.080 | 0.080 | commit 6ba8647's bench |
-| fs, 1.98 V, -40 C | 874; 1.09 | 50.098, 50.084 | 0.098 | commit 689aabe's bench, about 90 minutes |
+| Crossing | Set error (ns) | On-time error (ns) | Runts | Dead time (ns) | Power (mW) |
+|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 0.016 | 0.090 | 0 | 0.347 | 0.776 |
+| ff, 1.62 V, 85 C | 0.016 | 0.183 | 0 | 0.370 | 0.458 |
+| sf, 1.62 V, 85 C | 0.020 | 0.044 | 0 | 0.447 | 0.424 |
+| fs, 1.98 V, -40 C | 0.010 | 0.107 | 0 | 0.288 | 0.838 |
 
-The calibration bench (the DCO, the latch and the logic, commit c4518e8's bench, 20 to 27 minutes a run)
-gave 10.49 cycles and no output high during the calibration at every crossing, with words 736, 684, 582
-and 874 and errors of 0.49, 0.08, 0.21 and 0.63 counts (ss 1.98 V -40 C, ff 1.62 V 85 C, sf 1.62 V 85 C,
-fs 1.98 V -40 C).
+Every row of the specification holds at the crossings, with 10.49 calibration cycles and no output high
+during a calibration or under `hold`. Two own rows read past their limits where they do not apply, and
+signoff sim judges every row at the corner that it is asked for:
+- The row of at least 155 ps at the slow corners reads 114.4 to 145.8 ps at three crossings: the flow's
+  slow-corner clock of 16 x 155 ps is for the logic's slow library at the low supply, and at 1.98 V or with
+  fast NMOS the logic is faster in the same proportion. At sf 1.62 V 85 C it reads 171.7 ps.
+- The power rows are specified at 1.8 V, 27 C and 50 % duty. At a late phase the ring runs about 85 % of
+  each period, and at 1.98 V and -40 C the phase bench draws 0.838 mW (fs) and 0.776 mW (ss).
+
+The whole circuit from enable to the first pulses (the first_pulse bench) was run at the crossings on the
+old design only (commits 689aabe and 6ba8647): 10.49 cycles, words 0.05 to 1.09 counts off, first pulses
+within 0.019 to 0.143 ns of 50 ns.
 
 ## Planted faults
 
@@ -758,6 +828,15 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
   the model cannot follow because the line is no longer linear in the code. A patched copy of commit
   4ccecf2 gave a model error of 3.045 LSB at code 7 (its delay is code 4's, 1159 ps) against 0.076 LSB
   without it (`signoff sim signoff/rivel.toml model --corner tt`). In the clean-clone run of 1401a0b it gave 3.012 LSB at code 7.
+
+- set_gate_late (signoff/rivel.toml): the set gate's compare in the DCO domain fires one DCO edge late, so
+  every set comes one DCO period late and the pulse is one period short. On a patched copy of commit 42e3a26
+  of the logic branch the logic bench gave 293,664 failures (sets missing against the plan, the set gate on
+  the wrong edge, unplanned q_hs rises and runts) against none without it.
+
+The cal_window fault draws 2331 failures on the new logic bench, and tcode_crossed, whose patch follows the
+DCO's new ports in rivel_core, gave 3.013 LSB at code 7 at tt on a patched copy of commit 0e41577 of the model
+branch.
 
 Failures met: the first dco_tap closed the ring at code 3. The ring was then two steps short, the line
 bench's restart window (4.65 measured DCO periods) became shorter than the line's activity at the highest
