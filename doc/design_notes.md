@@ -775,8 +775,8 @@ largest step), the same record gave 0.051 to 0.283 ns with words 0.06 to 0.88 co
 ## Crossings
 
 `make crossings` runs the phase, pwm, calibration, line and chain benches of the configuration
-records/rivel.toml at four crossings of the specification's ranges. The runs below are of commit 9f7f3c4's
-design and benches on the drawn array (the set edge from the DCO), outside CI, four runs at a time, 65
+records/rivel.toml at four crossings of the specification's ranges. The runs below are of commit 095de66's
+design and benches on the drawn array (the set edge from the DCO), outside CI, four runs at a time, 31
 minutes in all:
 
 | Crossing | t_R (ps) | Span (LSB) | INL; lowest DNL (LSB) | Chain excursion (% VDD); least margin (ps) | pwm on-time error (ns); dead time (ns); power (mW) | Calibration word; error (counts) |
