@@ -4,21 +4,25 @@ RIVEL is a self-calibrating hybrid digital pulse-width modulator for SKY130. It 
 buck converter that supplies an image sensor's column readout, with a duty-cycle step of one NAND-pair
 delay (about 120 ps at the typical corner) over the 100 ns period of the 10 MHz reference clock.
 
-Each rising reference edge sets the output latch and restarts a gated NAND ring DCO. A 7-bit coarse count of
-DCO periods, followed by a 16-element NAND delay line, places the reset edge. The DCO is built from eight of
-the line's own delay elements, so its period is 16 fine steps at every corner. At each enable the logic
-counts both DCO edges over eight reference periods, which gives the number of fine steps in one reference
-period, and scales the duty code with it. A single flip-flop a element drives the line's control bits with
-unequal rise and fall paths, so that no code change can make a glitch at the line output.
+Each rising reference edge loads the period's fine code into the line's driving chain and restarts a gated
+NAND ring DCO. Both edges of a pulse come from that ring: a counter of DCO periods arms a kit clock gate that
+passes one DCO edge to the output latch's set, and a 7-bit coarse count of DCO periods, followed by a
+16-element NAND delay line, places the reset. The DCO is built from eight of the line's own delay elements,
+so its period is 16 fine steps at every corner. At each enable the logic counts both DCO edges over eight
+reference periods, which gives the number of fine steps in one reference period, and scales the duty code
+with it. An 11-bit phase, taken at enable, delays every set edge by a fraction of the period, so converters
+on one reference clock interleave, and a pulse may cross a reference edge. A single flip-flop an element
+drives the line's control bits with unequal rise and fall paths, so that no code change can make a glitch at
+the line output.
 
 ```
- clk_ref ─┬───────────────────────────────────────────────► latch.set ──► q_hs, q_ls
-          ├─► dco.ref ──► clk_dco ─┬─► rivel_ctrl (DCO domain) ── arm ──┐      ▲
-          │      ▲                 └──────────► dcdl.clk (clock gate) ◄─┘      │
-          │      └── stop ◄──────────────────────────────── dcdl.out ──────────┘ latch.reset
+ clk_ref ─┬─► dco.ref ──► clk_dco ─┬─► rivel_ctrl (DCO domain) ── arm, arm_set, stop_set
+          │      ▲                 ├─► dcdl.clk (line gate, arm) ──► dcdl.out ──────┬─► latch.reset
+          │      │                 └─► latch.set (set gate, arm_set) ──────────┐    │    latch ──► q_hs, q_ls
+          │      └── stop ◄── stop_set selects the set gate's edge or dcdl.out ◄┴────┘
           └─► dcdl.load (chain flip-flops) ◄── tcode[15:0] ◄── rivel_ctrl (reference domain)
  rivel_ctrl ── hold, free, pulse_en ──► dco, latch
- en, duty[10:0], cal_set, cal_in[10:0] ──► rivel_ctrl ──► cal_done, cal_word[10:0]
+ en, duty[10:0], phase[10:0], cal_set, cal_in[10:0] ──► rivel_ctrl ──► cal_done, cal_word[10:0]
 ```
 
 ## Results
@@ -64,16 +68,16 @@ row at every corner (worst 0.283 ns at ss_cold) but takes 84 minutes at ff_cold,
 
 `make` builds the logic for the benches (Icarus, for ngspice's d_cosim) and the drawn array (build/gds/, from
 layout/dcdl.py with the klayout module of `$PYTHON_EXE`). `make pwm` runs the main job, the pwm bench at the
-typical corner: the whole circuit at 10, 50 and 90 % duty from the word 16 T_CLK / T_DCO that two free
-periods of its own DCO give, loaded through cal_set (the logic's own calibration word is judged by the
+typical corner: the whole circuit at 10, 50 and 90 % duty at phase 0 from the word 16 T_CLK / T_DCO that two
+free periods of its own DCO give, loaded through cal_set (the logic's own calibration word is judged by the
 calibration bench). `make logic` runs the logic's self-checking bench and reset test around the real-number
 model, and `make flow` takes the logic through the kit's OpenROAD flow. `make test` is what CI runs: the
 product tests, then `signoff run` on each configuration in signoff/ (rivel.toml for the whole IP, dcdl.toml
 for the drawn array), then the list of open items.
 
 Longer records run outside CI, and their results are kept in doc/design_notes.md. `make chain` steps the
-driving chain through all 240 ordered pairs of fine codes at every corner. `make crossings` runs the chain,
-line, calibration and pwm benches at the crossings of the supply, temperature and process ranges
+driving chain through all 240 ordered pairs of fine codes at every corner. `make crossings` runs the phase,
+pwm, calibration, line and chain benches at the crossings of the supply, temperature and process ranges
 (records/rivel.toml). `make first-pulse` runs the whole circuit from enable through a calibration to its
 first two pulses at every corner. `make model-corners` takes the model's parameters at every corner and runs
 the model with the logic over every duty code at each corner's word.
@@ -87,12 +91,12 @@ signed off. Rows and parts that are not met or not built yet stand in signoff/pe
 
 | Path | Contents |
 |---|---|
-| cells/ | Transistor-level blocks: delay_element, control_element, dcdl, dco, latch, rivel_core |
-| rtl/ | rivel_ctrl (calibration, duty scaling, coarse counter, edge counters) and its package |
+| cells/ | Transistor-level blocks: delay_element, control_element, dcdl, dco (with the stop selection), latch (with the set gate), rivel_core |
+| rtl/ | rivel_ctrl (calibration, duty scaling, the schedule of set and reset edges, the DCO-domain counters, edge counters) and its package |
 | model/ | rivel_model, the real-number model of rivel_core |
 | layout/ | dcdl.py, the klayout.db script that draws the delay tile, the control tile, the input and end tiles and the array |
-| benches/ | The signoff benches (line, array, calibration, pwm, codestep, drift, chain, model, logic, flow, first_pulse), the d_cosim wrapper of the logic and the Icarus benches of the model and the logic |
-| rivel/ | Deck building, the line's restart deck and sweep, the model's parameter extraction, and the product measurements: INL extractor, glitch detector, on-time, lost pulses, race margins |
+| benches/ | The signoff benches (line, array, calibration, pwm, codestep, drift, phase, chain, model, logic, flow, first_pulse), the d_cosim wrapper of the logic and the Icarus benches of the model and the logic |
+| rivel/ | Deck building, the line's restart deck and sweep, the model's parameter extraction, and the product measurements: INL extractor, glitch detector, on-time, pulse train and set intervals, lost pulses, race margins |
 | flow/ | The OpenROAD flow script of rivel_ctrl, its configuration, SDC and timing scripts |
 | tests/ | Tests of the measurements and of the flow bench's report reading, their inputs (tests/cases/), and the planted faults (tests/faults/) |
 | signoff/ | The locked limits, the two configurations and the pending list |
