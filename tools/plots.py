@@ -3,8 +3,8 @@
     python3 tools/plots.py [SPEC_FOLDER]
     python3 tools/plots.py model [RECORD]
 
-SPEC_FOLDER is build/signoff/rivel/spec unless given; it gives the line delay, the pwm outputs and the
-outputs through the codestep bench's code changes. With model,
+SPEC_FOLDER is build/signoff/rivel/spec unless given; it gives the line delay, the pwm outputs, the
+outputs through the codestep bench's code changes and the outputs at a late phase. With model,
 the on-time error of the model with the logic against duty from 0 to 2047 at every corner is drawn from
 RECORD, build/model_corners.csv unless given, which make model-corners writes. The PNG files in doc/ are
 written by this script (it needs matplotlib, which CI does not use) and name the run they come from in the
@@ -66,16 +66,32 @@ def plot_codestep(spec, out):
     time, (q_hs, q_ls) = measure.read_table(spec / "codestep" / "tt" / "codestep_outputs.txt", 2)
     figure, axes = plt.subplots(1, 4, figsize=(8, 2.6), sharey=True)
     for k, axis in enumerate(axes):
-        # each period's falling edge of q_hs, where the code change shows
+        # each period's pulse, set on the second DCO edge, where the code change shows at its falling edge
         start = 250e-9 + k * 100e-9
-        window = [j for j, t in enumerate(time) if start <= t <= start + 8e-9]
+        window = [j for j, t in enumerate(time) if start <= t <= start + 10e-9]
         axis.plot([(time[j] - start) * 1e9 for j in window], [q_hs[j] for j in window], label="q_hs")
         axis.plot([(time[j] - start) * 1e9 for j in window], [q_ls[j] for j in window], label="q_ls")
-        axis.set_title(f"on_steps {[0, 15, 16, 17][k]}", fontsize=8)
-        axis.set_xlabel("ns after the set edge", fontsize=7)
+        axis.set_title(f"reset code {[16, 31, 32, 33][k]}", fontsize=8)
+        axis.set_xlabel("ns after the reference edge", fontsize=7)
     axes[0].set_ylabel("V")
     axes[-1].legend(fontsize=7, loc="center right")
     figure.suptitle("whole circuit at tt through the three code changes", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def plot_phase(spec, out):
+    time, (q_hs, q_ls) = measure.read_table(spec / "phase" / "tt" / "phase_outputs.txt", 2)
+    window = [k for k, t in enumerate(time) if 240e-9 <= t <= time[-1]]
+    figure, axis = plt.subplots(figsize=(8, 2.6))
+    axis.plot([time[k] * 1e9 for k in window], [q_hs[k] for k in window], label="q_hs")
+    axis.plot([time[k] * 1e9 for k in window], [q_ls[k] - 2.2 for k in window], label="q_ls (offset -2.2 V)")
+    for edge in range(250, int(time[-1] * 1e9) + 1, 100):
+        axis.axvline(edge, color="grey", linewidth=0.5, linestyle="--")
+    axis.set_xlabel("time (ns), rising reference edges dashed")
+    axis.set_ylabel("V")
+    axis.set_title("whole circuit at tt, phase 1638, duty 50 %: each pulse crosses a reference edge", fontsize=9)
+    axis.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -110,6 +126,7 @@ def main():
     plot_line(spec, ROOT / "doc" / "line_delay.png")
     plot_pwm(spec, ROOT / "doc" / "pwm_outputs.png")
     plot_codestep(spec, ROOT / "doc" / "codestep_outputs.png")
+    plot_phase(spec, ROOT / "doc" / "phase_outputs.png")
 
 
 if __name__ == "__main__":
