@@ -29,40 +29,45 @@ the line output.
 
 The delay line and its driving chain are drawn (layout/dcdl.py) and pass DRC in KLayout and Magic and LVS;
 every bench simulates the netlist extracted from the whole array, and the DCO's eight elements as the drawn
-tile. The DCO, the latch and rivel_core stay schematic with estimated wire loads. The datasheet
-(doc/datasheet.md) gives every row at every corner with its source and run.
-The figures come from one run of `.ci/run` here on a clean clone of commit 1401a0b (2026-12-21, 54.9 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations and caught every planted fault. A second clean-clone run, of commit 80a9279 (documents only since), printed the same
-figures in 38.4 minutes.
+tile. The DCO, the latch with its set gate and rivel_core stay schematic with estimated wire loads. The
+datasheet (doc/datasheet.md) gives every row at every corner with its source and run. The figures come from
+one run of `.ci/run` here on a clean clone of commit 42a17ad (2026-12-22, 43 minutes on 8 cores, exit 0),
+which ended with SIGNOFF PASS on both configurations and caught every planted fault.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Fine step, extracted line | 50 to 300 ps | 103.7 / 209.2 ps | ff_cold / ss_cold |
 | Fine step at the slow corners (own row) | at least 155 ps | 205.6 ps | ss_hot |
 | Fine step at the slow corners (stretch) | at most 200 ps | 209.2 ps, missed | ss_cold |
-| Span error, T_DCO against 16 steps | at most 1 LSB | 0.070 LSB | ss_cold |
+| Span error, T_DCO against 16 steps | at most 1 LSB | 0.075 LSB | ss_cold |
 | Best-fit INL, 20 mismatch samples | at most 1.5 LSB | 0.113 LSB | tt, sample 17 |
 | Lowest DNL, 20 mismatch samples | at least -1 LSB | -0.147 LSB | tt, sample 17 |
-| On-time error at 10, 50 and 90 % (function_tt at tt: 0.132 ns) | at most 1.5 ns | 0.310 ns | ss_hot |
-| Dead time between q_hs and q_ls | at least 0 | 0.267 ns | ff_cold |
+| On-time error at 10, 50 and 90 %, phase 0 (function_tt at tt: 0.106 ns) | at most 1.5 ns | 0.228 ns | ss_cold |
+| Dead time between q_hs and q_ls | at least 0 | 0.268 ns | ff_cold |
 | Calibration, enable to cal_done | at most 12 cycles | 10.49 cycles | every corner |
-| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 1.52 counts | ff_cold |
+| Calibration word against 16 T_CLK / T_DCO (own row) | at most 2 counts | 0.90 counts | ss_hot |
 | Runts across code steps of 1, 15 and a coarse boundary | 0 | 0 | every corner |
-| Coarse 0 to coarse 1 step against one fine step (own row) | at most 1 LSB | 0.118 LSB | ss_cold |
+| First two coarse codes' step against one fine step (own row) | at most 1 LSB | 0.130 LSB | ss_cold |
 | Output high under hold after the supply ramp, and during a calibration (own rows) | 0 ns | 0 ns | every corner |
 | Lost pulses after a 12 % drift of the word, 90 % duty (own row, tt) | at most 1 | 1 | tt |
 | Line output's excursion over code changes with the line idle (own row) | at most 50 % of VDD | 0.061 % | ff_cold |
-| Power of DCO, line, chain and latch at 50 % duty, tt | at most 0.8 mW | 0.394 mW | tt |
-| Model against the extracted line, on-time over the fine sweep | at most 1 LSB | 0.054 LSB | tt |
+| Power of DCO, line, chain and latch at 50 % duty, tt | at most 0.8 mW | 0.410 mW | tt |
+| Late phase (1638), 50 % duty, pulses across the reference edge: on-time error (own row) | at most 1.5 ns | 0.185 ns | ss_hot |
+| Late phase: set-to-set interval against one reference period (own row) | at most 3.5 ns | 0.039 ns | ss_hot |
+| Late phase: runts; dead time (own rows) | 0; at least 0 | 0; 0.268 ns | every corner; ff_cold |
+| Late phase: power at tt (own row) | at most 0.8 mW | 0.606 mW | tt |
+| Model against the extracted line, on-time over the fine sweep | at most 1 LSB | 0.056 LSB | tt |
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus |
-| Flow: setup and hold slack at both corners, routing violations | at least 0; at least 0; 0 | 0.034 ns (slow); 0.129 ns (fast); 0 | slow / fast |
+| Flow: setup and hold slack at both corners, routing violations | at least 0; at least 0; 0 | 0.028 ns (slow); 0.117 ns (fast); 0 | slow / fast |
 | Array step, extracted array alone (array configuration) | 50 to 300 ps | 103.8 / 209.3 ps | ff_cold / ss_cold |
 
-The pwm bench loads through cal_set the word that two free periods of its own DCO give; the calibration
-bench judges the logic's own word against the same quotient.
-
-The whole circuit from enable through a calibration to its first two pulses at 50 % duty met its 1.5 ns
-row at every corner (worst 0.283 ns at ss_cold) but takes 84 minutes at ff_cold, so it runs outside CI
-(`make first-pulse`) and stands in signoff/pending with its figures.
+The pwm and phase benches load through cal_set the word that two free periods of their own DCO give; the
+calibration bench judges the logic's own word against the same quotient. The whole circuit from enable
+through a calibration to its first two pulses at 50 % duty (`make first-pulse`, outside CI for its run time of
+21 to 53 minutes a corner) met its 1.5 ns row at every corner, worst 0.109 ns at tt. The logic bench lists
+two of its checks as misses that do not fail it, and signoff/pending names them: at word 2000 the 16-step
+floor of the on-time is 0.8 ns, and after a duty change a deferred set can land up to 39 steps beyond the
+plan's set-error budget.
 
 ## Use
 

@@ -143,67 +143,74 @@ edge, and the falling edge.
 ## Results
 
 The delay line and its driving chain are simulated as extracted from their drawn array, and the DCO's
-eight elements as the drawn delay tile. The DCO's other devices, the latch and rivel_core are schematic with
-estimated wire loads. Each figure below names its source (extracted, schematic with the extracted array,
-model or logic) and its run. The figures come from one run of `.ci/run` here on a clean clone of commit
-1401a0b (2026-12-21, 54.9 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both configurations
-and caught every planted fault; a second clean-clone run, of commit 80a9279 (documents only since), printed the
-same figures in 38.4 minutes. Its benches run with trtol 0.7 and a 1 ns largest step, which put the fine
-step and the DCO period 0.75 and 0.83 % above a 10 ps step at tt (design notes, Simulation time); the
-pwm bench loads the word that two free periods of its own DCO give, and the calibration bench judges the
-logic's own word against the same quotient.
+eight elements as the drawn delay tile. The DCO's other devices, the latch with its set gate and rivel_core
+are schematic with estimated wire loads. Each figure below names its source (extracted, schematic with the
+extracted array, model or logic) and its run. The figures come from one run of `.ci/run` here on a clean
+clone of commit 42a17ad (2026-12-22, 43 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both
+configurations and caught every planted fault. Its benches run with trtol 0.7 and a 1 ns largest step, which
+put the fine step and the DCO period 0.75 and 0.83 % above a 10 ps step at tt (design notes, Simulation
+time). The pwm and phase benches load the word that two free periods of their own DCO give, and the
+calibration bench judges the logic's own word against the same quotient.
 
 | Row (limit) | Source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | Fine step t_R (50 to 300 ps) | extracted line | 140.4 ps | 209.2 ps | 205.6 ps | 103.7 ps |
 | Fine step at the slow corners (own row: at least 155 ps; stretch: at most 200 ps) | extracted line | | 209.2 ps | 205.6 ps | |
 | Fine step of the array alone (array configuration, 50 to 300 ps) | extracted array | 140.5 ps | 209.3 ps | 205.7 ps | 103.8 ps |
-| Span error, T_DCO against 16 t_R (1 LSB) | extracted line | 0.045 LSB | 0.070 LSB | 0.048 LSB | 0.012 LSB |
-| DCO period T_DCO, first period after a restart (no row) | DCO with the drawn tile | 2.240 ns | 3.332 ns | 3.280 ns | 1.660 ns |
+| Span error, T_DCO against 16 t_R (1 LSB) | extracted line | 0.050 LSB | 0.075 LSB | 0.058 LSB | 0.014 LSB |
+| DCO period T_DCO, first period after a restart (no row) | DCO with the drawn tile | 2.240 ns | 3.331 ns | 3.278 ns | 1.660 ns |
 | Best-fit INL, nominal devices (no row) | extracted line | 0.033 LSB | 0.047 LSB | 0.023 LSB | 0.042 LSB |
 | Lowest DNL, nominal devices (no row) | extracted line | -0.042 LSB | -0.073 LSB | -0.035 LSB | -0.060 LSB |
-| On-time error at 10, 50 and 90 % (1.5 ns) | whole circuit | 0.132 ns | 0.172 ns | 0.310 ns | 0.061 ns |
-| On-times for 10, 50 and 90 ns | whole circuit | 10.121 / 50.132 / 90.027 ns | 10.182 / 50.102 / 90.000 ns | 10.229 / 50.310 / 90.194 ns | 9.949 / 49.970 / 89.988 ns |
-| Word loaded for those on-times, round(16 T_CLK / T_DCO) of the free DCO (no row) | DCO with the drawn tile | 715 | 480 | 489 | 964 |
-| Dead time between q_hs and q_ls (at least 0) | whole circuit | 0.359 ns | 0.526 ns | 0.515 ns | 0.267 ns |
+| On-time error at 10, 50 and 90 %, phase 0 (1.5 ns) | whole circuit | 0.106 ns | 0.228 ns | 0.193 ns | 0.043 ns |
+| On-times for 10, 50 and 90 ns | whole circuit | 10.103 / 50.106 / 89.990 ns | 10.041 / 50.228 / 90.068 ns | 10.084 / 50.193 / 90.070 ns | 9.974 / 50.007 / 90.033 ns |
+| Word loaded for those on-times, round(16 T_CLK / T_DCO) of the free DCO (no row) | DCO with the drawn tile | 715 | 481 | 489 | 964 |
+| Dead time between q_hs and q_ls (at least 0) | whole circuit | 0.358 ns | 0.525 ns | 0.516 ns | 0.268 ns |
 | Time high under hold after the supply ramp (own row, 0) | whole circuit | 0 ns | 0 ns | 0 ns | 0 ns |
 | Calibration cycles (12) | DCO, latch and logic | 10.49 | 10.49 | 10.49 | 10.49 |
-| Calibration word; error against 16 T_CLK / T_DCO (own row, 2 counts) | DCO, latch and logic | 716; 1.29 | 482; 1.25 | 490; 1.14 | 966; 1.52 |
+| Calibration word; error against 16 T_CLK / T_DCO (own row, 2 counts) | DCO, latch and logic | 714; -0.72 | 480; -0.88 | 488; -0.90 | 964; -0.08 |
 | Time high during a calibration (own row, 0) | DCO, latch and logic | 0 ns | 0 ns | 0 ns | 0 ns |
 | Runts across code steps of 15, a coarse boundary and 1 (0) | whole circuit | 0 | 0 | 0 | 0 |
-| Coarse 0 to coarse 1 step against one fine step (own row, 1 LSB) | whole circuit | 0.111 LSB | 0.118 LSB | 0.117 LSB | 0.057 LSB |
+| Step between the first two coarse codes against one fine step (own row, 1 LSB) | whole circuit | 0.074 LSB | 0.130 LSB | 0.079 LSB | 0.084 LSB |
+| Late phase (1638), 50 % duty: on-time error of three crossing pulses (own row, 1.5 ns) | whole circuit | 0.125 ns | 0.106 ns | 0.185 ns | 0.053 ns |
+| Late phase: worst set-to-set interval against 100 ns (own row, 3.5 ns) | whole circuit | 0.033 ns | 0.034 ns | 0.039 ns | 0.021 ns |
+| Late phase: set after its reference edge (no row) | whole circuit | 84.6 ns | 86.0 ns | 84.5 ns | 82.6 ns |
+| Late phase: runts (own row, 0); dead time (own row, at least 0) | whole circuit | 0; 0.359 ns | 0; 0.527 ns | 0; 0.516 ns | 0; 0.268 ns |
 | Line output's excursion over code changes, line idle (own row, 50 % of VDD) | extracted array | 0.054 % | 0.057 % | 0.051 % | 0.061 % |
 | Least race margin of the thesis's cases (4.4.6) to (4.4.9) (no row) | extracted array | 120.6 ps | 168.5 ps | 166.6 ps | 87.7 ps |
-| Power at 50 % duty (0.8 mW, tt only) | whole circuit | 0.394 mW | | | |
+| Power at 50 % duty, phase 0 (0.8 mW, tt only) | whole circuit | 0.410 mW | | | |
+| Power at 50 % duty, phase 1638 (own row, 0.8 mW, tt only) | whole circuit | 0.606 mW | | | |
 | Lost pulses after a 12 % drift, 90 % duty (own row, at most 1, tt only) | whole circuit | 1 | | | |
-| Model against transistors, on-time over the fine sweep (1 LSB, tt only) | model and extracted line | 0.054 LSB | 0.074 LSB | 0.082 LSB | 0.058 LSB |
-| First two pulses after a calibration, error at 50 % (own row outside CI, 1.5 ns) | whole circuit | 0.106 ns | 0.283 ns | 0.194 ns | 0.051 ns |
+| Model against transistors, on-time over the fine sweep (1 LSB, tt only) | model and extracted line | 0.056 LSB | 0.046 LSB | 0.045 LSB | 0.051 LSB |
+| First two pulses after a calibration, error at 50 % (1.5 ns, outside CI) | whole circuit | 0.109 ns | 0.030 ns | 0.043 ns | 0.006 ns |
 
-The model row at ss_cold, ss_hot and ff_cold comes from `make model-corners` (commits d4c8ec6 and e2155ee
-of the model bench, with trtol 1 and a 200 ps largest step; design notes, Real-number model), and the first-pulse row
-from the first_pulse bench (`make first-pulse`, outside CI, commit d034cb8's run with the same older time
-step, where it was CI's calibration bench). The power at tt reads 0.394 mW at word 715 where the run of
-796f6e7 read 0.381 mW at word 712; the same deck at word 712 with the new time step drew 211.18 uA against
-211.44 uA, so the change follows the word, which moves the fine code of the 50 % pulse.
+The model row at ss_cold, ss_hot and ff_cold comes from `make model-corners` (merge bddc637 of the model
+bench with the schedule; design notes, Real-number model), and the first-pulse row from the first_pulse bench
+(`make first-pulse`, outside CI; ss_cold and ss_hot on commit 4e877ad, tt and ff_cold on commit 27e0395, with
+the same circuits, logic and bench). Outside the specification's conditions for power, the phase bench draws
+0.904 mW at ff_cold, where the ring runs about 85 % of each period at 1.98 V.
 
 Mismatch, 20 samples at tt with the signoff's fixed seeds, the array alone (extracted): best-fit INL 0.042 to
 0.113 LSB (limit 1.5 LSB, stretch row 1 LSB), lowest DNL -0.147 to -0.040 LSB (limit -1 LSB), both worst at
 sample 17.
 
-Drift at tt (whole circuit, word 800, 12 % above the 715 that the free DCO gives, 90 % duty, four periods):
-one lost pulse, no runt, dead time 0.359 ns, pulses of 100.79 ns (the overrun), then 93.52 and 93.52 ns.
+Drift at tt (whole circuit, word 801, 12 % above the 715 that the free DCO gives, 90 % duty, four periods):
+one lost pulse, no runt, dead time 0.359 ns, pulses of 100.89 ns (the overrun), then 79.34 ns. After the
+cut the limit lies beyond the end of the window, so the set moves ten DCO periods late and the pulse crosses
+the reference edge, where it carries the drifted word's whole error; a recalibration restores the on-time.
 
-The logic (Icarus, rivel_ctrl with the model): the logic bench's 3470 checks pass with no unknown output
-after the first reference edge under rst_n. Through the kit's OpenROAD flow (sky130_fd_sc_hd, routed at the
-slow corner's clocks, timed at both corners with a 5 % derate), the flow bench of the same run gave a setup
-slack of 0.034 ns at the slow corner and 0.088 ns at the fast one, a hold slack of 0.129 ns (fast) and no
-routing violation.
+The logic (Icarus, rivel_ctrl with the model): the logic bench's 91 units pass 1,584,115 checks with no
+failure and no unknown output after the first reference edge under rst_n, with 13 listed misses of two
+checks (design notes, Logic bench): at word 2000 the 16-step floor gives 0.8 ns pulses, under the 1 ns runt
+width, and after a duty change a deferred set can land up to 39 steps beyond the set-error budget. Through
+the kit's OpenROAD flow (sky130_fd_sc_hd, routed at the slow corner's clocks, timed at both corners with a
+5 % derate) the flow bench of the same run gave a setup slack of 0.028 ns at the slow corner and 0.084 ns at
+the fast one, a hold slack of 0.117 ns (fast) and no routing violation.
 
-The figures at the crossings of the supply, temperature and process ranges are in the design notes
-(Crossings). Over every duty code 0 to 2047 at each corner's own word, the model's on-time stays within
-0.31 ns of D T_CLK / 2048 between the logic's two clamps (duty codes 68 to 1945 at ss_cold, 17 to 2010 at
-ff_cold; `make model-corners`). Below them a pulse is K_OFF steps (2.3 to 4.8 ns), and above them it ends 32
-steps before the next reference edge (93.5 to 96.7 ns).
+The figures at the crossings of the supply, temperature and process ranges, the phase bench among them, are
+in the design notes (Crossings). Over every duty code 0 to 2047 at phase 0 and each corner's own word, the
+model's on-time stays within 0.26 ns of D T_CLK / 2048 between the logic's two clamps (`make
+model-corners`). Below them a pulse is 16 steps (1.66 to 3.34 ns), and above them it is the word less 48
+steps (93.4 ns at tt).
 
 ## Plots
 
@@ -215,12 +222,14 @@ steps before the next reference edge (93.5 to 96.7 ns).
 
 ![q_hs and q_ls at tt over the three duty periods](pwm_outputs.png)
 
+![q_hs and q_ls at tt at phase 1638, each pulse across a reference edge](phase_outputs.png)
+
 ![The drawn array: input tile, 16 columns, end tile](dcdl_layout.png)
 
 ![The input tile and the first two columns: control tiles below, delay tiles above](dcdl_column.png)
 
-tools/plots.py draws the line, codestep and pwm plots from the run folders of the run named above (the line
-bench at each corner with nominal devices, the codestep and pwm benches at tt) and the model plot from the
-record of `make model-corners`. tools/layout_png.py draws the two layout pictures from the GDS. The array
+tools/plots.py draws the line, codestep, pwm and phase plots from the run folders of the run named above (the
+line bench at each corner with nominal devices, the codestep, pwm and phase benches at tt) and the model plot
+from the record of `make model-corners`. tools/layout_png.py draws the two layout pictures from the GDS. The array
 (layout/dcdl.py) is 168.4 x 10.9 um, 16 columns of 9.20 um, with 653 fF of wiring; its wiring and the
 extracted step against the schematic's are in the design notes (Layout).

@@ -453,6 +453,41 @@ with its delays, ngspice's threads left to the signoff's start-up file), took 60
 figures in every row: the drift run started at 34 minutes and the faults took 7.5.
   Every bench now runs with trtol 0.7 and a 1 ns largest step.
 
+### CI time on the set edge from the DCO
+
+signoff runs a configuration's benches in a pool of as many workers as the machine has cores (`-j`), and
+submits the runs in the order of the rows that need them: the locked file's rows first, in its order (the
+line bench's four corners and 20 mismatch samples, then pwm, calibration, codestep, model, logic and flow),
+then the project's own rows in the order of signoff/rivel.toml, each row's corners in the order of the
+corners. The project's own rows are therefore ordered longest first among the runs they bring: the phase
+bench at four corners, then the drift bench, then the chain bench. `make test` runs the two configurations
+side by side, and the array's configuration takes about 4 minutes of the first.
+
+The run of `.ci/run` on a clean clone of commit 42a17ad took 43 minutes on 8 cores (exit 0, SIGNOFF PASS on
+both configurations, every planted fault caught): the main configuration's runs 35.6 minutes, its four faults
+7.8. The runs added up to 224 minutes; the machine was faster than in the runs of 1401a0b and 5bcc7ff (a line
+mismatch sample took 2.0 to 3.5 minutes against 4.3 to 7.6):
+
+| Bench | Minutes a run (tt, ss_cold, ss_hot, ff_cold) | Started (minutes into the main runs) |
+|---|---|---|
+| line, nominal devices | 3.1, 3.2, 3.0, 3.7 | 0 |
+| line, one of 20 mismatch samples at tt | 2.0 to 3.5 (49 in all) | 0 to 5.9 |
+| pwm | 9.1, 5.6, 4.9, 12.8 | 7.7 to 7.9 |
+| calibration | 7.1, 4.6, 4.1, 9.1 | 8.0 to 8.3 |
+| codestep | 4.7, 4.2, 4.1, 5.7 | 12.2 to 13.4 |
+| model (tt) | 8.3 | 15.1 |
+| logic | 3.0 | 16.8 |
+| flow | 9.8 | 16.8 |
+| phase | 12.2, 9.5, 8.7, 16.5 | 16.9 to 19.0 |
+| drift (tt) | 8.4 | 19.8 |
+| chain | 2.3, 2.1, 1.8, 1.8 | 20.6 to 25.0 |
+
+The phase bench adds 47 run-minutes and the logic bench's longer run 2; the last run to end was the phase
+bench at ff_cold (19.0 to 35.6 minutes), whose faster ring takes the most time points, and the faults follow
+(the set_gate_late fault reruns the logic bench, 3 minutes). The main runs kept eight runs on the machine
+until 26 minutes in and fewer for their last 10.5 minutes, and the faults' 7.8 minutes hold at most seven. A
+machine with four cores would need at least 56 minutes for the main runs alone.
+
 ## Offset of the reset path
 
 K_OFF in the logic was first 24 steps, set from the plan's estimate (16 steps for the first DCO period and 20 to 28
