@@ -44,12 +44,7 @@ def main():
         time, (q_hs, q_ls) = measure.read_table(env["dir"] / "codestep_outputs.txt", 2)
         half = env["vdd"] / 2
         release = deck.measured(log, "t_release")
-        found = [
-            runt
-            for wave in (q_hs, q_ls)
-            for runt in measure.runts(time, wave, half, RUNT_NS * 1e-9)
-            if runt[0] >= release
-        ]
+        found = measure.output_runts(time, (q_hs, q_ls), half, RUNT_NS * 1e-9, release)
         widths = [fall - rise for rise, fall in measure.train(time, q_hs, half, FIRST_SET, len(STEPS))]
     except measure.MeasureError as error:
         sys.exit(f"codestep: {error}")

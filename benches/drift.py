@@ -40,12 +40,7 @@ def main():
         half = env["vdd"] / 2
         sets = [FIRST_SET + k * deck.T_CLK for k in range(PERIODS)]
         lost = measure.lost_pulses(time, q_hs, half, sets, deck.T_CLK)
-        found = [
-            runt
-            for wave in (q_hs, q_ls)
-            for runt in measure.runts(time, wave, half, RUNT_NS * 1e-9)
-            if runt[0] >= release
-        ]
+        found = measure.output_runts(time, (q_hs, q_ls), half, RUNT_NS * 1e-9, release)
         dead = measure.dead_time(time, q_hs, q_ls, half)
         widths = [end_time - start for start, end_time in measure.pulses(time, q_hs, half, 1)]
     except measure.MeasureError as error:

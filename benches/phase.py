@@ -55,12 +55,7 @@ def main():
         widths = [fall - rise for rise, fall in found]
         set_error, _ = measure.interval_error(rises, period)
         ontime_error, _ = measure.worst_error(widths, [DUTY / 2048 * period] * PULSES)
-        runts = [
-            runt
-            for wave in (q_hs, q_ls)
-            for runt in measure.runts(time, wave, half, RUNT_NS * 1e-9)
-            if runt[0] >= release
-        ]
+        runts = measure.output_runts(time, (q_hs, q_ls), half, RUNT_NS * 1e-9, release)
         dead = measure.dead_time(time, q_hs, q_ls, half)
     except measure.MeasureError as error:
         sys.exit(f"phase: {error}")

@@ -149,6 +149,11 @@ def runts(time, value, level, width):
     return sorted(narrow)
 
 
+def output_runts(time, waves, level, width, start):
+    """Runts of any of the waves that begin at or after start, as (start, end, polarity), in time order."""
+    return sorted(runt for wave in waves for runt in runts(time, wave, level, width) if runt[0] >= start)
+
+
 def dead_time(time, first, second, level):
     """Least time from one output falling to the other rising; an overlap counts as its negative length."""
     edges = {0: crossings(time, first, level), 1: crossings(time, second, level)}

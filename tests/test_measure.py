@@ -96,6 +96,18 @@ def test_runts_of_either_polarity():
     assert measure.runts(*clean, 0.9, 1e-9) == []
 
 
+def test_output_runts_after_a_start_from_either_wave_in_time_order():
+    # a 0.4 ns glitch at 10 ns on the first wave, a 0.3 ns one at 5 ns and one at 30 ns on the second
+    time = [k * 10e-12 for k in range(5001)]
+    first = [1.8 if 10e-9 <= t < 10.4e-9 else 0.0 for t in time]
+    second = [1.8 if 5e-9 <= t < 5.3e-9 or 30e-9 <= t < 30.3e-9 else 0.0 for t in time]
+    found = measure.output_runts(time, (first, second), 0.9, 1e-9, 8e-9)
+    assert [round(runt[0] * 1e9) for runt in found] == [10, 30]
+    found = measure.output_runts(time, (second, first), 0.9, 1e-9, 0.0)
+    assert [round(runt[0] * 1e9) for runt in found] == [5, 10, 30]
+    assert measure.output_runts(time, (first, second), 0.9, 1e-9, 40e-9) == []
+
+
 def test_dead_time_both_orders_and_overlap():
     high_side = square([10e-9, 20e-9], False, 40e-9)
     low_side = square([9.5e-9, 20.8e-9], True, 40e-9)

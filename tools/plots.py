@@ -48,16 +48,20 @@ def plot_line(spec, out):
     figure.savefig(out, dpi=90)
 
 
-def plot_pwm(spec, out):
-    time, (q_hs, q_ls) = measure.read_table(spec / "pwm" / "tt" / "pwm_outputs.txt", 2)
-    window = [k for k, t in enumerate(time) if 240e-9 <= t <= 550e-9]
+def plot_outputs(spec, bench, title, out, edges=False):
+    """q_hs and q_ls of a whole-circuit bench at tt from 240 ns on, with the rising reference edges if asked."""
+    time, (q_hs, q_ls) = measure.read_table(spec / bench / "tt" / f"{bench}_outputs.txt", 2)
+    window = [k for k, t in enumerate(time) if t >= 240e-9]
     figure, axis = plt.subplots(figsize=(8, 2.6))
     axis.plot([time[k] * 1e9 for k in window], [q_hs[k] for k in window], label="q_hs")
     axis.plot([time[k] * 1e9 for k in window], [q_ls[k] - 2.2 for k in window], label="q_ls (offset -2.2 V)")
-    axis.set_xlabel("time (ns)")
+    if edges:
+        for edge in range(250, int(time[-1] * 1e9) + 1, 100):
+            axis.axvline(edge, color="grey", linewidth=0.5, linestyle="--")
+    axis.set_xlabel("time (ns)" + (", rising reference edges dashed" if edges else ""))
     axis.set_ylabel("V")
-    axis.set_title("whole circuit at tt, duty 10, 50 and 90 %", fontsize=9)
-    axis.legend(fontsize=7, loc="upper right")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7, loc="upper left" if edges else "upper right")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -76,22 +80,6 @@ def plot_codestep(spec, out):
     axes[0].set_ylabel("V")
     axes[-1].legend(fontsize=7, loc="center right")
     figure.suptitle("whole circuit at tt through the three code changes", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-
-
-def plot_phase(spec, out):
-    time, (q_hs, q_ls) = measure.read_table(spec / "phase" / "tt" / "phase_outputs.txt", 2)
-    window = [k for k, t in enumerate(time) if 240e-9 <= t <= time[-1]]
-    figure, axis = plt.subplots(figsize=(8, 2.6))
-    axis.plot([time[k] * 1e9 for k in window], [q_hs[k] for k in window], label="q_hs")
-    axis.plot([time[k] * 1e9 for k in window], [q_ls[k] - 2.2 for k in window], label="q_ls (offset -2.2 V)")
-    for edge in range(250, int(time[-1] * 1e9) + 1, 100):
-        axis.axvline(edge, color="grey", linewidth=0.5, linestyle="--")
-    axis.set_xlabel("time (ns), rising reference edges dashed")
-    axis.set_ylabel("V")
-    axis.set_title("whole circuit at tt, phase 1638, duty 50 %: each pulse crosses a reference edge", fontsize=9)
-    axis.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -124,9 +112,10 @@ def main():
         return
     spec = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "rivel" / "spec"
     plot_line(spec, ROOT / "doc" / "line_delay.png")
-    plot_pwm(spec, ROOT / "doc" / "pwm_outputs.png")
+    plot_outputs(spec, "pwm", "whole circuit at tt, duty 10, 50 and 90 %", ROOT / "doc" / "pwm_outputs.png")
     plot_codestep(spec, ROOT / "doc" / "codestep_outputs.png")
-    plot_phase(spec, ROOT / "doc" / "phase_outputs.png")
+    plot_outputs(spec, "phase", "whole circuit at tt, phase 1638, duty 50 %: each pulse crosses a reference edge",
+                 ROOT / "doc" / "phase_outputs.png", edges=True)
 
 
 if __name__ == "__main__":
