@@ -119,7 +119,6 @@ def sweep_timing(time, clk_ref, clk_dco, line_out, level):
     return delays, periods
 
 
-
 def set_reset_timing(time, clk_ref, clk_dco, line_out, q_hs, level):
     """Each restart's set and reset in seconds, and the line's best-fit step, from the core deck's table.
 

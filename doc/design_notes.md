@@ -116,6 +116,10 @@ Failures met:
 - The first enable gate put about 2.3 um of gate width on the line output. At minimum size the latch loads
   it with about 3.1 um (5 fF).
 
+These figures are of the latch whose set pulse took clk_ref. Since the set edge comes from the DCO the set
+pulse takes the set gate's clock (next section), and the model bench measures its set path from that gate's
+DCO edge.
+
 ## Set gate and stop selection
 
 The set edge comes from the DCO. The latch block holds the set gate, a sky130_fd_sc_hd__dlclkp_1 on clk_dco
@@ -497,7 +501,7 @@ edge at coarse 0 and fine 0 (set 0.73 ns after the reference edge, first DCO edg
 and clock gate 0.40 ns, latch reset 0.35 ns, step 120 ps). The 2.2-step difference is a fixed on-time error
 of about 0.26 ns at tt, inside the on-time budget. The pwm bench at tt (commit 73bb25f, K_OFF 24) then
 measured on-times of 9.695, 49.704 and 89.726 ns for 10, 50 and 90 ns, all 0.27 to 0.31 ns short, 2.4 steps
-of 120 ps on average, and K_OFF is now 22. With it runs of `.ci/run` on clean clones of commits 586404e
+of 120 ps on average, and K_OFF became 22. With it runs of `.ci/run` on clean clones of commits 586404e
 and 766603c measured the same on-times (the word is the pwm bench's own, which the calibration bench
 matched at every corner; the word errors are from 766603c, whose calibration bench carries the latch):
 
