@@ -492,6 +492,12 @@ bench at ff_cold (19.0 to 35.6 minutes), whose faster ring takes the most time p
 until 26 minutes in and fewer for their last 10.5 minutes, and the faults' 7.8 minutes hold at most seven. A
 machine with four cores would need at least 56 minutes for the main runs alone.
 
+A second run of `.ci/run` on a clean clone of commit 02e92c6 (since 42a17ad: documents, plots, and the
+benches' runts of both outputs taken by one measurement) took 33.5 minutes on 8 cores (exit 0, SIGNOFF PASS on
+both configurations, every planted fault caught): the main configuration's runs 28.1 minutes, its faults 5.3.
+Both configurations' values.csv files are identical line for line to those of 42a17ad, so the 9.5 minutes
+between the two runs are the machine's speed alone.
+
 ## Offset of the reset path
 
 K_OFF in the logic was first 24 steps, set from the plan's estimate (16 steps for the first DCO period and 20 to 28
