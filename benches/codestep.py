@@ -31,17 +31,10 @@ def main():
     ]
     lines = deck.whole_circuit(env, "codestep bench, whole circuit", changes, word=WORD)
     end = FIRST_SET + (len(STEPS) - 0.5) * deck.T_CLK
-    lines += [
-        *deck.saves(["hold", "q_hs", "q_ls"]),
-        ".control",
-        deck.tran(end),
-        f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
-        "wrdata codestep_outputs.txt v(q_hs) v(q_ls)",
-        ".endc",
-    ]
+    lines += deck.outputs_control(env, "codestep", end)
     log = deck.run(env, "codestep", lines)
     try:
-        time, (q_hs, q_ls) = measure.read_table(env["dir"] / "codestep_outputs.txt", 2)
+        time, (q_hs, q_ls) = deck.outputs(env, "codestep")
         half = env["vdd"] / 2
         release = deck.measured(log, "t_release")
         found = measure.output_runts(time, (q_hs, q_ls), half, RUNT_NS * 1e-9, release)
@@ -54,8 +47,7 @@ def main():
     boundary = max(
         abs((widths[k + 1] - widths[k]) / step - (STEPS[k + 1] - STEPS[k])) for k in (1, 2)
     )
-    for start, end_time, polarity in found:
-        print(f"runt at {start * 1e9:.3f} ns, {(end_time - start) * 1e12:.0f} ps, {'high' if polarity > 0 else 'low'}")
+    deck.print_runts(found)
     print(f"runts = {len(found)}")
     print(f"boundary_error_lsb = {boundary:.4g}")
     print(f"boundary_coarse = {coarse}")

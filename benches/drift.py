@@ -23,20 +23,11 @@ def main():
         sys.exit(f"drift: {error}")
     lines = deck.whole_circuit(env, "drift bench, whole circuit", [(0, DUTY)], word=word)
     end = FIRST_SET + PERIODS * deck.T_CLK + 5e-9
-    lines += [
-        *deck.saves(["hold", "q_hs", "q_ls"]),
-        ".control",
-        deck.tran(end),
-        f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
-        "wrdata drift_outputs.txt v(q_hs) v(q_ls)",
-        ".endc",
-    ]
+    lines += deck.outputs_control(env, "drift", end)
     log = deck.run(env, "drift", lines)
-    release = deck.measured(log, "t_release")
-    if not FIRST_SET - deck.T_CLK < release < FIRST_SET:
-        sys.exit(f"drift: hold fell at {release * 1e9:.1f} ns, not in the period before the first set")
+    release = deck.release_before(log, FIRST_SET, "drift")
     try:
-        time, (q_hs, q_ls) = measure.read_table(env["dir"] / "drift_outputs.txt", 2)
+        time, (q_hs, q_ls) = deck.outputs(env, "drift")
         half = env["vdd"] / 2
         sets = [FIRST_SET + k * deck.T_CLK for k in range(PERIODS)]
         lost = measure.lost_pulses(time, q_hs, half, sets, deck.T_CLK)
@@ -45,6 +36,7 @@ def main():
         widths = [end_time - start for start, end_time in measure.pulses(time, q_hs, half, 1)]
     except measure.MeasureError as error:
         sys.exit(f"drift: {error}")
+    deck.print_runts(found)
     print(f"t_dco_ns = {t_dco * 1e9:.5g}")
     print(f"drift_word = {word}")
     print(f"lost_pulses = {lost}")

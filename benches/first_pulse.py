@@ -19,24 +19,18 @@ END = 1420e-9
 def main():
     env = deck.environment()
     lines = deck.whole_circuit(env, "first_pulse bench, whole circuit", [(0, DUTY)], enable=ENABLE)
-    lines += [
-        *deck.saves(["en", "clk_dco", "cal_done", "hold", "q_hs", "q_ls"] + deck.WORD_NODES),
-        ".control",
-        deck.tran(END),
+    measures = [
         f"meas tran t_done when v(cal_done)={env['vdd'] / 2:.4g} rise=1",
         *deck.window_measures(env["vdd"]),
-        f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
         *[f"meas tran word{k} find v(cal_word{k}) at={FIRST_SETS[0]:.6g}" for k in range(11)],
-        "wrdata first_pulse_outputs.txt v(q_hs) v(q_ls)",
-        ".endc",
     ]
+    saved = ["en", "clk_dco", "cal_done"] + deck.WORD_NODES
+    lines += deck.outputs_control(env, "first_pulse", END, saved=saved, measures=measures)
     log = deck.run(env, "first_pulse", lines)
     word = deck.word_read(env, log, FIRST_SETS[0] + 10e-9)
-    release = deck.measured(log, "t_release")
-    if not FIRST_SETS[0] - deck.T_CLK < release < FIRST_SETS[0]:
-        sys.exit(f"first_pulse: hold fell at {release * 1e9:.1f} ns, not in the period before the first set")
+    release = deck.release_before(log, FIRST_SETS[0], "first_pulse")
     try:
-        outputs = measure.read_table(env["dir"] / "first_pulse_outputs.txt", 2)
+        outputs = deck.outputs(env, "first_pulse")
         figures = deck.calibration_figures(env, log, word, outputs, release)
         time, (q_hs, _) = outputs
         widths = measure.on_times(time, q_hs, env["vdd"] / 2, FIRST_SETS, deck.T_CLK)

@@ -34,21 +34,12 @@ def main():
     last_reset = (PHASE + DUTY) / 2048 - 1
     end = FIRST_PERIOD + (PULSES + last_reset) * period + TAIL
     references = [FIRST_PERIOD + k * period for k in range(PULSES + 1)]
-    lines += [
-        *deck.saves(["hold", "q_hs", "q_ls"], sources=["vcore"]),
-        ".control",
-        deck.tran(end),
-        f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
-        f"meas tran supply avg i(vcore) from={references[1]:.6g} to={references[2]:.6g}",
-        "wrdata phase_outputs.txt v(q_hs) v(q_ls)",
-        ".endc",
-    ]
+    supply = f"meas tran supply avg i(vcore) from={references[1]:.6g} to={references[2]:.6g}"
+    lines += deck.outputs_control(env, "phase", end, sources=["vcore"], measures=[supply])
     log = deck.run(env, "phase", lines)
-    release = deck.measured(log, "t_release")
-    if not FIRST_PERIOD - period < release < FIRST_PERIOD:
-        sys.exit(f"phase: hold fell at {release * 1e9:.1f} ns, not in the period before the first set")
+    release = deck.release_before(log, FIRST_PERIOD, "phase")
     try:
-        time, (q_hs, q_ls) = measure.read_table(env["dir"] / "phase_outputs.txt", 2)
+        time, (q_hs, q_ls) = deck.outputs(env, "phase")
         half = env["vdd"] / 2
         found = measure.train(time, q_hs, half, FIRST_PERIOD, PULSES)
         rises = [rise for rise, _ in found]
@@ -65,8 +56,7 @@ def main():
     if crossing == 0:
         sys.exit("phase: no pulse crosses a reference edge")
 
-    for start, end_time, polarity in runts:
-        print(f"runt at {start * 1e9:.3f} ns, {(end_time - start) * 1e12:.0f} ps, {'high' if polarity > 0 else 'low'}")
+    deck.print_runts(runts)
     figures = [
         ("cal_word", f"{word}"),
         ("set_error_ns", f"{set_error * 1e9:.4g}"),

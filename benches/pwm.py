@@ -29,17 +29,10 @@ def whole_circuit(env, word):
     lines = deck.whole_circuit(env, "pwm bench, whole circuit", changes, word=word)
     end = FIRST_SET + len(DUTIES) * deck.T_CLK + TAIL
     middle = FIRST_SET + deck.T_CLK
-    lines += [
-        *deck.saves(["hold", "q_hs", "q_ls"], sources=["vcore"]),
-        ".control",
-        deck.tran(end),
-        f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
-        f"meas tran supply avg i(vcore) from={middle:.6g} to={middle + deck.T_CLK:.6g}",
-        "wrdata pwm_outputs.txt v(q_hs) v(q_ls)",
-        ".endc",
-    ]
+    supply = f"meas tran supply avg i(vcore) from={middle:.6g} to={middle + deck.T_CLK:.6g}"
+    lines += deck.outputs_control(env, "pwm", end, sources=["vcore"], measures=[supply])
     log = deck.run(env, "whole", lines)
-    time, (q_hs, q_ls) = measure.read_table(env["dir"] / "pwm_outputs.txt", 2)
+    time, (q_hs, q_ls) = deck.outputs(env, "pwm")
     half = env["vdd"] / 2
     found = measure.train(time, q_hs, half, FIRST_SET, len(DUTIES))
     widths = [fall - rise for rise, fall in found]

@@ -326,6 +326,40 @@ def report(figures):
         print(f"{name} = {text}")
 
 
+def outputs_control(env, bench, end, saved=(), sources=(), measures=()):
+    """The control section of a whole-circuit bench: hold and both outputs saved with any other nodes and
+    source currents, hold's release measured as t_release, the bench's own measures, and q_hs and q_ls
+    written to BENCH_outputs.txt in the run folder, which outputs() reads back."""
+    return [
+        *saves([*saved, "hold", "q_hs", "q_ls"], sources=sources),
+        ".control",
+        tran(end),
+        f"meas tran t_release when v(hold)={env['vdd'] / 2:.4g} fall=1",
+        *measures,
+        f"wrdata {bench}_outputs.txt v(q_hs) v(q_ls)",
+        ".endc",
+    ]
+
+
+def outputs(env, bench):
+    """Time and (q_hs, q_ls) of the table that outputs_control() had the deck write."""
+    return measure.read_table(env["dir"] / f"{bench}_outputs.txt", 2)
+
+
+def release_before(log, first_set, bench):
+    """Hold's release, which must fall in the reference period before the first set; otherwise the bench ends."""
+    release = measured(log, "t_release")
+    if not first_set - T_CLK < release < first_set:
+        sys.exit(f"{bench}: hold fell at {release * 1e9:.1f} ns, not in the period before the first set")
+    return release
+
+
+def print_runts(runts):
+    """One line for each runt that output_runts() found, for the run's log (signoff reads no figure there)."""
+    for start, end, polarity in runts:
+        print(f"runt at {start * 1e9:.3f} ns, {(end - start) * 1e12:.0f} ps, {'high' if polarity > 0 else 'low'}")
+
+
 def word_read(env, log, end):
     """The calibration word that the deck measured 10 ns before its end, after cal_done."""
     if measured(log, "t_done") > end - 10e-9:

@@ -25,3 +25,24 @@ def test_the_offset_is_read_from_the_logic():
 
     text = (ROOT / "rtl" / "rivel_ctrl.sv").read_text()
     assert f"K_OFF = {deck.k_off()}" in text
+
+
+def test_the_outputs_control_saves_what_it_reads_and_writes_the_bench_table():
+    from rivel import deck
+
+    env = {"vdd": 1.8}
+    lines = deck.outputs_control(env, "phase", 400e-9, sources=["vcore"], measures=["meas tran x avg v(q_hs)"])
+    assert lines[0] == ".save v(hold) v(q_hs) v(q_ls) vcore#branch"
+    assert lines[1] == ".control" and lines[-1] == ".endc"
+    assert "meas tran t_release when v(hold)=0.9 fall=1" in lines
+    assert lines.index("meas tran x avg v(q_hs)") < lines.index("wrdata phase_outputs.txt v(q_hs) v(q_ls)")
+
+
+def test_a_release_outside_the_period_before_the_first_set_ends_the_bench():
+    import pytest
+    from rivel import deck
+
+    assert deck.release_before("t_release = 2.0e-07\n", 250e-9, "phase") == 2.0e-07
+    for log in ["t_release = 1.4e-07\n", "t_release = 2.6e-07\n"]:
+        with pytest.raises(SystemExit, match="phase: hold fell"):
+            deck.release_before(log, 250e-9, "phase")

@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rivel import measure, sweep  # noqa: E402
+from rivel import deck, measure, sweep  # noqa: E402
 
 CORNERS = {"tt": ("tt", 1.8), "ss_cold": ("ss", 1.62), "ss_hot": ("ss", 1.62), "ff_cold": ("ff", 1.98)}
 
@@ -48,16 +48,19 @@ def plot_line(spec, out):
     figure.savefig(out, dpi=90)
 
 
-def plot_outputs(spec, bench, title, out, edges=False):
-    """q_hs and q_ls of a whole-circuit bench at tt from 240 ns on, with the rising reference edges if asked."""
+def plot_outputs(spec, bench, title, out, first_edge=None):
+    """q_hs and q_ls of a whole-circuit bench at tt from 240 ns on, with the rising reference edges from
+    first_edge on if it is given."""
     time, (q_hs, q_ls) = measure.read_table(spec / bench / "tt" / f"{bench}_outputs.txt", 2)
     window = [k for k, t in enumerate(time) if t >= 240e-9]
     figure, axis = plt.subplots(figsize=(8, 2.6))
     axis.plot([time[k] * 1e9 for k in window], [q_hs[k] for k in window], label="q_hs")
     axis.plot([time[k] * 1e9 for k in window], [q_ls[k] - 2.2 for k in window], label="q_ls (offset -2.2 V)")
-    if edges:
-        for edge in range(250, int(time[-1] * 1e9) + 1, 100):
-            axis.axvline(edge, color="grey", linewidth=0.5, linestyle="--")
+    edges = []
+    if first_edge is not None:
+        edges = [first_edge + k * deck.T_CLK for k in range(int((time[-1] - first_edge) / deck.T_CLK) + 1)]
+    for edge in edges:
+        axis.axvline(edge * 1e9, color="grey", linewidth=0.5, linestyle="--")
     axis.set_xlabel("time (ns)" + (", rising reference edges dashed" if edges else ""))
     axis.set_ylabel("V")
     axis.set_title(title, fontsize=9)
@@ -115,7 +118,7 @@ def main():
     plot_outputs(spec, "pwm", "whole circuit at tt, duty 10, 50 and 90 %", ROOT / "doc" / "pwm_outputs.png")
     plot_codestep(spec, ROOT / "doc" / "codestep_outputs.png")
     plot_outputs(spec, "phase", "whole circuit at tt, phase 1638, duty 50 %: each pulse crosses a reference edge",
-                 ROOT / "doc" / "phase_outputs.png", edges=True)
+                 ROOT / "doc" / "phase_outputs.png", first_edge=250e-9)
 
 
 if __name__ == "__main__":
