@@ -1,4 +1,4 @@
-RTL := rtl/rivel_pkg.sv rtl/rivel_ctrl.sv
+RTL := rtl/rivel_pkg.sv rtl/rivel_table.sv rtl/rivel_ctrl.sv
 IVERILOG := iverilog -g2012
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python

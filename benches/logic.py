@@ -7,7 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/rivel_pkg.sv", "rtl/rivel_ctrl.sv", "model/rivel_model.sv", "benches/logic_tb.sv"]
+SOURCES = [
+    "rtl/rivel_pkg.sv", "rtl/rivel_table.sv", "rtl/rivel_ctrl.sv", "model/rivel_model.sv", "benches/logic_tb.sv",
+]
 FIGURES = ["listed_misses", "unknown_outputs", "failures"]
 OFFSETS = ["K_OFF", "E_SET", "GUARD"]
 

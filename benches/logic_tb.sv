@@ -1,5 +1,8 @@
 `timescale 1ps / 1fs
 
+// the checks of every period format their message only when they fail, to keep the bench's time down
+`define CHECK(condition, what) if (condition) passed++; else fail(what)
+
 package logic_roles;
   localparam int TYPICAL = 0;
   localparam int CORNER = 1;
@@ -9,6 +12,10 @@ package logic_roles;
   localparam int STAND_IN = 5;
   localparam int PHASES = 6;
   localparam int CARRY = 7;
+  localparam int SPREAD = 8;
+  localparam int SPREAD_DUTY = 9;
+  localparam int SPREAD_EDGES = 10;
+  localparam int SPREAD_CHANGES = 11;
 endpackage
 
 // rivel_ctrl with rivel_model at one set of ring delays, running the sequence of its role. A scoreboard
@@ -26,9 +33,16 @@ module logic_unit #(
     parameter int    LAST   = 0,
     parameter bit    LISTED = 1'b0,
     parameter bit    BUDGET_LISTED = 1'b0,
+    parameter bit    GAP_LISTED = 1'b0,
     parameter int    K_OFF = 0,
     parameter int    E_SET = 27,
-    parameter int    GUARD = 32
+    parameter int    GUARD = 32,
+    // spread: the profile of a SPREAD unit, the depth of a drift unit (0 without spread), the logic's table
+    // and the shape that the bench expects of it (0 triangle, 1 sawtooth, 2 the table's own segments)
+    parameter int    PROFILE = 0,
+    parameter int    DEPTH = 0,
+    parameter logic [64*19-1:0] TABLE = rivel_table::PROFILE,
+    parameter int    TABLE_SHAPE = 2
 );
 
   localparam real T_CLK = 100_000.0;
@@ -49,6 +63,11 @@ module logic_unit #(
   logic        en = 1'b0;
   logic [10:0] duty = '0;
   logic [10:0] phase = '0;
+  logic        ss_en = 1'b0;
+  logic [4:0]  ss_depth = '0;
+  logic [15:0] ss_rate = '0;
+  logic [1:0]  ss_profile = '0;
+  logic [5:0]  ss_start = '0;
   logic        cal_set = 1'b0;
   logic [10:0] cal_in = '0;
   wire         clk_dco;
@@ -65,7 +84,7 @@ module logic_unit #(
   wire         q_hs;
   wire         q_ls;
 
-  rivel_ctrl ctrl (.*);
+  rivel_ctrl #(.TABLE(TABLE)) ctrl (.*);
 
   rivel_model #(
       .T_R(T_R),
@@ -199,10 +218,6 @@ module logic_unit #(
 
   always @(posedge q_ls) if (q_ls === 1'b1) ls_rise = $realtime;
 
-  always @(negedge q_ls)
-    if (q_ls === 1'b0 && ls_rise >= 0.0 && $realtime - ls_rise < RUNT)
-      fail($sformatf("q_ls pulse of %.0f ps", $realtime - ls_rise));
-
   // schedule of the bench, in fine steps from each reference edge plus E_SET: a plain search over every
   // set code of a period, written apart from the logic's arithmetic
   typedef enum {
@@ -234,14 +249,19 @@ module logic_unit #(
     return w - GUARD - E_SET - cut_steps(w, taken);
   endfunction
 
-  function automatic int limit_steps(input int w, input bit taken);
-    return w - GUARD - 16 - cut_steps(w, taken);
+  // the output period t in whole steps: the word and the extra of the plan, rounded, halves up
+  function automatic int whole_period(input int w, input int e);
+    return w + $rtoi($floor(e / 2048.0 + 0.5));
   endfunction
 
-  function automatic int on_steps(input int d, input int w, input bit taken);
-    int steps = $rtoi($floor(d * w / 2048.0 + 0.5));
+  function automatic int limit_steps(input int t, input int w, input bit taken);
+    return t - GUARD - 16 - cut_steps(w, taken);
+  endfunction
+
+  function automatic int on_steps(input int d, input int t, input int w, input bit taken);
+    int steps = $rtoi($floor(d * t / 2048.0 + 0.5));
     if (steps < 16) steps = 16;
-    if (steps > limit_steps(w, taken)) steps = limit_steps(w, taken);
+    if (steps > limit_steps(t, w, taken)) steps = limit_steps(t, w, taken);
     return steps;
   endfunction
 
@@ -249,15 +269,18 @@ module logic_unit #(
     return 16 * k + on <= last_step(w, taken) && 16 * k + on - K_OFF >= 0;
   endfunction
 
-  function automatic bit crossing(input int k, input int on, input int w);
-    return 16 * k + on - w >= K_OFF;
+  // a crossing reset must still land inside the next period's window
+  function automatic bit crossing(input int k, input int on, input int w, input bit taken);
+    return 16 * k + on - w >= K_OFF && 16 * k + on - w <= last_step(w, taken);
   endfunction
 
   // budget of a set's distance from its ideal x: 8 steps where x lies at least 8 steps inside a stretch
   // that may take a set, 16 steps nearer its ends, and inside a forbidden stretch (of the set, of its reset,
   // or both joined) half the stretch's width plus 16 steps, since the nearest code past the stretch's end
-  // can lie up to 15 steps beyond it
-  function automatic real stretch_budget(input real x, input int on, input int w, input bit taken);
+  // can lie up to 15 steps beyond it. A reset carried into the period starts its crossing stretch at the
+  // room
+  function automatic real stretch_budget(input real x, input int on, input int w, input bit taken,
+                                         input int room);
     real starts[2];
     real ends[2];
     real below = -1.0e9;
@@ -265,14 +288,16 @@ module logic_unit #(
     int  count = 0;
     bit  allowed = 1'b0;
     bit  clear = 1'b0;
+    int  cross_start = w + K_OFF - on < 0 ? 0 : w + K_OFF - on;
+    int  cross_end = on > w ? last_step(w, taken) + w - on : last_step(w, taken);
     if (last_step(w, taken) - on >= 0) begin
       starts[count] = 0.0;
       ends[count] = last_step(w, taken) - on;
       count++;
     end
-    if (w + K_OFF - on <= last_step(w, taken)) begin
-      starts[count] = w + K_OFF - on < 0 ? 0.0 : w + K_OFF - on;
-      ends[count] = last_step(w, taken);
+    if (cross_start <= cross_end) begin
+      starts[count] = cross_start;
+      ends[count] = cross_end;
       count++;
     end
     // a return inside nested loops crashes Icarus 13, so the loops run to their end
@@ -280,10 +305,13 @@ module logic_unit #(
       for (int i = 0; i < count; i++) begin
         real low = starts[i] + shift * w;
         real high = ends[i] + shift * w;
-        if (x >= low + 8.0 && x <= high - 8.0) clear = 1'b1;
-        if (x >= low && x <= high) allowed = 1'b1;
-        if (high < x && high > below) below = high;
-        if (low > x && low < above) above = low;
+        if (shift == 0 && i == count - 1 && cross_start <= cross_end && low < room) low = room;
+        if (low <= high) begin
+          if (x >= low + 8.0 && x <= high - 8.0) clear = 1'b1;
+          if (x >= low && x <= high) allowed = 1'b1;
+          if (high < x && high > below) below = high;
+          if (low > x && low < above) above = low;
+        end
       end
     if (clear) return 8.0;
     if (allowed) return 16.0;
@@ -308,6 +336,10 @@ module logic_unit #(
   int      plan_on[SLOTS];
   int      plan_word[SLOTS];
   int      plan_limit[SLOTS];
+  int      plan_gap[SLOTS];
+  int      plan_extra[SLOTS];
+  int      plan_period[SLOTS];
+  real     plan_advance[SLOTS];
   real     plan_x[SLOTS];
   real     plan_budget[SLOTS];
   real     plan_allowance[SLOTS];
@@ -326,13 +358,100 @@ module logic_unit #(
     plan_stop[slot] = 1'b0;
     plan_cross[slot] = 1'b0;
     plan_lost[slot] = 1'b0;
+    plan_gap[slot] = 1 << 20;
   endfunction
 
-  // plan of the period after the current one; an overrun at the current period's edge lost its events
+  // spread spectrum of the bench: the sweep x, the state, and the extra of the next plan in 1/2048 steps,
+  // loaded at each rising edge. advance sums the extras of the pulses since enable, in steps
+  typedef enum {
+    SPREAD_OFF,
+    SPREAD_ON,
+    SPREAD_LEAVING
+  } spread_t;
+
+  localparam int SWEEP = 1 << 24;
+  localparam int FULL_DEPTH = 31;
+
+  spread_t spread_state = SPREAD_OFF;
+  int      accumulator = 0;
+  int      extra = 0;
+  bit      landing = 1'b0;
+  int      loaded_level = 0;
+  real     advance = 0.0;
+  bit      advanced = 1'b0;
+  int      leaving_pulses = 0;
+  int      spread_plans = 0;
+  int      least_extension = 1 << 30;
+
+  // profile levels in 1/1024 at x: the triangle and the sawtooth from their equations, and the table as
+  // straight segments from its own entries
+  function automatic int triangle(input int x);
+    return x < SWEEP / 2 ? x / 8192 : 1023 - (x - SWEEP / 2) / 8192;
+  endfunction
+
+  function automatic int sawtooth(input int x);
+    return x / 16384;
+  endfunction
+
+  function automatic int table_level(input int x);
+    logic [18:0] entry = TABLE[19 * (x / 262144) +: 19];
+    int base = int'(entry[9:0]);
+    int rise = int'(entry[17:10]) * (x % 262144 / 1024) / 256;
+    return entry[18] ? base - rise : base + rise;
+  endfunction
+
+  function automatic int profile_level(input int x, input int profile);
+    int shape = profile < 2 ? profile : TABLE_SHAPE;
+    return shape == 0 ? triangle(x) : shape == 1 ? sawtooth(x) : table_level(x);
+  endfunction
+
+  // distance of the ideal set from the phase offset, in 1/2048 steps modulo the word
+  function automatic int offset_distance(input real x);
+    int span = word * 2048;
+    int distance = (phase_taken * word - $rtoi(x * 2048.0)) % span;
+    return distance < 0 ? distance + span : distance;
+  endfunction
+
+  // while leaving, the full depth until the distance to the phase offset fits in one extra
+  function automatic void load_extra();
+    int full = word * FULL_DEPTH * 8;
+    loaded_level = profile_level(accumulator, ss_profile);
+    landing = 1'b0;
+    extra = 0;
+    if (spread_state == SPREAD_ON) extra = word * int'(ss_depth) * loaded_level / 128;
+    else if (spread_state == SPREAD_LEAVING) begin
+      landing = offset_distance(position) <= full;
+      extra = landing ? offset_distance(position) : full;
+    end
+  endfunction
+
+  // the falling edge's step of the sweep and the state; leaving ends with the pulse that a landing extra
+  // moved
+  function automatic void follow_spread(input mode_t prior);
+    if (prior == OFF || prior == CALIBRATING) begin
+      accumulator = int'(ss_start) * 262144;
+      if (ss_en) spread_state = SPREAD_ON;
+      else spread_state = SPREAD_OFF;
+      return;
+    end
+    accumulator = (accumulator + int'(ss_rate)) % SWEEP;
+    if (spread_state == SPREAD_ON) spread_plans++;
+    if (spread_state == SPREAD_LEAVING && advanced) leaving_pulses++;
+    if (ss_en) spread_state = SPREAD_ON;
+    else if (spread_state == SPREAD_ON) begin
+      spread_state = SPREAD_LEAVING;
+      leaving_pulses = 0;
+    end else if (spread_state == SPREAD_LEAVING && landing && advanced) spread_state = SPREAD_OFF;
+  endfunction
+
+  // plan of the period after the current one; an overrun at the current period's edge lost its events. A
+  // reset carried into the period raises the crossing codes to its room, and a nearest code that ends in
+  // the period skips the pulse
   int  searched_on = -1;
   int  searched_word = -1;
   bit  searched_cut = 1'b0;
   real searched_position = 0.0;
+  int  searched_room = -1;
   int  searched_best = -1;
   int  searched_first = -1;
   real searched_distance = 0.0;
@@ -341,8 +460,10 @@ module logic_unit #(
   function automatic void plan_next(input bit wanted, input int d, input bit overrun);
     int  slot = (period + 1) % SLOTS;
     int  here = period % SLOTS;
-    int  on = on_steps(d, word, cut);
+    int  length = whole_period(word, extra);
+    int  on = on_steps(d, length, word, cut);
     int  last = last_step(word, cut);
+    int  room = -1;
     int  best = -1;
     int  first = -1;
     real best_distance = 0.0;
@@ -350,6 +471,7 @@ module logic_unit #(
     int  committed_code;
 
     clear_plan(slot);
+    advanced = 1'b0;
     committed = overrun ? plan_commit[here] : carry;
     committed_code = overrun ? 0 : carry_code;
     carry = 1'b0;
@@ -358,6 +480,7 @@ module logic_unit #(
       plan_commit[slot] = 1'b1;
       plan_code[slot] = committed_code;
       plan_rescue[slot] = overrun;
+      room = committed_code + K_OFF + 16;
     end
     if (!wanted) begin
       pulse_index++;
@@ -365,26 +488,32 @@ module logic_unit #(
       return;
     end
 
-    // the search depends only on these four, which stay put for most periods, so its last answer is kept
-    if (on != searched_on || word != searched_word || cut != searched_cut || position != searched_position) begin
-      for (int k = 0; 16 * k <= last; k++)
-        if (same_period(k, on, word, cut) || crossing(k, on, word)) begin
+    // the search depends only on these five, which stay put for most periods, so its last answer is kept.
+    // same_period and crossing are written out in the loop, since calls there slow the bench by a half
+    if (on != searched_on || word != searched_word || cut != searched_cut || position != searched_position ||
+        room != searched_room) begin
+      for (int k = 0; 16 * k <= last; k++) begin
+        bit same = 16 * k + on <= last && 16 * k + on - K_OFF >= 0;
+        bit crosses = 16 * k + on - word >= K_OFF && 16 * k + on - word <= last;
+        if (same || crosses) begin
           real distance = 16 * k - position;
           if (distance < 0.0) distance = -distance;
           if (first < 0) first = k;
-          if (best < 0 || distance <= best_distance) begin
+          if ((same || 16 * k >= room) && (best < 0 || distance <= best_distance)) begin
             best = k;
             best_distance = distance;
           end
         end
+      end
       searched_on = on;
       searched_word = word;
       searched_cut = cut;
       searched_position = position;
+      searched_room = room;
       searched_best = best;
       searched_first = first;
       searched_distance = best_distance;
-      searched_budget = best < 0 ? 0.0 : stretch_budget(position, on, word, cut);
+      searched_budget = best < 0 ? 0.0 : stretch_budget(position, on, word, cut, room);
     end
     best = searched_best;
     first = searched_first;
@@ -403,10 +532,16 @@ module logic_unit #(
     plan_duty[slot] = d;
     plan_on[slot] = on;
     plan_word[slot] = word;
+    plan_extra[slot] = extra;
+    plan_period[slot] = length;
+    plan_advance[slot] = advance;
     plan_allowance[slot] = word_allowance;
-    plan_limit[slot] = limit_steps(word, cut);
+    plan_limit[slot] = limit_steps(length, word, cut);
     pulse_index++;
-    if (committed && !(16 * best >= committed_code + K_OFF + 16 && crossing(best, on, word))) begin
+    advanced = 1'b1;
+    position = position + extra / 2048.0;
+    advance = advance + extra / 2048.0;
+    if (committed && same_period(best, on, word, cut)) begin
       skips++;
       plan_pulse[slot] = 1'b1;
       return;
@@ -414,6 +549,7 @@ module logic_unit #(
 
     plan_set[slot] = 1'b1;
     plan_k[slot] = best;
+    if (committed) plan_gap[slot] = 16 * best - committed_code - K_OFF;
     if (same_period(best, on, word, cut)) begin
       plan_reset[slot] = 1'b1;
       plan_code[slot] = 16 * best + on - K_OFF;
@@ -436,17 +572,23 @@ module logic_unit #(
   // the logic's plan against the bench's
   function automatic void compare_plan();
     int slot = (period + 1) % SLOTS;
-    check(pulse_en === plan_pulse[slot], $sformatf("pulse_en %b, expected %b", pulse_en, plan_pulse[slot]));
-    check(ctrl.set_plan === plan_set[slot] && (!plan_set[slot] || ctrl.set_code == plan_k[slot]),
-          $sformatf("set %b on code %0d, expected %b on code %0d (duty %0d, word %0d, x %.3f)", ctrl.set_plan,
-                    ctrl.set_code, plan_set[slot], plan_k[slot], duty, word, position));
-    check(ctrl.reset_plan === plan_reset[slot] &&
-              (!plan_reset[slot] || ctrl.coarse == plan_code[slot] / 16 &&
-               tcode === t_code(plan_code[slot] % 16)),
-          $sformatf("reset %b at coarse %0d, tcode %b, expected %b at code %0d", ctrl.reset_plan, ctrl.coarse,
-                    tcode, plan_reset[slot], plan_code[slot]));
-    check(ctrl.stop_plan === plan_stop[slot], $sformatf("stop_set %b, expected %b", ctrl.stop_plan,
-                                                        plan_stop[slot]));
+    `CHECK(pulse_en === plan_pulse[slot], $sformatf("pulse_en %b, expected %b", pulse_en, plan_pulse[slot]));
+    `CHECK(ctrl.set_plan === plan_set[slot] && (!plan_set[slot] || ctrl.set_code == plan_k[slot]),
+           $sformatf("set %b on code %0d, expected %b on code %0d (duty %0d, word %0d, x %.3f)", ctrl.set_plan,
+                     ctrl.set_code, plan_set[slot], plan_k[slot], duty, word, position));
+    `CHECK(ctrl.reset_plan === plan_reset[slot] &&
+               (!plan_reset[slot] || ctrl.coarse == plan_code[slot] / 16 &&
+                tcode === t_code(plan_code[slot] % 16)),
+           $sformatf("reset %b at coarse %0d, tcode %b, expected %b at code %0d", ctrl.reset_plan, ctrl.coarse,
+                     tcode, plan_reset[slot], plan_code[slot]));
+    `CHECK(ctrl.stop_plan === plan_stop[slot], $sformatf("stop_set %b, expected %b", ctrl.stop_plan,
+                                                         plan_stop[slot]));
+    `CHECK(int'(ctrl.spread) == int'(spread_state) && ctrl.sweep == accumulator && ctrl.extra == extra &&
+               ctrl.period == whole_period(word, extra),
+           $sformatf("spread %0d, sweep %0d, extra %0d, period %0d; expected %0d, %0d, %0d, %0d", ctrl.spread,
+                     ctrl.sweep, ctrl.extra, ctrl.period, spread_state, accumulator, extra,
+                     whole_period(word, extra)));
+    if (int'(ctrl.period) - int'(cal_word) < least_extension) least_extension = int'(ctrl.period) - int'(cal_word);
   endfunction
 
   // produced events: each q_hs edge against the plans, in two queues ordered by period
@@ -475,6 +617,7 @@ module logic_unit #(
   realtime last_set_time = -1.0;
   int      last_set_index = 0;
   real     last_set_bound = 0.0;
+  real     last_set_ideal = 0.0;
   realtime first_reference = 0.0;
   real     first_position = 0.0;
   int      over_budget = 0;
@@ -534,8 +677,8 @@ module logic_unit #(
     end
   endfunction
 
-  // each set against its ideal, the first set after enable plus phase T_CLK / 2048 and a whole period for
-  // each pulse: the distance of its code from x and the span over the coarse count
+  // each set against its ideal, the first set after enable plus phase T_CLK / 2048 and the periods T_i of
+  // the pulses before it: the distance of its code from x and the span over the coarse count
   function automatic real set_bound(input int slot);
     return abs_real(16 * plan_k[slot] - plan_x[slot]) * T_CLK / plan_word[slot] +
         plan_k[slot] * abs_real(T_DCO - 16.0 * T_CLK / plan_word[slot]) + TOLERANCE;
@@ -543,17 +686,17 @@ module logic_unit #(
 
   function automatic void judge_set(input int slot, input realtime at);
     real ideal = first_reference + T_START + T_DCO + T_SET +
-        (first_position + plan_index[slot] * plan_word[slot]) * T_CLK / plan_word[slot];
+        (first_position + plan_index[slot] * plan_word[slot] + plan_advance[slot]) * T_CLK / plan_word[slot];
     real error = at - ideal;
     real bound = set_bound(slot);
-    check(abs_real(error) <= bound,
-          $sformatf("set of pulse %0d on code %0d %.1f ps from its ideal, bound %.1f ps (x %.3f, duty %0d, word %0d)",
-                    plan_index[slot], plan_k[slot], error, bound, plan_x[slot], plan_duty[slot], plan_word[slot]));
+    `CHECK(abs_real(error) <= bound,
+           $sformatf("set of pulse %0d on code %0d %.1f ps from its ideal, bound %.1f ps (x %.3f, duty %0d, word %0d)",
+                     plan_index[slot], plan_k[slot], error, bound, plan_x[slot], plan_duty[slot], plan_word[slot]));
     if (last_set_slot >= 0) begin
-      real interval = at - last_set_time - (plan_index[slot] - last_set_index) * T_CLK;
-      check(abs_real(interval) <= bound + last_set_bound,
-            $sformatf("set-to-set interval of pulses %0d and %0d off its ideal by %.1f ps, bound %.1f ps",
-                      last_set_index, plan_index[slot], interval, bound + last_set_bound));
+      real interval = at - last_set_time - (ideal - last_set_ideal);
+      `CHECK(abs_real(interval) <= bound + last_set_bound,
+             $sformatf("set-to-set interval of pulses %0d and %0d off its ideal by %.1f ps, bound %.1f ps",
+                       last_set_index, plan_index[slot], interval, bound + last_set_bound));
     end
     if (abs_real(16 * plan_k[slot] - plan_x[slot]) > plan_budget[slot]) begin
       over_budget++;
@@ -570,15 +713,19 @@ module logic_unit #(
     last_set_time = at;
     last_set_index = plan_index[slot];
     last_set_bound = bound;
+    last_set_ideal = ideal;
   endfunction
 
-  // on-time against D T_CLK / 2048 held to [16, L] steps: the rounding to whole steps; the word's error
-  // over the steps, and once more for a pulse that crosses a reference edge, where the word's error is the
-  // calibration's 2 counts (or a stored word's own error) plus the ring's span error in 16 T_CLK / T_DCO;
-  // the span over the coarse counts; and the model's offset against K_OFF
+  // on-time against D T_i / 2048 held to [16, L] steps: the rounding to whole steps, and that of T_i for D;
+  // the word's error over the steps, and once more for a pulse that crosses a reference edge, where the
+  // word's error is the calibration's 2 counts (or a stored word's own error) plus the ring's span error in
+  // 16 T_CLK / T_DCO; the span over the coarse counts; and the model's offset against K_OFF
+  int at_limit = 0;
+
   function automatic void judge_ontime(input int slot, input realtime width, input int reset_slot);
     int  w = plan_word[slot];
-    real exact = plan_duty[slot] * w / 2048.0;
+    real length = w + plan_extra[slot] / 2048.0;
+    real exact = plan_duty[slot] * length / 2048.0;
     real programmed;
     real step = T_CLK / w;
     real error;
@@ -592,15 +739,17 @@ module logic_unit #(
     if (plan_cross[slot]) counts = plan_code[reset_slot] / 16 + plan_k[slot];
     if (counts < 0) counts = -counts;
     word_error = plan_allowance[slot] + abs_real(16.0 * T_CLK / T_DCO - T_CLK / T_R);
-    bound = 0.5 * step + (plan_on[slot] + (plan_cross[slot] ? w : 0)) * word_error / w * T_R +
+    if (plan_on[slot] == plan_limit[slot]) at_limit++;
+    bound = 0.5 * step + plan_duty[slot] * abs_real(plan_period[slot] - length) / 2048.0 * step +
+        (plan_on[slot] + (plan_cross[slot] ? w : 0)) * word_error / w * T_R +
         counts * abs_real(T_DCO - 16.0 * T_R) + abs_real(T_LINE + T_RESET - T_SET - K_OFF * T_R) + TOLERANCE;
     error = width - programmed;
     judged++;
     if (abs_real(error) > worst_ontime_error) worst_ontime_error = abs_real(error);
     if (bound - abs_real(error) < least_margin) least_margin = bound - abs_real(error);
-    check(abs_real(error) <= bound,
-          $sformatf("duty %0d, word %0d: on-time %.3f ns, programmed %.3f ns, error %.1f ps over %.1f ps",
-                    plan_duty[slot], w, width / 1000.0, programmed / 1000.0, error, bound));
+    `CHECK(abs_real(error) <= bound,
+           $sformatf("duty %0d, word %0d: on-time %.3f ns, programmed %.3f ns, error %.1f ps over %.1f ps",
+                     plan_duty[slot], w, width / 1000.0, programmed / 1000.0, error, bound));
   endfunction
 
   always @(posedge q_hs)
@@ -619,6 +768,18 @@ module logic_unit #(
         high_slot = -1;
         if ($realtime >= disturbed_until) fail("q_hs rises with no planned set");
       end
+    end
+
+  // a set placed at the room after a carried reset ends a low-side pulse of the gap less two dead times,
+  // under 1 ns at the top of the word's range; such pulses are counted, and any other fails
+  int gap_pulses = 0;
+
+  always @(negedge q_ls)
+    if (q_ls === 1'b0 && ls_rise >= 0.0 && $realtime - ls_rise < RUNT) begin
+      if (rise_due.size() > 0 && !rise_optional[0] && abs_real(rise_due[0] - $realtime - T_DEAD) <= TOLERANCE &&
+          plan_gap[rise_slot[0]] * T_R - 2.0 * T_DEAD < RUNT)
+        gap_pulses++;
+      else fail($sformatf("q_ls pulse of %.0f ps", $realtime - ls_rise));
     end
 
   always @(negedge q_hs)
@@ -689,14 +850,14 @@ module logic_unit #(
         $realtime < reference[run_slot] + T_CLK) begin
       int slot;
       slot = run_slot;
-      check(plan_set[slot] ? run_sets == 1 && run_set_edge == plan_k[slot] + 1 : run_sets == 0,
-            $sformatf("set gate passed %0d edges, the last edge %0d; planned %0d on code %0d", run_sets,
-                      run_set_edge, plan_set[slot], plan_k[slot]));
-      check(plan_reset[slot] ? run_lines == 1 && run_line_edge == plan_code[slot] / 16 + 1 : run_lines == 0,
-            $sformatf("line entered %0d times, the last on edge %0d; planned %0d at coarse %0d", run_lines,
-                      run_line_edge, plan_reset[slot], plan_code[slot] / 16));
-      check(run_stop === plan_stop[slot], $sformatf("stop_set %b in the run, planned %b", run_stop,
-                                                    plan_stop[slot]));
+      `CHECK(plan_set[slot] ? run_sets == 1 && run_set_edge == plan_k[slot] + 1 : run_sets == 0,
+             $sformatf("set gate passed %0d edges, the last edge %0d; planned %0d on code %0d", run_sets,
+                       run_set_edge, plan_set[slot], plan_k[slot]));
+      `CHECK(plan_reset[slot] ? run_lines == 1 && run_line_edge == plan_code[slot] / 16 + 1 : run_lines == 0,
+             $sformatf("line entered %0d times, the last on edge %0d; planned %0d at coarse %0d", run_lines,
+                       run_line_edge, plan_reset[slot], plan_code[slot] / 16));
+      `CHECK(run_stop === plan_stop[slot], $sformatf("stop_set %b in the run, planned %b", run_stop,
+                                                     plan_stop[slot]));
     end
 
   // the falling edge plans the next period; the bench acts just after the logic
@@ -705,14 +866,19 @@ module logic_unit #(
   bit expect_hold = 1'b1;
 
   always @(negedge clk_ref) begin
-    bit overrun;
-    int here;
+    bit    overrun;
+    int    here;
+    mode_t prior;
     overrun = overrun_seen && (mode == ON || mode == DRAINING);
     here = period % SLOTS;
     #(0.001);
+    prior = mode;
+    advanced = 1'b0;
     if (rst_n !== 1'b1) begin
       mode = OFF;
       clear_plan((period + 1) % SLOTS);
+      spread_state = SPREAD_OFF;
+      accumulator = 0;
     end else begin
       if (overrun) begin
         cut = 1'b1;
@@ -746,6 +912,7 @@ module logic_unit #(
           first_reference = $realtime + T_CLK / 2 - 0.001;
           last_set_slot = -1;
           pulse_index = 0;
+          advance = 0.0;
           cut = 1'b0;
           carry = 1'b0;
           expect_hold = 1'b0;
@@ -764,8 +931,9 @@ module logic_unit #(
           end
         end
       endcase
+      follow_spread(prior);
       if (mode != CALIBRATING) begin
-        check(hold === expect_hold, $sformatf("hold %b, expected %b", hold, expect_hold));
+        `CHECK(hold === expect_hold, $sformatf("hold %b, expected %b", hold, expect_hold));
         if (mode != OFF) compare_plan();
       end
     end
@@ -777,6 +945,15 @@ module logic_unit #(
     en_seen = en && rst_n;
     overrun_seen = run === 1'b1 && rst_n;
     overrun = overrun_seen && (mode == ON || mode == DRAINING);
+    if (rst_n === 1'b1) begin
+      load_extra();
+      if (spread_state == SPREAD_ON && mode != OFF && mode != CALIBRATING)
+        `CHECK(ctrl.level == loaded_level, $sformatf("level %0d at x %0d, profile %0d; expected %0d", ctrl.level,
+                                                     accumulator, ss_profile, loaded_level));
+    end else begin
+      extra = 0;
+      landing = 1'b0;
+    end
     if (judging && period > 0 && plan_pulse[period % SLOTS] && !plan_lost[period % SLOTS] &&
         !run_started[period % SLOTS] && (mode == ON || mode == DRAINING))
       fail("no run in a period with an event");
@@ -793,6 +970,10 @@ module logic_unit #(
   // rst_n clears the bench's schedule with the logic's
   always @(negedge rst_n) begin
     mode = OFF;
+    spread_state = SPREAD_OFF;
+    accumulator = 0;
+    extra = 0;
+    landing = 1'b0;
     high_slot = -1;
     run_slot = -1;
     rise_due.delete();
@@ -912,12 +1093,12 @@ module logic_unit #(
 
   // the lowest duty code whose on-time exceeds the 16-step floor, and the lowest at the limit L
   function automatic int lower_threshold(input int w);
-    for (int d = 1; d < 2048; d++) if (on_steps(d, w, 1'b0) > 16) return d;
+    for (int d = 1; d < 2048; d++) if (on_steps(d, w, w, 1'b0) > 16) return d;
     return 2048;
   endfunction
 
   function automatic int upper_threshold(input int w);
-    for (int d = 1; d < 2048; d++) if (on_steps(d, w, 1'b0) == limit_steps(w, 1'b0)) return d;
+    for (int d = 1; d < 2048; d++) if (on_steps(d, w, w, 1'b0) == limit_steps(w, w, 1'b0)) return d;
     return 2048;
   endfunction
 
@@ -939,7 +1120,7 @@ module logic_unit #(
   // duty codes whose pulses at phase 0 end on reset codes 16c, 16c + 15, 16(c + 1) and 16(c + 1) + 1, from
   // coarse 1 up, since no on-time is shorter than 16 steps
   function automatic int duty_for_steps(input int w, input int steps);
-    for (int d = 1; d < 2048; d++) if (on_steps(d, w, 1'b0) == steps + K_OFF) return d;
+    for (int d = 1; d < 2048; d++) if (on_steps(d, w, w, 1'b0) == steps + K_OFF) return d;
     return -1;
   endfunction
 
@@ -1041,16 +1222,176 @@ module logic_unit #(
     end_case();
   endtask
 
+  // spread at the rate of 256 reference periods a modulation period, so that 257 plans sweep the whole
+  // profile, and leaving in at most 9 pulses: 8 at the full depth of 248 / 2048 of the word, and the one that
+  // lands on the phase offset
+  localparam int RATE = 65535;
+  localparam int MODULATION = 257;
+  localparam int LEAVING_PULSES = 9;
+  localparam int LATE = 1843;
+
+  function automatic string profile_name(input int profile);
+    if (profile < 2) return profile == 0 ? "triangular" : "sawtooth";
+    return TABLE_SHAPE == 0 ? "triangle's table" : TABLE_SHAPE == 1 ? "sawtooth's table" : "table";
+  endfunction
+
   function automatic string share_name();
     string name = "";
     if (ROLE == logic_roles::PHASES) name = $sformatf(" at phase codes %0d to %0d, word %0d", FIRST, LAST, WORD);
+    if (ROLE == logic_roles::SPREAD) name = $sformatf(" with the %s profile, word %0d", profile_name(PROFILE), WORD);
+    if (ROLE == logic_roles::SPREAD_DUTY) name = $sformatf(" at duty %0d, word %0d", DUTY, WORD);
+    if (ROLE == logic_roles::SPREAD_EDGES)
+      name = $sformatf(" entering and leaving at phase codes %0d to %0d, word %0d", FIRST, LAST, WORD);
+    if (ROLE == logic_roles::SPREAD_CHANGES) name = $sformatf(" with changes, word %0d", WORD);
     return name;
   endfunction
+
+  task automatic set_spread(input bit on, input int depth, input int profile, input int start = 0);
+    ss_en = on;
+    ss_depth = 5'(depth);
+    ss_profile = 2'(profile);
+    ss_start = 6'(start);
+    ss_rate = 16'(RATE);
+  endtask
+
+  function automatic void spread_summary();
+    $display("%s%s: %0d on-times, worst error %.1f ps, least margin %.1f ps, %0d at the limit", NAME, share_name(),
+             judged, worst_ontime_error, least_margin, at_limit);
+    $display("%s%s: worst set %.1f steps from x; %0d deferrals, %0d skips, %0d crossing pulses, %0d lost", NAME,
+             share_name(), worst_set_steps, deferrals, skips, crossings, lost);
+  endfunction
+
+  // a whole modulation period at full depth from enable; at high duty no pulse may be skipped or lost
+  task automatic modulation_case(input int w, input int d, input int profile, input int phase_code);
+    int first_plans;
+    int first_skips = skips;
+    int first_lost = lost;
+    begin_case($sformatf("%s profile at full depth, word %0d, duty %0d, phase %0d", profile_name(profile), w, d,
+                         phase_code));
+    duty = 11'(d);
+    set_spread(1'b1, FULL_DEPTH, profile);
+    enable_with_word(w, phase_code);
+    first_plans = spread_plans;
+    next_period(MODULATION + 2);
+    check(spread_plans - first_plans >= MODULATION,
+          $sformatf("%0d plans with spread on, a modulation period takes %0d", spread_plans - first_plans,
+                    MODULATION));
+    if (d >= 1843)
+      check(skips == first_skips && lost == first_lost,
+            $sformatf("%0d pulses skipped and %0d lost", skips - first_skips, lost - first_lost));
+    end_case();
+  endtask
+
+  // the sets back on the phase offset, in the bench's schedule and in the logic's position
+  function automatic void check_offset(input string when);
+    int logic_distance = offset_distance($itor(int'(ctrl.position)) / 2048.0);
+    `CHECK(offset_distance(position) == 0 && logic_distance == 0,
+           $sformatf("%s: sets %.3f steps and, in the logic, %.3f steps past the phase offset %0d", when,
+                     offset_distance(position) / 2048.0, logic_distance / 2048.0, phase_taken));
+  endfunction
+
+  task automatic leave_spread(input string when);
+    ss_en = 1'b0;
+    for (int i = 0; i < 3 * LEAVING_PULSES && spread_state != SPREAD_OFF; i++) next_period(1);
+    `CHECK(spread_state == SPREAD_OFF && int'(ctrl.spread) == 0 && leaving_pulses <= LEAVING_PULSES,
+           $sformatf("%s: leaving took %0d pulses, state %0d, in the logic %0d", when, leaving_pulses,
+                     spread_state, ctrl.spread));
+    next_period(2);
+    check_offset(when);
+  endtask
+
+  // entering and leaving spread at every phase code of the unit's share. The duty, the profile and the
+  // modulation's start follow the code, so that the shares meet crossings and every profile; the duty
+  // changes while the output is off, since a change while on would skip pulses of its own
+  task automatic edge_cases(input int w);
+    int duties[4] = '{1024, 1843, 205, 2047};
+    int longest = 0;
+    for (int p = FIRST; p <= LAST; p++) begin
+      switch_off();
+      duty = 11'(duties[p % 4]);
+      set_spread(1'b0, FULL_DEPTH, p % 3, p % 64);
+      enable_with_word(w, p);
+      next_period(2);
+      ss_en = 1'b1;
+      next_period(4);
+      leave_spread($sformatf("phase %0d", p));
+      if (leaving_pulses > longest) longest = leaving_pulses;
+    end
+    check(least_extension >= 0, $sformatf("a period %0d steps under the word", -least_extension));
+    $display("%s%s: leaving took at most %0d pulses", NAME, share_name(), longest);
+  endtask
+
+  // changes of depth, profile and rate while spread is on, leaving at depth 0, and en falling
+  task automatic change_cases(input int w);
+    int count;
+
+    begin_case($sformatf("depth, profile and rate changes with spread on, word %0d", w));
+    duty = 11'd1024;
+    set_spread(1'b1, FULL_DEPTH, 0, 16);
+    enable_with_word(w, 1024);
+    next_period(8);
+    ss_depth = 5'd12;
+    repeat (2) @(negedge clk_ref);
+    #1;
+    check(ctrl.extra == w * 12 * loaded_level / 128,
+          $sformatf("extra %0d at the first plan after depth 12, level %0d", ctrl.extra, loaded_level));
+    for (int profile = 1; profile <= 4; profile++) begin
+      next_period(1);
+      ss_profile = 2'(profile % 4);
+      next_period(3);
+    end
+    ss_rate = 16'd1000;
+    next_period(4);
+    ss_rate = 16'(RATE);
+    ss_depth = 5'(FULL_DEPTH);
+    next_period(4);
+    end_case();
+
+    begin_case($sformatf("leaving spread with ss_depth 0, word %0d", w));
+    ss_depth = 5'd0;
+    next_period(3);
+    check(ctrl.extra == 0 && int'(ctrl.spread) == 1, "spread on with no extra at depth 0");
+    check(offset_distance(position) != 0, "the sets lie off the phase offset when leaving starts");
+    leave_spread("depth 0");
+    end_case();
+
+    begin_case($sformatf("en falling with spread on, word %0d", w));
+    duty = 11'd1843;
+    set_spread(1'b1, FULL_DEPTH, 2, 40);
+    enable_with_word(w, LATE);
+    next_period(6);
+    count = pulse_fall.size();
+    en = 1'b0;
+    for (int i = 0; i < 8 && !hold; i++) begin
+      @(negedge clk_ref);
+      #1;
+    end
+    check(hold, "hold rises after en falls with spread on");
+    check(pulse_fall.size() > count && hs_fall == pulse_fall[$], "the last pulse ends at its planned reset");
+    check(spread_state == SPREAD_ON && int'(ctrl.spread) == 1, "spread stays on while ss_en is high");
+    enable_with_word(w, LATE);
+    next_period(6);
+    en = 1'b0;
+    ss_en = 1'b0;
+    for (int i = 0; i < 8 && !hold; i++) begin
+      @(negedge clk_ref);
+      #1;
+    end
+    @(negedge clk_ref);
+    #1;
+    check(hold && spread_state == SPREAD_OFF && int'(ctrl.spread) == 0,
+          "hold rises and spread is off after en and ss_en fall together");
+    enable_with_word(w, LATE);
+    next_period(4);
+    check_offset("enabled again without spread");
+    end_case();
+  endtask
 
   // drift: at most one lost pulse, and every later pulse as planned with the cut limits
   task automatic drift_case(input int w, input int d, input int phase_code, input int periods);
     int first_lost = lost;
     duty = 11'(d);
+    if (DEPTH != 0) set_spread(1'b1, DEPTH, 0);
     enable_with_word(w, phase_code);
     next_period(periods);
     check(lost - first_lost <= 1, $sformatf("%0d pulses lost in %0d periods", lost - first_lost, periods));
@@ -1166,10 +1507,34 @@ module logic_unit #(
       logic_roles::CARRY: carry_cases(WORD);
 
       logic_roles::DRIFT: begin
-        begin_case($sformatf("drift of %0d %% at word %0d, duty %0d, phase %0d", DRIFT, WORD, DUTY, PHASE), LISTED);
-        drift_case(WORD, DUTY, PHASE, 10);
+        begin_case($sformatf("drift of %0d %% at word %0d, duty %0d, phase %0d%s", DRIFT, WORD, DUTY, PHASE,
+                             DEPTH ? $sformatf(", spread at depth %0d", DEPTH) : ""), LISTED);
+        drift_case(WORD, DUTY, PHASE, DEPTH ? MODULATION + 2 : 10);
         end_case();
       end
+
+      logic_roles::SPREAD: begin
+        modulation_case(WORD, DUTY, PROFILE, 0);
+        modulation_case(WORD, DUTY, PROFILE, LATE);
+        spread_summary();
+      end
+
+      logic_roles::SPREAD_DUTY: begin
+        for (int profile = 0; profile < 3; profile++) begin
+          modulation_case(WORD, DUTY, profile, 0);
+          modulation_case(WORD, DUTY, profile, LATE);
+        end
+        spread_summary();
+      end
+
+      logic_roles::SPREAD_EDGES: begin
+        begin_case($sformatf("entering and leaving spread at phase codes %0d to %0d, word %0d", FIRST, LAST, WORD));
+        edge_cases(WORD);
+        end_case();
+        spread_summary();
+      end
+
+      logic_roles::SPREAD_CHANGES: change_cases(WORD);
 
       logic_roles::STEADY: begin
         begin_case("no drift");
@@ -1205,6 +1570,12 @@ module logic_unit #(
                                          16.0 * T_R));
       end_case();
     end
+
+    begin_case($sformatf("no planned q_ls pulse under 1 ns%s", share_name()), GAP_LISTED);
+    check(gap_pulses == 0,
+          $sformatf("%0d q_ls pulses under 1 ns, each before a set planned that close to a carried reset",
+                    gap_pulses));
+    end_case();
 
     if (DRIFT == 0) begin
       begin_case($sformatf("sets within the stretch budget%s", share_name()), BUDGET_LISTED);
@@ -1355,7 +1726,87 @@ module logic_tb #(
     end
   end
 
-  localparam int UNITS = 8 + 24 + 3 + 4 + 6 + 22 + 24;
+  // spread over a whole modulation period at full depth: each profile at the ends of the word's range, the
+  // table path with the triangle's and the sawtooth's segments, and 90 % and full duty at the three words
+  function automatic logic [64*19-1:0] profile_table(input int shape);
+    logic [64*19-1:0] segments;
+    for (int k = 0; k < 64; k++)
+      if (shape == 1) segments[19*k+:19] = {1'b0, 8'd16, 10'(16 * k)};
+      else if (k < 32) segments[19*k+:19] = {1'b0, 8'd32, 10'(32 * k)};
+      else segments[19*k+:19] = {1'b1, 8'd32, 10'(1023 - 32 * (k - 32))};
+    return segments;
+  endfunction
+
+  for (genvar i = 0; i < 3; i += 2) begin : spread_profile
+    for (genvar profile = 0; profile < 3; profile++) begin : shape
+      logic_unit #(.NAME("spread"), .ROLE(logic_roles::SPREAD), .T_R(1.0e5 / phase_word(i)),
+                   .T_DCO(1.6e6 / phase_word(i)), .WORD(phase_word(i)), .DUTY(1024), .PROFILE(profile),
+                   .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) unit ();
+    end
+  end
+
+  for (genvar shape = 0; shape < 2; shape++) begin : spread_table
+    logic_unit #(.NAME("spread"), .ROLE(logic_roles::SPREAD), .T_R(1.0e5 / 715), .T_DCO(1.6e6 / 715), .WORD(715),
+                 .DUTY(1024), .PROFILE(2), .TABLE(profile_table(shape)), .TABLE_SHAPE(shape), .K_OFF(K_OFF),
+                 .E_SET(E_SET), .GUARD(GUARD)) unit ();
+  end
+
+  // a pulse deferred to the next period's first code can be set beyond the stretch budget there. With the
+  // on-time at its limit the room of the carried reset leaves the set no crossing code in its own period,
+  // and at word 2000 and 90 % a longer T_i takes away the code that the deferral counted on. At word 2000 a
+  // set at the room, 16 steps of 50 ps after the carried reset, ends a q_ls pulse of 0.55 ns
+  function automatic bit duty_budget_miss(input int word, input int duty);
+    return word == 715 && duty == 2047 || word == 2000;
+  endfunction
+
+  for (genvar i = 0; i < 3; i++) begin : spread_duty
+    for (genvar top = 0; top < 2; top++) begin : high
+      logic_unit #(.NAME("spread"), .ROLE(logic_roles::SPREAD_DUTY), .T_R(1.0e5 / phase_word(i)),
+                   .T_DCO(1.6e6 / phase_word(i)), .WORD(phase_word(i)), .DUTY(top ? 2047 : 1843),
+                   .BUDGET_LISTED(duty_budget_miss(phase_word(i), top ? 2047 : 1843)),
+                   .GAP_LISTED(phase_word(i) == 2000 && top), .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) unit ();
+    end
+  end
+
+  // entering and leaving spread at every phase code at the ends of the word's range, eight units a word,
+  // and the changes while spread is on at the three words. The codes at full duty miss as above, and at
+  // word 333 so do those at 90 %, whose on-time is at its limit too
+  function automatic bit edge_budget_miss(input int word, input int share);
+    return word == 2000 || share == 0 || share >= 6;
+  endfunction
+
+  for (genvar i = 0; i < 3; i += 2) begin : spread_edges
+    for (genvar j = 0; j < 8; j++) begin : share
+      logic_unit #(.NAME("spread"), .ROLE(logic_roles::SPREAD_EDGES), .T_R(1.0e5 / phase_word(i)),
+                   .T_DCO(1.6e6 / phase_word(i)), .WORD(phase_word(i)), .FIRST(256 * j), .LAST(256 * j + 255),
+                   .BUDGET_LISTED(edge_budget_miss(phase_word(i), j)), .GAP_LISTED(phase_word(i) == 2000),
+                   .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD)) unit ();
+    end
+  end
+
+  for (genvar i = 0; i < 3; i++) begin : spread_changes
+    logic_unit #(.NAME("spread"), .ROLE(logic_roles::SPREAD_CHANGES), .T_R(1.0e5 / phase_word(i)),
+                 .T_DCO(1.6e6 / phase_word(i)), .WORD(phase_word(i)), .K_OFF(K_OFF), .E_SET(E_SET), .GUARD(GUARD))
+        unit ();
+  end
+
+  // drift of 5 and 12 % with spread at full depth, as the phase units' drift cases
+  for (genvar i = 0; i < 3; i++) begin : spread_drift
+    for (genvar percent = 5; percent <= 12; percent += 7) begin : amount
+      for (genvar late = 0; late < 2; late++) begin : at
+        logic_unit #(.NAME("drift"), .ROLE(logic_roles::DRIFT), .T_R(1.0e5 / phase_word(i) * (1.0 + percent / 100.0)),
+                     .T_DCO(1.6e6 / phase_word(i) * (1.0 + percent / 100.0)), .WORD(phase_word(i)), .DUTY(1843),
+                     .DRIFT(percent), .PHASE(late ? 1843 : 0), .DEPTH(31), .K_OFF(K_OFF), .E_SET(E_SET),
+                     .GUARD(GUARD)) ninety ();
+        logic_unit #(.NAME("drift"), .ROLE(logic_roles::DRIFT), .T_R(1.0e5 / phase_word(i) * (1.0 + percent / 100.0)),
+                     .T_DCO(1.6e6 / phase_word(i) * (1.0 + percent / 100.0)), .WORD(phase_word(i)), .DUTY(2047),
+                     .DRIFT(percent), .PHASE(late ? 1843 : 0), .DEPTH(31), .K_OFF(K_OFF), .E_SET(E_SET),
+                     .GUARD(GUARD)) top_code ();
+      end
+    end
+  end
+
+  localparam int UNITS = 8 + 24 + 3 + 4 + 6 + 22 + 24 + 6 + 2 + 6 + 16 + 3 + 24;
 
   initial begin
     for (int i = 0; i < 100_000 && finished < UNITS; i++) #(1.0e6);

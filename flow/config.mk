@@ -2,7 +2,7 @@ export DESIGN_NAME = rivel_ctrl
 export DESIGN_NICKNAME = rivel_ctrl
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/rivel_pkg.sv $(DESIGN_DIR)/../rtl/rivel_ctrl.sv
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/rivel_pkg.sv $(DESIGN_DIR)/../rtl/rivel_table.sv $(DESIGN_DIR)/../rtl/rivel_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/rivel_ctrl.sdc
 

@@ -26,11 +26,12 @@ set_timing_derate -late 1.05
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkinv_16 -pin Y [get_ports clk_dco]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkinv_4 -pin Y [get_ports clk_ref]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {run rst_n en duty[*] phase[*] cal_set cal_in[*]}]
+set chip_inputs {rst_n en duty[*] phase[*] cal_set cal_in[*] ss_en ss_depth[*] ss_rate[*] ss_profile[*] ss_start[*]}
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports [concat run $chip_inputs]]
 set_load 0.02 [all_outputs]
 
 # chip side, a fifth of the reference period each way
-set_input_delay [expr {0.2 * $ref_period}] -clock clk_ref [get_ports {rst_n en duty[*] phase[*] cal_set cal_in[*]}]
+set_input_delay [expr {0.2 * $ref_period}] -clock clk_ref [get_ports $chip_inputs]
 set_output_delay [expr {0.2 * $ref_period}] -clock clk_ref [get_ports {cal_done cal_word[*]}]
 
 # codes and controls into rivel_core, taken on the rising reference edge

@@ -111,17 +111,37 @@ def bits(value, width):
 DRIVEN = ["arm", "arm_set", "stop_set", "free", "pulse_en"] + [f"tcode{k}" for k in range(16)]
 
 
+SPREAD_WIDTHS = {"ss_en": 1, "ss_depth": 5, "ss_rate": 16, "ss_profile": 2, "ss_start": 6}
+
+
+def spread_nodes(**codes):
+    """Constant nodes of the spread settings, least significant bit of ss_en first, as the wrapper's
+    in[39] upwards takes them; a setting left out is 0."""
+    unknown = set(codes) - set(SPREAD_WIDTHS)
+    if unknown:
+        raise ValueError(f"no spread setting {sorted(unknown)}")
+    nodes = []
+    for name, width in SPREAD_WIDTHS.items():
+        value = codes.get(name, 0)
+        if not 0 <= value < 1 << width:
+            raise ValueError(f"{name} {value} does not fit {width} bits")
+        nodes += constant_nodes(name, value, width)
+    return nodes
+
+
 def logic(run_node="run", clk_dco="clk_dco", duty_nodes=None, cal_set="d_hi", cal_in_nodes=None,
-          phase_nodes=None, driven=DRIVEN):
+          phase_nodes=None, driven=DRIVEN, **spread):
     """rivel_ctrl in d_cosim; outputs reach the core through kit inverters from bridge nodes.
 
     Bridge and logic delays are 1 to 20 ps, far below a DCO half period. hold crosses the bridge
-    inverted, so it is asserted in the operating point and the latches start reset.
+    inverted, so it is asserted in the operating point and the latches start reset. The spread
+    settings (ss_en, ss_depth, ss_rate, ss_profile, ss_start) are constant codes, 0 unless given.
     """
     duty_nodes = duty_nodes or ["d_lo"] * 11
     cal_in_nodes = cal_in_nodes or ["d_lo"] * 11
     phase_nodes = phase_nodes or ["d_lo"] * 11
-    inputs = list(reversed(phase_nodes)) + list(reversed(cal_in_nodes)) + list(reversed(duty_nodes))
+    inputs = list(reversed(spread_nodes(**spread)))
+    inputs += list(reversed(phase_nodes)) + list(reversed(cal_in_nodes)) + list(reversed(duty_nodes))
     inputs += ["d_run", "d_clk_dco", cal_set, "d_en", "d_rst_n", "d_clk_ref"]
     outputs = ["d_stop_set", "d_arm_set"] + [f"d_cal_word{k}" for k in range(10, -1, -1)]
     outputs += ["d_cal_done", "d_hold_b", "d_pulse_en", "d_free"]
@@ -194,11 +214,12 @@ DCO_ALONE = [
 ]
 
 
-def whole_circuit(env, title, duties, word=None, enable=30e-9, phase=0):
+def whole_circuit(env, title, duties, word=None, enable=30e-9, phase=0, **spread):
     """rivel_core with its logic and loads from a ramped supply.
 
     duties is a list of (time, code) changes; with no word the logic calibrates, else the word is
-    loaded through cal_set. phase is the set-edge offset in 1/2048 of the reference period.
+    loaded through cal_set. phase is the set-edge offset in 1/2048 of the reference period, and the
+    spread settings are constant codes as logic() takes them.
     """
     if len(duties) == 1:
         duty_lines, duty_nodes = [], constant_nodes("duty", duties[0][1], 11)
@@ -211,10 +232,10 @@ def whole_circuit(env, title, duties, word=None, enable=30e-9, phase=0):
     lines += duty_lines
     phase_nodes = constant_nodes("phase", phase, 11)
     if word is None:
-        lines += logic(duty_nodes=duty_nodes, cal_set="d_lo", phase_nodes=phase_nodes)
+        lines += logic(duty_nodes=duty_nodes, cal_set="d_lo", phase_nodes=phase_nodes, **spread)
     else:
         lines += logic(duty_nodes=duty_nodes, cal_set="d_hi", cal_in_nodes=constant_nodes("cal_in", word, 11),
-                       phase_nodes=phase_nodes)
+                       phase_nodes=phase_nodes, **spread)
     lines += [f"xcore {CORE_PORTS} rivel_core"]
     lines += loads()
     return lines

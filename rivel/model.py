@@ -6,7 +6,9 @@ from pathlib import Path
 from rivel import deck, measure, restart, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/rivel_pkg.sv", "rtl/rivel_ctrl.sv", "model/rivel_model.sv", "benches/model_tb.sv"]
+SOURCES = [
+    "rtl/rivel_pkg.sv", "rtl/rivel_table.sv", "rtl/rivel_ctrl.sv", "model/rivel_model.sv", "benches/model_tb.sv",
+]
 PARAMETERS = ["T_R", "T_DCO", "T_START", "T_LINE", "T_SET", "T_RESET", "T_DEAD"]
 DUTY_CODES = 2048
 

@@ -7,13 +7,20 @@ module rivel_ctrl #(
     // ring must be idle before each reference edge
     parameter int K_OFF = 0,
     parameter int E_SET = 27,
-    parameter int GUARD = 32
+    parameter int GUARD = 32,
+    // spread-spectrum profile: 64 segments of {negative, slope[7:0], base[9:0]}, segment k at bits 19k
+    parameter logic [64*19-1:0] TABLE = rivel_table::PROFILE
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        en,
     input  logic [10:0] duty,
     input  logic [10:0] phase,
+    input  logic        ss_en,
+    input  logic [4:0]  ss_depth,
+    input  logic [15:0] ss_rate,
+    input  logic [1:0]  ss_profile,
+    input  logic [5:0]  ss_start,
     input  logic        cal_set,
     input  logic [10:0] cal_in,
     input  logic        clk_dco,
@@ -68,6 +75,30 @@ module rivel_ctrl #(
   logic               cut;
   logic        [10:0] phase_taken;
 
+  // the falling edge's plan keeps only its decision; the rising edge then moves the ideal position, so that
+  // no adder of the position follows the plan's late inputs
+  logic plan_first;
+  logic plan_advance;
+  logic plan_defer;
+
+  // the set-edge offset phase * W / 2048, with 11 fraction bits, ready a half period before the first plan
+  logic [21:0] offset;
+
+  // spread spectrum: the sweep x, its state, and the period T less the word in 1/2048 steps, loaded at the
+  // rising edge before each plan
+  typedef enum logic [1:0] {
+    SPREAD_OFF,
+    SPREAD_ON,
+    SPREAD_LEAVING
+  } spread_t;
+
+  spread_t     spread;
+  logic [23:0] sweep;
+  logic [18:0] extra;
+  logic        landing;
+  logic [9:0]  level;
+  logic [11:0] period;
+
   // plan of the next period, loaded by the DCO domain on the first edge of its run
   logic [6:0] coarse;
   logic       coarse_zero;
@@ -104,24 +135,98 @@ module rivel_ctrl #(
   logic               next_reset_on;
   logic               next_carry;
   logic signed [13:0] next_carry_code;
-  logic signed [24:0] next_position;
 
   // x as whole steps and its fraction
   logic signed [13:0] whole;
   logic               fraction;
   logic               over_half;
 
-  assign ideal     = state == START ? 25'(phase_taken * cal_word) : position;
+  // profile level h(x) in 1/1024. a table segment's slope times the offset in the segment is rounded toward
+  // zero, so a table of the triangle or the sawtooth gives exactly the computed profile
+  logic [18:0] segment;
+  logic [15:0] rise;
+
+  assign segment = TABLE[19*sweep[23:18]+:19];
+  assign rise    = segment[17:10] * sweep[17:10];
+  assign level   = ss_profile == 2'd0 ? (sweep[23] ? ~sweep[22:13] : sweep[22:13]) :
+                   ss_profile == 2'd1 ? sweep[23:14] :
+                   segment[18] ? segment[9:0] - rise[15:8] : segment[9:0] + rise[15:8];
+
+  // T less the word: the profile's share of the depth, or while leaving the distance to the phase offset
+  // up to the full depth, so that the sets return exactly to the offset
+  logic signed [24:0] placed;
+  logic signed [24:0] placed_from;
+  logic        [18:0] next_extra;
+  logic               next_landing;
+
+  assign placed_from = plan_first ? 25'(offset) : position;
+  assign placed      = plan_advance ? placed_from + 25'(extra) :
+                       plan_defer ? placed_from - (25'(cal_word) <<< FRACTION) : placed_from;
+
+  always_comb begin
+    logic        [25:0] product;
+    logic        [21:0] span;
+    logic        [18:0] full;
+    logic signed [25:0] distance;
+    product  = cal_word * ss_depth * level;
+    span     = {cal_word, 11'd0};
+    full     = 19'(cal_word * 5'd31) << 3;
+    distance = 26'(offset) - 26'(placed);
+    if (distance < 0) distance = distance + 26'(span);
+    else if (distance >= 26'(span)) distance = distance - 26'(span);
+    if (distance < 0) distance = distance + 26'(span);
+    next_landing = spread == SPREAD_LEAVING && distance <= 26'(full);
+    case (spread)
+      SPREAD_ON:      next_extra = 19'(product >> 7);
+      SPREAD_LEAVING: next_extra = next_landing ? 19'(distance) : full;
+      default:        next_extra = '0;
+    endcase
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      offset   <= '0;
+      position <= '0;
+      extra    <= '0;
+      landing  <= 1'b0;
+    end else begin
+      offset   <= phase_taken * cal_word;
+      position <= placed;
+      extra    <= next_extra;
+      landing  <= next_landing;
+    end
+
+  assign period = 12'(cal_word) + 12'((extra + 19'd1024) >> 11);
+
+  assign ideal     = state == START ? 25'(offset) : position;
   assign whole     = 14'(ideal >>> FRACTION);
   assign fraction  = ideal[FRACTION-1:0] != '0;
   assign over_half = ideal[FRACTION-1] && ideal[FRACTION-2:0] != '0;
+
+  // a - round(product / 2048), halves rounded up, as one subtraction from the product
+  function automatic logic signed [13:0] rounded_less(input logic signed [13:0] a, input logic [22:0] product);
+    return 14'(((26'(a) <<< 11) + 26'sd1023 - 26'(product)) >>> 11);
+  endfunction
 
   always_comb begin
     logic signed [10:0] target;
     logic signed [10:0] last_code;
     logic signed [10:0] room_code;
+    logic signed [10:0] late_first;
+    logic signed [10:0] late_last;
+    logic signed [10:0] reset_last;
+    logic               room_first;
+    logic               reset_first;
+    logic               late_above;
+    logic               late_below;
+    logic        [22:0] product;
+    logic               below;
+    logic               above;
     logic signed [13:0] same_last;
     logic signed [13:0] cross_first;
+    logic signed [13:0] reset_span;
+    logic               early_high;
+    logic               early_low;
     logic signed [10:0] same_code;
     logic signed [10:0] cross_code;
     logic               early_free;
@@ -141,7 +246,7 @@ module rivel_ctrl #(
     cut_now   = state != START && (cut || overrun);
     word      = 14'(cal_word);
     x_end     = word - 14'(GUARD + E_SET) - (cut_now ? 14'(cal_word >> 3) : 14'd0);
-    limit     = word - 14'(GUARD + 16) - (cut_now ? 14'(cal_word >> 3) : 14'd0);
+    limit     = 14'(period) - 14'(GUARD + 16) - (cut_now ? 14'(cal_word >> 3) : 14'd0);
     last_code = 11'(x_end >>> 4);
     wanted    = state != DRAIN && en_sync && duty != '0;
 
@@ -156,17 +261,40 @@ module rivel_ctrl #(
     room_code      = 11'((committed_code + 14'(K_OFF + 16 + 15)) >>> 4);
 
     // set codes whose reset ends in the same period (0 to same_code), and those whose reset crosses into
-    // the next (cross_code to last_code)
-    on_time     = rivel_pkg::on_time(duty, cal_word, limit);
-    same_last   = x_end - on_time;
-    cross_first = word + 14'(K_OFF) - on_time;
+    // the next (late_first to late_last). a spread on-time can outlast the reference period, so the crossing
+    // codes also end where the reset would leave the next period's window
+    // the on-time duty * T / 2048, rounded and held to [16, limit], and the three differences that the codes
+    // come from. each difference is taken from the product itself, which folds it into the multiplier's
+    // adder tree, and both bounds are compared with the product side by side
+    product     = duty * period;
+    below       = product < 23'(16 * 2048 - 1024);
+    above       = product >= (23'(limit + 14'sd1) << 11) - 23'd1024;
+    on_time     = below ? 14'sd16 : above ? limit : 14'((product + 23'd1024) >> 11);
+    same_last   = below ? x_end - 14'sd16 : above ? x_end - limit : rounded_less(x_end, product);
+    cross_first = below ? word + 14'(K_OFF - 16) : above ? word + 14'(K_OFF) - limit :
+                  rounded_less(word + 14'(K_OFF), product);
+    reset_span  = below ? x_end + word - 14'sd16 : above ? x_end + word - limit : rounded_less(x_end + word, product);
     same_code   = 11'(same_last >>> 4);
-    cross_code  = 11'((cross_first + 14'sd15) >>> 4);
+    cross_code  = cross_first > 0 ? 11'((cross_first + 14'sd15) >>> 4) : 11'sd0;
+    reset_last  = 11'(reset_span >>> 4);
     early_free  = same_last >= 0;
-    late_free   = cross_code <= last_code;
-    early       = target > same_code ? same_code : target < 0 ? 11'sd0 : target;
-    late        = target > last_code ? last_code : target < cross_code ? cross_code : target;
-    early_reset = (14'(early) <<< 4) + on_time - 14'(K_OFF);
+    early_high  = target > same_code;
+    early_low   = target < 0;
+    early       = early_high ? same_code : early_low ? 11'sd0 : target;
+
+    // the ends of the crossing codes and the clamp of x to them are compared side by side, each against
+    // the codes that come straight from the on-time, to keep the path from duty short
+    room_first  = next_committed && room_code > cross_code;
+    reset_first = reset_last < last_code;
+    late_first  = room_first ? room_code : cross_code;
+    late_last   = reset_first ? reset_last : last_code;
+    late_free   = cross_code <= reset_last && cross_code <= last_code &&
+                  (!next_committed || room_code <= reset_last && room_code <= last_code);
+    late_above  = reset_first ? target > reset_last : target > last_code;
+    late_below  = room_first ? target < room_code : target < cross_code;
+    late        = late_above ? late_last : late_below ? late_first : target;
+    early_reset = early_high ? x_end - (same_last & 14'sd15) - 14'(K_OFF) :
+                  early_low ? on_time - 14'(K_OFF) : (14'(target) <<< 4) + on_time - 14'(K_OFF);
     late_carry  = (14'(late) <<< 4) + on_time - word - 14'(K_OFF);
 
     // the next period's first free code is strictly nearer when 2 x exceeds the sum of both positions
@@ -181,15 +309,14 @@ module rivel_ctrl #(
     best        = late_chosen ? late : early;
     defer       = !(early_free || late_free) || (late_chosen ? late_defer : early_defer);
 
-    // after a committed reset the set must leave room and its own reset must cross, since the line has
-    // one code a period; otherwise the pulse is skipped
-    place = wanted && !defer && (!next_committed || late_chosen && best >= room_code);
+    // after a committed reset the set must leave room, which late_first keeps, and its own reset must
+    // cross, since the line has one code a period; otherwise the pulse is skipped
+    place = wanted && !defer && (!next_committed || late_chosen);
 
     next_carry      = place && late_chosen;
     next_carry_code = late_carry;
     next_reset_on   = next_committed || place && !late_chosen;
     next_reset      = next_committed ? committed_code : early_reset;
-    next_position   = wanted && defer ? ideal - (25'(cal_word) <<< FRACTION) : ideal;
   end
 
   // reference domain, falling edge
@@ -203,12 +330,16 @@ module rivel_ctrl #(
       window          <= '0;
       cal_done        <= 1'b0;
       cal_word        <= '0;
-      position        <= '0;
+      plan_first      <= 1'b0;
+      plan_advance    <= 1'b0;
+      plan_defer      <= 1'b0;
       carry           <= 1'b0;
       carry_code      <= '0;
       committed       <= 1'b0;
       cut             <= 1'b0;
       phase_taken     <= '0;
+      spread          <= SPREAD_OFF;
+      sweep           <= '0;
       coarse          <= '0;
       coarse_zero     <= 1'b0;
       coarse_one      <= 1'b0;
@@ -222,6 +353,22 @@ module rivel_ctrl #(
       stop_plan       <= 1'b0;
       tcode           <= rivel_pkg::t_code(4'd0);
     end else begin
+      // the sweep starts at ss_start at enable and steps once a period. leaving runs until a landing
+      // extra has moved a pulse back to the phase offset
+      if (state == IDLE || state == MEASURE) begin
+        plan_first   <= 1'b0;
+        plan_advance <= 1'b0;
+        plan_defer   <= 1'b0;
+        sweep        <= {ss_start, 18'd0};
+        if (ss_en) spread <= SPREAD_ON;
+        else spread <= SPREAD_OFF;
+      end else begin
+        sweep <= sweep + 24'(ss_rate);
+        if (ss_en) spread <= SPREAD_ON;
+        else if (spread == SPREAD_ON) spread <= SPREAD_LEAVING;
+        else if (landing && wanted && !defer) spread <= SPREAD_OFF;
+      end
+
       case (state)
         IDLE: begin
           hold        <= 1'b1;
@@ -266,7 +413,9 @@ module rivel_ctrl #(
             state <= IDLE;
           end else hold <= 1'b0;
 
-          position        <= next_position;
+          plan_first      <= state == START;
+          plan_advance    <= wanted && !defer;
+          plan_defer      <= wanted && defer;
           committed       <= next_committed;
           carry           <= next_carry;
           carry_code      <= 11'(next_carry_code);

@@ -46,3 +46,60 @@ def test_a_release_outside_the_period_before_the_first_set_ends_the_bench():
     for log in ["t_release = 1.4e-07\n", "t_release = 2.6e-07\n"]:
         with pytest.raises(SystemExit, match="phase: hold fell"):
             deck.release_before(log, 250e-9, "phase")
+
+
+def test_the_spread_settings_lead_the_logic_inputs_most_significant_bit_first():
+    import pytest
+    from rivel import deck
+
+    line = next(line for line in deck.logic(ss_en=1, ss_rate=0x8001, ss_start=32) if line.startswith("alogic"))
+    inputs = line.split("[")[1].split("]")[0].split()
+    assert len(inputs) == 69
+    spread = inputs[:30]
+    assert spread[0] == "d_hi" and spread[1:6] == ["d_lo"] * 5
+    assert spread[8] == "d_hi" and spread[23] == "d_hi" and spread[9:23] == ["d_lo"] * 14
+    assert spread[24:29] == ["d_lo"] * 5 and spread[29] == "d_hi"
+    assert deck.logic() == deck.logic(ss_en=0, ss_depth=0, ss_rate=0, ss_profile=0, ss_start=0)
+    with pytest.raises(ValueError, match="ss_depth 32"):
+        deck.spread_nodes(ss_depth=32)
+    with pytest.raises(ValueError, match="no spread setting"):
+        deck.spread_nodes(ss_phase=1)
+
+
+def spread_bench():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("spread_bench", ROOT / "benches" / "spread.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_the_spread_period_follows_the_profile_level():
+    spread = spread_bench()
+
+    assert spread.level(spread.sweep(32, 0, 0), 0) == 1023
+    assert spread.level(spread.sweep(31, 0, 0), 0) == 992
+    assert spread.level(spread.sweep(32, 16384, 3), 0) == 1017
+    assert spread.level(spread.sweep(63, 1 << 18, 1), 1) == 0
+    assert spread.level(0x5A5A5A, 1) == 0x5A5A5A >> 14
+    # full depth lengthens the period by 31/256 of the level
+    assert spread.period_steps(1024, 31, 512) == 1024 + 62
+    assert spread.period_steps(1024, 31, 256) == 1024 + 31
+    assert spread.period_steps(1024, 31, 1) == 1024 + 31 / 256
+    assert spread.extra(715, 31, 1023) == 715 * 31 * 1023 // 128
+
+
+def test_the_spread_phase_puts_the_second_set_inside_its_stretch_at_every_word():
+    spread = spread_bench()
+
+    for word in range(479, 967):
+        first = spread.extra(word, spread.SS_DEPTH, 1023)
+        phase = spread.phase_for(word, first)
+        first_set = phase * word / 2048 + spread.E_SET
+        second_set = first_set + first / 2048
+        assert abs(second_set - (word + spread.E_SET - spread.INSIDE)) < 0.5
+        assert spread.in_stretch(second_set, word, spread.MARGIN)
+        assert not spread.in_stretch(first_set, word)
+        # the first pulse of half a spread period ends after the next reference edge
+        assert first_set + (word + first / 2048) / 2 > word

@@ -60,6 +60,11 @@ def test_empty_log_fails():
         logic.summary("")
 
 
+def test_the_table_is_compiled_before_the_logic_that_reads_it():
+    assert logic.SOURCES.index("rtl/rivel_table.sv") < logic.SOURCES.index("rtl/rivel_ctrl.sv")
+    assert all((ROOT / source).is_file() for source in logic.SOURCES)
+
+
 HEADER = """module rivel_ctrl #(
     parameter int K_OFF = -3,
     parameter int E_SET = 25,

@@ -12,6 +12,7 @@ datasheet.
 """
 
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -23,7 +24,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rivel import deck, measure, sweep  # noqa: E402
+from rivel import deck, measure, spectrum, sweep  # noqa: E402
 
 CORNERS = {"tt": ("tt", 1.8), "ss_cold": ("ss", 1.62), "ss_hot": ("ss", 1.62), "ff_cold": ("ff", 1.98)}
 
@@ -108,6 +109,33 @@ def plot_model(record, out):
     figure.savefig(out, dpi=90)
 
 
+def plot_spectrum(spec, out):
+    """The receiver's peak-detected spectrum around the fundamental, RBW 9 kHz, from the spectrum bench's model
+    edges: unmodulated and each profile at 12 kHz."""
+    folder = spec / "spectrum" / "tt"
+    cases = {"unmodulated": "unmodulated", "triangular_12k": "triangular", "sawtooth_12k": "sawtooth",
+             "table_12k": "table"}
+    figure, axis = plt.subplots(figsize=(8, 3.2))
+    reference = None
+    for case, label in cases.items():
+        rises, falls, record = spectrum.read_edges(folder / f"edges_{case}_model.txt")
+        frequencies, peaks = spectrum.spectrum(rises, falls, 9.14e6, 10.036e6, 250.0, 9e3, record)
+        if reference is None:
+            reference = spectrum.highest(peaks)
+        levels = [20 * math.log10(max(peak / reference, 1e-3)) for peak in peaks]
+        if case != "unmodulated":
+            label += f", gain {-max(levels):.2f} dB"
+        axis.plot([f / 1e6 for f in frequencies], levels, linewidth=0.8, label=label)
+    axis.set_ylim(-30, 2)
+    axis.set_xlabel("receiver frequency (MHz)")
+    axis.set_ylabel("peak against unmodulated (dB)")
+    axis.set_title("model with rivel_ctrl, 10 MHz, 50 % duty, depth 23/256, f_m 12 kHz, RBW 9 kHz, peak detector",
+                   fontsize=9)
+    axis.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
     if len(sys.argv) > 1 and sys.argv[1] == "model":
         record = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "model_corners.csv"
@@ -119,6 +147,7 @@ def main():
     plot_codestep(spec, ROOT / "doc" / "codestep_outputs.png")
     plot_outputs(spec, "phase", "whole circuit at tt, phase 1638, duty 50 %: each pulse crosses a reference edge",
                  ROOT / "doc" / "phase_outputs.png", first_edge=250e-9)
+    plot_spectrum(spec, ROOT / "doc" / "spectrum.png")
 
 
 if __name__ == "__main__":
