@@ -10,7 +10,8 @@ whole-circuit runs on the schematic and in a reading of the plan for the drawn c
 and case 17 by the logic bench's drift sweep around the real-number model. Cases 18
 to 21 come from a reading of the plan for the set edge from the DCO and the phase
 offset, by one reviewer who had the specification, the plan and the project, again
-without simulation.
+without simulation; the same reading gave case 22 and, for spread spectrum, case 23
+and the spread-spectrum halves of cases 20 and 21.
 
 .. list-table::
    :header-rows: 1
@@ -215,8 +216,12 @@ without simulation.
        10, 50 and 90 % and 2047). Two of its checks stand as listed misses: at word
        2000 the 16-step floor is 0.8 ns, under the 1 ns runt width, and after a duty
        change a deferred set can land up to 39 steps beyond the set-error budget
-       (design notes, Logic bench). The spread-spectrum half of the case comes with
-       that mode.
+       (design notes, Logic bench). With spread spectrum: logic bench at 90 % and
+       full duty at full depth (no pulse skipped or lost, on-times of D T_i / 2048),
+       entering and leaving at every phase code; spread bench at every corner. Two
+       more checks stand as listed misses there: sets near the on-time limit beyond
+       the set-error budget, and at word 2000 a q_ls pulse of 0.55 ns between a carried
+       reset and a set 16 steps later (design notes, Spread spectrum).
    * - 21
      - An overrun cuts only the on-time limit, but at a late phase the overrunning
        event is a set or a reset placed near W - 32. With a word 5 % high the limit
@@ -229,4 +234,27 @@ without simulation.
        period, and a ring that a restart resumes with every event passed is stopped
        by the line at once, whichever event was pending.
      - logic bench (drift of 5 and 12 % at phase 0 and 1843, at three words and two
-       duty codes; the drift sweep of 1 to 11 %); drift bench at tt
+       duty codes, with and without spread spectrum at full depth; the drift sweep
+       of 1 to 11 %); drift bench at tt
+   * - 22
+     - The spread bench as planned (entering, a crossing, a period without a set, a
+       move out of a stretch, leaving) runs 10 to 11 periods with the ring on 75 to
+       95 % of each: about 1 us of ring a corner, 200 run-minutes against a budget
+       of 100.
+     - Breaks the CI budget
+     - Three pulses a corner at full depth from a phase, computed from the word, and
+       a modulation start that put a crossing pulse, a period without a set and a
+       move out of a stretch inside them; leaving the mode is shown in the logic
+       bench.
+     - CI time record (design notes, CI time with spread spectrum); the spread bench
+       exits with an error if any of its three cases is missing
+   * - 23
+     - Leaving spread spectrum at the live depth never ends if ``ss_depth`` is set
+       to 0 first: the period stays T_CLK and the sets never return to the phase
+       offset.
+     - Breaks function
+     - Leaving runs at the full depth, T_CLK (1 + 31/256), whatever ``ss_depth``
+       reads, and its last period is exactly the distance left to the offset.
+     - logic bench (leaving at ``ss_depth`` 0; entering and leaving at every phase
+       code at words 333 and 2000, each within 9 pulses and exactly back at the
+       offset)

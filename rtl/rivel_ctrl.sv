@@ -152,8 +152,8 @@ module rivel_ctrl #(
                    ss_profile == 2'd1 ? sweep[23:14] :
                    segment[18] ? segment[9:0] - rise[15:8] : segment[9:0] + rise[15:8];
 
-  // T less the word: the profile's share of the depth, or while leaving the distance to the phase offset
-  // up to the full depth, so that the sets return exactly to the offset
+  // position after the last plan: advanced by T less the word when the pulse was placed or skipped, a
+  // period back when it was deferred
   logic signed [24:0] placed;
   logic signed [24:0] placed_from;
   logic        [18:0] next_extra;
@@ -163,6 +163,8 @@ module rivel_ctrl #(
   assign placed      = plan_advance ? placed_from + 25'(extra) :
                        plan_defer ? placed_from - (25'(cal_word) <<< FRACTION) : placed_from;
 
+  // T less the word: the profile's share of the depth, or while leaving the distance to the phase offset
+  // up to the full depth, so that the sets return exactly to the offset
   always_comb begin
     logic        [25:0] product;
     logic        [21:0] span;
@@ -260,9 +262,6 @@ module rivel_ctrl #(
     committed_code = overrun ? 14'sd0 : 14'(carry_code);
     room_code      = 11'((committed_code + 14'(K_OFF + 16 + 15)) >>> 4);
 
-    // set codes whose reset ends in the same period (0 to same_code), and those whose reset crosses into
-    // the next (late_first to late_last). a spread on-time can outlast the reference period, so the crossing
-    // codes also end where the reset would leave the next period's window
     // the on-time duty * T / 2048, rounded and held to [16, limit], and the three differences that the codes
     // come from. each difference is taken from the product itself, which folds it into the multiplier's
     // adder tree, and both bounds are compared with the product side by side
@@ -278,6 +277,10 @@ module rivel_ctrl #(
     cross_code  = cross_first > 0 ? 11'((cross_first + 14'sd15) >>> 4) : 11'sd0;
     reset_last  = 11'(reset_span >>> 4);
     early_free  = same_last >= 0;
+
+    // set codes whose reset ends in the same period (0 to same_code), and those whose reset crosses into
+    // the next (late_first to late_last). a spread on-time can outlast the reference period, so the crossing
+    // codes also end where the reset would leave the next period's window
     early_high  = target > same_code;
     early_low   = target < 0;
     early       = early_high ? same_code : early_low ? 11'sd0 : target;

@@ -4,7 +4,8 @@
     python3 tools/plots.py model [RECORD]
 
 SPEC_FOLDER is build/signoff/rivel/spec unless given; it gives the line delay, the pwm outputs, the
-outputs through the codestep bench's code changes and the outputs at a late phase. With model,
+outputs through the codestep bench's code changes, the outputs at a late phase and at full spread, and the
+peak-detected spectrum of the spectrum bench's cases. With model,
 the on-time error of the model with the logic against duty from 0 to 2047 at every corner is drawn from
 RECORD, build/model_corners.csv unless given, which make model-corners writes. The PNG files in doc/ are
 written by this script (it needs matplotlib, which CI does not use) and name the run they come from in the
@@ -147,6 +148,8 @@ def main():
     plot_codestep(spec, ROOT / "doc" / "codestep_outputs.png")
     plot_outputs(spec, "phase", "whole circuit at tt, phase 1638, duty 50 %: each pulse crosses a reference edge",
                  ROOT / "doc" / "phase_outputs.png", first_edge=250e-9)
+    plot_outputs(spec, "spread", "whole circuit at tt, full spread depth, duty 50 %: a crossing pulse, a period "
+                 "without a set, a set moved out of its stretch", ROOT / "doc" / "spread_outputs.png", first_edge=250e-9)
     plot_spectrum(spec, ROOT / "doc" / "spectrum.png")
 
 

@@ -11,7 +11,10 @@ passes one DCO edge to the output latch's set, and a 7-bit coarse count of DCO p
 so its period is 16 fine steps at every corner. At each enable the logic counts both DCO edges over eight
 reference periods, which gives the number of fine steps in one reference period, and scales the duty code
 with it. An 11-bit phase, taken at enable, delays every set edge by a fraction of the period, so converters
-on one reference clock interleave, and a pulse may cross a reference edge. A single flip-flop an element
+on one reference clock interleave, and a pulse may cross a reference edge. In spread-spectrum mode the logic
+stretches each period by up to 12.1 % along a triangular, sawtooth or 64-segment table profile, which spreads
+the converter's emissions (a modulation gain of 16.1 dB at 10 MHz with a 9 % depth, f_m 12 kHz and a 9 kHz
+resolution bandwidth, on the model). A single flip-flop an element
 drives the line's control bits with unequal rise and fall paths, so that no code change can make a glitch at
 the line output.
 
@@ -23,6 +26,7 @@ the line output.
           └─► dcdl.load (chain flip-flops) ◄── tcode[15:0] ◄── rivel_ctrl (reference domain)
  rivel_ctrl ── hold, free, pulse_en ──► dco, latch
  en, duty[10:0], phase[10:0], cal_set, cal_in[10:0] ──► rivel_ctrl ──► cal_done, cal_word[10:0]
+ ss_en, ss_depth[4:0], ss_rate[15:0], ss_profile[1:0], ss_start[5:0] ──► rivel_ctrl (modulator)
 ```
 
 ## Results
@@ -31,7 +35,7 @@ The delay line and its driving chain are drawn (layout/dcdl.py) and pass DRC in 
 every bench simulates the netlist extracted from the whole array, and the DCO's eight elements as the drawn
 tile. The DCO, the latch with its set gate and rivel_core stay schematic with estimated wire loads. The
 datasheet (doc/datasheet.md) gives every row at every corner with its source and run. The figures come from
-one run of `.ci/run` here on a clean clone of commit 42a17ad (2026-12-22, 43 minutes on 8 cores, exit 0),
+one run of `.ci/run` here on a clean clone of commit b11228e (2026-12-22, 30.8 minutes on 8 cores, exit 0),
 which ended with SIGNOFF PASS on both configurations and caught every planted fault.
 
 | Row | Limit | Worst | Where |
@@ -56,18 +60,27 @@ which ended with SIGNOFF PASS on both configurations and caught every planted fa
 | Late phase: set-to-set interval against one reference period (own row) | at most 3.5 ns | 0.039 ns | ss_hot |
 | Late phase: runts; dead time (own rows) | 0; at least 0 | 0; 0.268 ns | every corner; ff_cold |
 | Late phase: power at tt (own row) | at most 0.8 mW | 0.606 mW | tt |
+| Full spread depth, 50 % duty: on-time error against D T_i / 2048 (own row) | at most 1.5 ns | 0.263 ns | ss_cold |
+| Full spread depth: set-to-set interval against T_i (own row) | at most 15 ns | 4.59 ns | ss_cold |
+| Full spread depth: runts; dead time (own rows) | 0; at least 0 | 0; 0.268 ns | every corner; ff_cold |
+| Full spread depth: power at tt (own row) | at most 0.8 mW | 0.605 mW | tt |
+| Modulation gain of the table profile on the model, 10 MHz, depth 9 %, f_m 12 kHz, RBW 9 kHz (own row) | at least 16 dB | 16.11 dB | model |
+| Gain lost against the same schedule on ideal edges, every profile at 10 and 12 kHz (own row) | at most 0.5 dB | 0.095 dB | model |
 | Model against the extracted line, on-time over the fine sweep | at most 1 LSB | 0.056 LSB | tt |
 | Logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | Icarus |
-| Flow: setup and hold slack at both corners, routing violations | at least 0; at least 0; 0 | 0.028 ns (slow); 0.117 ns (fast); 0 | slow / fast |
+| Flow: setup and hold slack at both corners, routing violations | at least 0; at least 0; 0 | 0.068 ns (slow); 0.195 ns (fast); 0 | slow / fast |
 | Array step, extracted array alone (array configuration) | 50 to 300 ps | 103.8 / 209.3 ps | ff_cold / ss_cold |
 
 The pwm and phase benches load through cal_set the word that two free periods of their own DCO give; the
 calibration bench judges the logic's own word against the same quotient. The whole circuit from enable
 through a calibration to its first two pulses at 50 % duty (`make first-pulse`, outside CI for its run time of
 21 to 53 minutes a corner) met its 1.5 ns row at every corner, worst 0.109 ns at tt. The logic bench lists
-two of its checks as misses that do not fail it, and signoff/pending names them: at word 2000 the 16-step
-floor of the on-time is 0.8 ns, and after a duty change a deferred set can land up to 39 steps beyond the
-plan's set-error budget.
+four of its checks as misses that do not fail it, and signoff/pending names them: at word 2000 the 16-step
+floor of the on-time is 0.8 ns, and with spread spectrum a set 16 steps after a carried reset leaves a q_ls
+pulse of 0.55 ns there; after a duty change a deferred set can land up to 39 steps beyond the plan's
+set-error budget, and with spread spectrum a set near the on-time limit up to 175 steps beyond it. The
+spread bench's pulses last three modulated periods at full depth, and leaving the mode is shown in the logic
+bench.
 
 ## Use
 
@@ -97,14 +110,14 @@ signed off. Rows and parts that are not met or not built yet stand in signoff/pe
 | Path | Contents |
 |---|---|
 | cells/ | Transistor-level blocks: delay_element, control_element, dcdl, dco (with the stop selection), latch (with the set gate), rivel_core |
-| rtl/ | rivel_ctrl (calibration, duty scaling, the schedule of set and reset edges, the DCO-domain counters, edge counters) and its package |
+| rtl/ | rivel_ctrl (calibration, duty scaling, the spread-spectrum modulator, the schedule of set and reset edges, the DCO-domain counters, edge counters), its package, and rivel_table, the table profile that tools/spread_table.py writes |
 | model/ | rivel_model, the real-number model of rivel_core |
 | layout/ | dcdl.py, the klayout.db script that draws the delay tile, the control tile, the input and end tiles and the array |
-| benches/ | The signoff benches (line, array, calibration, pwm, codestep, drift, phase, chain, model, logic, flow, first_pulse), the d_cosim wrapper of the logic and the Icarus benches of the model and the logic |
-| rivel/ | Deck building, the line's restart deck and sweep, the model's parameter extraction, and the product measurements: INL extractor, glitch detector, on-time, pulse train and set intervals, lost pulses, race margins |
+| benches/ | The signoff benches (line, array, calibration, pwm, codestep, drift, phase, spread, chain, model, logic, spectrum, flow, first_pulse), the d_cosim wrapper of the logic and the Icarus benches of the model, the logic and the spectrum |
+| rivel/ | Deck building, the line's restart deck and sweep, the model's parameter extraction, and the product measurements: INL extractor, glitch detector, on-time, pulse train and set intervals, lost pulses, race margins, and the EMI receiver (rivel/spectrum.py: Gaussian RBW filter, peak detector, modulation gain) |
 | flow/ | The OpenROAD flow script of rivel_ctrl, its configuration, SDC and timing scripts |
 | tests/ | Tests of the measurements and of the flow bench's report reading, their inputs (tests/cases/), and the planted faults (tests/faults/) |
 | signoff/ | The locked limits, the two configurations and the pending list |
 | records/ | The configuration of the crossing corners and the first_pulse bench, run by `make crossings` and `make first-pulse` |
 | doc/ | Datasheet with its plots, design notes and the design review |
-| tools/ | plots.py, which draws the datasheet's plots from a signoff run's folders and from the model's record (needs matplotlib), model_record.py, which writes the model's corner record, and layout_png.py, which draws the layout pictures from the GDS |
+| tools/ | plots.py, which draws the datasheet's plots from a signoff run's folders and from the model's record (needs matplotlib), model_record.py, which writes the model's corner record, layout_png.py, which draws the layout pictures from the GDS, and spread_table.py, which writes rtl/rivel_table.sv from the table profile's equation |

@@ -3,7 +3,8 @@
 RIVEL is a self-calibrating hybrid digital pulse-width modulator for SKY130. It sets the on-time of a buck
 converter's power switches from an 11-bit duty code, once in every period of a 10 MHz reference clock, and
 places the start of each pulse at an 11-bit phase of the period, so converters on one reference clock can
-interleave. Both edges of a pulse come from a gated ring DCO that restarts at each reference edge: a coarse
+interleave. A spread-spectrum mode stretches each period by up to 12.1 % along a triangular, sawtooth or
+table profile to spread the converter's emissions. Both edges of a pulse come from a gated ring DCO that restarts at each reference edge: a coarse
 count of DCO periods and a fine NAND delay line of 16 elements place them, and both are calibrated against
 the reference clock at each enable, so one duty code gives the same on-time at every corner. The fine step
 is 104 to 209 ps over the corners, extracted from the drawn array.
@@ -20,6 +21,7 @@ counters). model/rivel_model.sv is a real-number model of rivel_core for chip-le
           └─► dcdl.load (chain flip-flops) ◄── tcode[15:0] ◄── rivel_ctrl (reference domain)
  rivel_ctrl ── hold, free, pulse_en ──► dco, latch
  en, duty[10:0], phase[10:0], cal_set, cal_in[10:0] ──► rivel_ctrl ──► cal_done, cal_word[10:0]
+ ss_en, ss_depth[4:0], ss_rate[15:0], ss_profile[1:0], ss_start[5:0] ──► rivel_ctrl (modulator)
 ```
 
 ## Operation
@@ -37,7 +39,8 @@ node has returned to its idle level. The complementary outputs break before make
 after the other has fallen.
 
 The logic computes the on-time N = duty * cal_word / 2048 steps, held to at least 16 steps (one DCO
-period) and at most cal_word - 48, so that the line is idle 32 steps before every reference edge. A duty
+period) and at most cal_word - 48, so that the line is idle 32 steps before every reference edge. With
+spread spectrum the modulated period T_i takes the place of cal_word in both. A duty
 code of 0 gives no pulse. The set of pulse i is ideally phase * cal_word / 2048 + i * cal_word steps after
 the earliest set of the first period, and is placed on the DCO edge nearest that time that lets both of its
 edges fall where they may (Timing of a period). The error is never carried forward, so sets keep the
@@ -81,12 +84,43 @@ in the next (at least K_OFF after that period's E_SET). Two stretches are theref
 | (W - 59 - N, W + K_OFF - N) | the set of an on-time of N steps | its reset would fall in the guard or before the next run's first edge |
 
 A set is placed on the free code nearest its ideal time, ties to the later edge, or deferred to the next
-period if that period's first free code is strictly nearer. After a carried reset the set must come at
-least 16 steps later and its own reset must cross into the next period, because the line has one code and
-one counter a period; otherwise the pulse is skipped. In one period there is then at most one set and one
+period if that period's first free code is strictly nearer. A reset that crosses into the next period must
+fall inside that period's window too, which only a spread on-time longer than W can miss. After a carried
+reset the set must come at least 16 steps later and its own reset must cross into the next period, because
+the line has one code and one counter a period: the codes are taken from there on, and the pulse is skipped
+if a code whose reset stays in the period is nearer. In one period there is then at most one set and one
 reset, in either order. At phase 0, pulses of more than W - 59 steps (from 88 to 94 % duty at the
 extracted corners' words) have their set moved up to three DCO periods late so their reset crosses the
 reference edge.
+
+## Spread spectrum
+
+With `ss_en` high the period of pulse i is T_i = T_CLK (1 + depth h(x_i)), a down-spread, so no period is
+shorter than T_CLK, and the on-time follows it (D T_i / 2048), so the converter sees one duty cycle. depth
+is `ss_depth` / 256 (at most 12.1 %). x is a 24-bit phase that starts at `ss_start` / 64 at enable, so
+converters on one reference can run their modulations apart, and advances by `ss_rate` once a reference
+period, so f_m = ss_rate f_CLK / 2^24 (0.6 Hz steps up to 39 kHz). The level h in [0, 1) comes in 1/1024
+from `ss_profile`:
+
+| ss_profile | Profile | h(x) |
+|---|---|---|
+| 0 | Triangular | 2x up to x = 1/2, then 2 (1 - x) |
+| 1 | Sawtooth | x |
+| 2, 3 | Table | A_k + B_k (x - x_k) in segment k, the top six bits of x (the reference thesis, section 4.1) |
+
+The table is hard-wired constants (rtl/rivel_table.sv, written by tools/spread_table.py), which can be
+replaced through rivel_ctrl's TABLE parameter. By default it holds a discontinuous profile shaped to
+flatten the peak-detected spectrum at a 9 % depth: h rises from 0 to 1 over each modulation period at a
+nearly even rate of frequency and falls back at once.
+
+Each set advances its ideal position by T_i, so a reference period without a set follows whenever the
+position passes the end of the period, and each set is placed by the rules of Timing of a period. The
+on-time limit is T_i less 48 steps. T_i is computed at the rising edge before each plan from `ss_depth`,
+`ss_profile` and the phase x, which `ss_rate` advances at each falling edge, so their changes take effect at
+the next pulse. `ss_en` is sampled at a falling reference edge. Entering starts from the current position.
+Leaving keeps the full depth (T_CLK (1 + 31/256)), whatever `ss_depth` then reads, until the sets have
+returned exactly to the phase offset, at most 9 pulses, so the mode always ends and no period is shorter
+than T_CLK.
 
 ## Modes
 
@@ -100,6 +134,8 @@ reference edge.
 | Interleaving | phase = 2048 j / M for converter j of M on one reference | one pulse a period each | sets are spaced by a whole number of steps in every period; near the forbidden stretches a set moves to the nearest free DCO edge, at most half the stretches' joint width plus 8 steps away at a steady duty code, and the interval between sets stays one reference period |
 | Crossing pulse | a reset after W - 59 | the pulse spans a reference edge | the reset is committed to the next period, which restarts the ring for it whatever `duty`, `en` and `pulse_en` then say; its on-time carries the word's error once |
 | Skipped pulse | a set whose reset would share a period with a carried reset | one period without a pulse | happens when the duty code drops across a crossing pulse (90 to 10 % at phase 1024) |
+| Spread spectrum | ss_en high | one pulse a modulated period, D T_i long | the period follows the profile, and one reference period in about 1 / (depth h) has no set |
+| Leaving spread spectrum | ss_en low | one pulse a period of T_CLK (1 + 31/256), then of T_CLK | the full depth runs until the sets reach the phase offset again |
 | Drift limit | the ring still running at a rising reference edge | that period's events are lost | the on-time limit and the end of both windows are cut once by an eighth of the word, so a drift of up to 12 % after the calibration loses one pulse. A reset that the lost period held is placed at code 0 of the next period, and a ring that the restart resumed after its last event is stopped by the line at once. The limit returns only at the next calibration |
 
 ## Ports
@@ -125,6 +161,11 @@ reference edge.
 | duty[10:0] | in | On-time as a fraction of the period, in units of 1/2048 |
 | phase[10:0] | in | Set-edge offset in units of 1/2048 of the reference period, taken at enable |
 | cal_set, cal_in[10:0] | in | Load a stored calibration word at enable |
+| ss_en | in | Spread spectrum on, sampled at a falling reference edge |
+| ss_depth[4:0] | in | Depth of the period modulation in units of 1/256 |
+| ss_rate[15:0] | in | Modulation rate, f_m = ss_rate f_CLK / 2^24 |
+| ss_profile[1:0] | in | Profile: triangular (0), sawtooth (1), table (2 and 3) |
+| ss_start[5:0] | in | Start of the modulation at enable, in units of 1/64 of its period |
 | clk_dco, run | in | From the DCO |
 | arm, arm_set, stop_set, tcode[15:0], free, pulse_en, hold | out | To rivel_core |
 | cal_done, cal_word[10:0] | out | Calibration complete, fine steps per reference period |
@@ -134,6 +175,7 @@ reference edge.
 | K_OFF | 0 | Reset path less set path, E_r - E_s, in fine steps |
 | E_SET | 27 | Reference edge to q_hs for a set on code 0, in fine steps |
 | GUARD | 32 | Steps kept free before each reference edge |
+| TABLE | rivel_table::PROFILE | The 64 segments of the table profile, segment k at bits 19k: sign and magnitude of the slope B_k (its rise over the segment, 1 + 8 bits) and the base A_k (10 bits), in 1/1024 |
 
 The DCO-domain logic must finish every path in one DCO period: 2.48 ns at the slow corner (16 steps of
 155 ps, the least step that the step_slow row holds at ss) and 0.8 ns at the fast one (16 steps of 50 ps).
@@ -146,8 +188,9 @@ The delay line and its driving chain are simulated as extracted from their drawn
 eight elements as the drawn delay tile. The DCO's other devices, the latch with its set gate and rivel_core
 are schematic with estimated wire loads. Each figure below names its source (extracted, schematic with the
 extracted array, model or logic) and its run. The figures come from one run of `.ci/run` here on a clean
-clone of commit 42a17ad (2026-12-22, 43 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both
-configurations and caught every planted fault. Its benches run with trtol 0.7 and a 1 ns largest step, which
+clone of commit b11228e (2026-12-22, 30.8 minutes on 8 cores, exit 0), which ended with SIGNOFF PASS on both
+configurations and caught every planted fault. Every row that the earlier run of commit 42a17ad held gave
+the same figure in it. Its benches run with trtol 0.7 and a 1 ns largest step, which
 put the fine step and the DCO period 0.75 and 0.83 % above a 10 ps step at tt (design notes, Simulation
 time). The pwm and phase benches load the word that two free periods of their own DCO give, and the
 calibration bench judges the logic's own word against the same quotient.
@@ -179,6 +222,11 @@ calibration bench judges the logic's own word against the same quotient.
 | Least race margin of the thesis's cases (4.4.6) to (4.4.9) (no row) | extracted array | 120.6 ps | 168.5 ps | 166.6 ps | 87.7 ps |
 | Power at 50 % duty, phase 0 (0.8 mW, tt only) | whole circuit | 0.410 mW | | | |
 | Power at 50 % duty, phase 1638 (own row, 0.8 mW, tt only) | whole circuit | 0.606 mW | | | |
+| Full spread depth (31/256), 50 % duty, three pulses: on-time error against D T_i / 2048 (own row, 1.5 ns) | whole circuit | 0.117 ns | 0.263 ns | 0.120 ns | 0.110 ns |
+| Full spread depth: worst set-to-set interval against T_i (own row, 15 ns) | whole circuit | 3.10 ns | 4.59 ns | 2.77 ns | 2.10 ns |
+| Full spread depth: runts (own row, 0); dead time (own row, at least 0) | whole circuit | 0; 0.359 ns | 0; 0.525 ns | 0; 0.516 ns | 0; 0.268 ns |
+| Full spread depth: word and phase; the three sets after their reference edges (no row) | whole circuit | 715, 1754; 89.1, 4.0, 13.0 ns | 481, 1732; 89.3, 6.0, 16.0 ns | 489, 1733; 91.0, 5.9, 15.7 ns | 964, 1766; 89.3, 3.0, 12.9 ns |
+| Power at full spread depth, 50 % duty (own row, 0.8 mW, tt only) | whole circuit | 0.605 mW | | | |
 | Lost pulses after a 12 % drift, 90 % duty (own row, at most 1, tt only) | whole circuit | 1 | | | |
 | Model against transistors, on-time over the fine sweep (1 LSB, tt only) | model and extracted line | 0.056 LSB | 0.046 LSB | 0.045 LSB | 0.051 LSB |
 | First two pulses after a calibration, error at 50 % (1.5 ns, outside CI) | whole circuit | 0.109 ns | 0.030 ns | 0.043 ns | 0.006 ns |
@@ -187,7 +235,9 @@ The model row at ss_cold, ss_hot and ff_cold comes from `make model-corners` (me
 bench with the schedule; design notes, Real-number model), and the first-pulse row from the first_pulse bench
 (`make first-pulse`, outside CI; ss_cold and ss_hot on commit 4e877ad, tt and ff_cold on commit 27e0395, with
 the same circuits, logic and bench). Outside the specification's conditions for power, the phase bench draws
-0.904 mW at ff_cold, where the ring runs about 85 % of each period at 1.98 V.
+0.904 mW at ff_cold, where the ring runs about 85 % of each period at 1.98 V, and the spread bench 0.935 mW
+over its first period there. The spread bench's set moved out of its stretch lands 3.0 to 6.0 ns after its
+reference edge, on code 0 of the period after the one without a set.
 
 Mismatch, 20 samples at tt with the signoff's fixed seeds, the array alone (extracted): best-fit INL 0.042 to
 0.113 LSB (limit 1.5 LSB, stretch row 1 LSB), lowest DNL -0.147 to -0.040 LSB (limit -1 LSB), both worst at
@@ -198,13 +248,29 @@ one lost pulse, no runt, dead time 0.359 ns, pulses of 100.89 ns (the overrun), 
 cut the limit lies beyond the end of the window, so the set moves ten DCO periods late and the pulse crosses
 the reference edge, where it carries the drifted word's whole error; a recalibration restores the on-time.
 
-The logic (Icarus, rivel_ctrl with the model): the logic bench's 91 units pass 1,584,115 checks with no
-failure and no unknown output after the first reference edge under rst_n, with 13 listed misses of two
-checks (design notes, Logic bench): at word 2000 the 16-step floor gives 0.8 ns pulses, under the 1 ns runt
-width, and after a duty change a deferred set can land up to 39 steps beyond the set-error budget. Through
-the kit's OpenROAD flow (sky130_fd_sc_hd, routed at the slow corner's clocks, timed at both corners with a
-5 % derate) the flow bench of the same run gave a setup slack of 0.028 ns at the slow corner and 0.084 ns at
-the fast one, a hold slack of 0.117 ns (fast) and no routing violation.
+The logic (Icarus, rivel_ctrl with the model): the logic bench's 148 units pass 2,975,586 checks with no
+failure and no unknown output after the first reference edge under rst_n, with 36 listed misses of four
+checks (design notes, Logic bench and Spread spectrum): at word 2000 the 16-step floor gives 0.8 ns pulses,
+under the 1 ns runt width, and with spread spectrum a set 16 steps after a carried reset gives a q_ls pulse
+of 0.55 ns there; after a duty change a deferred set can land up to 39 steps beyond the set-error budget,
+and with spread spectrum a set near the on-time limit up to 175 steps beyond it. Through the kit's OpenROAD
+flow (sky130_fd_sc_hd, routed at the slow corner's clocks, timed at both corners with a 5 % derate) the flow
+bench of the same run gave a setup slack of 0.068 ns at the slow corner and 0.101 ns at the fast one, a hold
+slack of 0.195 ns (fast) and no routing violation.
+
+The modulation gain on the model (spectrum bench of the same run: rivel_ctrl with rivel_model at tt in
+Icarus, 10 MHz, 50 % duty, depth 23/256, four modulation periods, a Gaussian 9 kHz RBW filter and a peak
+detector at the fundamental), against the same schedule on ideal edges:
+
+| Profile | Gain at f_m 12 kHz (own row for the table: at least 16 dB) | On ideal edges | Gain at f_m 10 kHz | On ideal edges |
+|---|---|---|---|---|
+| Triangular | 13.94 dB | 13.94 dB | 13.45 dB | 13.50 dB |
+| Sawtooth | 15.34 dB | 15.28 dB | 14.71 dB | 14.75 dB |
+| Table | 16.11 dB | 16.09 dB | 15.42 dB | 15.51 dB |
+
+The largest difference from ideal edges (own row: at most 0.5 dB) is 0.095 dB. At 10 kHz the lines of the
+modulated harmonic lie closer together than the filter's width, so neighbours add in the peak detector and
+every profile gains 0.5 to 0.7 dB less (design notes, Spread spectrum).
 
 The figures at the crossings of the supply, temperature and process ranges, the phase bench among them, are
 in the design notes (Crossings). Over every duty code 0 to 2047 at phase 0 and each corner's own word, the
@@ -224,12 +290,17 @@ steps (93.4 ns at tt).
 
 ![q_hs and q_ls at tt at phase 1638, each pulse across a reference edge](phase_outputs.png)
 
+![q_hs and q_ls at tt at full spread depth: a crossing pulse, a period without a set, a set moved out of its stretch](spread_outputs.png)
+
+![Peak-detected spectrum around the fundamental on the model, unmodulated and with each profile at 12 kHz](spectrum.png)
+
 ![The drawn array: input tile, 16 columns, end tile](dcdl_layout.png)
 
 ![The input tile and the first two columns: control tiles below, delay tiles above](dcdl_column.png)
 
-tools/plots.py draws the line, codestep, pwm and phase plots from the run folders of the run named above (the
-line bench at each corner with nominal devices, the codestep, pwm and phase benches at tt) and the model plot
+tools/plots.py draws the line, codestep, pwm, phase, spread and spectrum plots from the run folders of the run
+named above (the line bench at each corner with nominal devices, the codestep, pwm, phase and spread benches
+at tt, the spectrum bench's edge files) and the model plot
 from the record of `make model-corners`. tools/layout_png.py draws the two layout pictures from the GDS. The array
 (layout/dcdl.py) is 168.4 x 10.9 um, 16 columns of 9.20 um, with 653 fF of wiring; its wiring and the
 extracted step against the schematic's are in the design notes (Layout).

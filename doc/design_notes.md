@@ -498,6 +498,35 @@ both configurations, every planted fault caught): the main configuration's runs 
 Both configurations' values.csv files are identical line for line to those of 42a17ad, so the 9.5 minutes
 between the two runs are the machine's speed alone.
 
+### CI time with spread spectrum
+
+The run of `.ci/run` on a clean clone of commit b11228e took 30.8 minutes on 8 cores (exit 0, SIGNOFF PASS on
+both configurations, every planted fault caught): the main configuration's runs 25.4 minutes, its five
+faults 5.3. The machine was again faster than in the run of 42a17ad (a line mismatch sample took 1.3 to 2.3
+minutes against 2.0 to 3.5), and the runs added up to 172 minutes:
+
+| Bench | Minutes a run (tt, ss_cold, ss_hot, ff_cold) | Started (minutes into the main runs) |
+|---|---|---|
+| line, nominal devices | 2.6, 2.1, 2.1, 2.4 | 0 |
+| line, one of 20 mismatch samples at tt | 1.3 to 2.3 (32 in all) | 0 to 4.0 |
+| pwm | 5.0, 3.1, 2.8, 6.8 | 5.1 to 5.2 |
+| calibration | 3.7, 2.7, 2.4, 5.2 | 5.2 to 5.4 |
+| codestep | 2.3, 2.4, 1.8, 2.9 | 7.7 to 8.2 |
+| model (tt) | 4.4 | 8.8 |
+| logic | 4.4 | 9.7 |
+| flow | 13.9 | 10.0 |
+| spread | 7.2, 5.6, 5.1, 10.3 | 10.1 to 11.1 |
+| phase | 8.0, 5.9, 5.3, 9.6 | 12.0 to 15.7 |
+| drift (tt) | 4.9 | 15.9 |
+| chain | 1.2, 1.3, 1.0, 1.1 | 17.3 to 19.5 |
+| spectrum | 0.4 | 19.8 |
+
+The spread bench adds 28 run-minutes, the logic bench's longer run 1.4 and the flow's larger logic 4; the
+main runs ended on the phase bench at ff_cold (15.7 to 25.3 minutes). The flow, now the longest single
+run, starts at 10 minutes in the order of the locked rows. The five faults hold three logic
+bench runs of about 4.5 minutes each. A machine with four cores would need at least 43 minutes for the main
+runs alone.
+
 ## Offset of the reset path
 
 K_OFF in the logic was first 24 steps, set from the plan's estimate (16 steps for the first DCO period and 20 to 28
@@ -799,6 +828,119 @@ carries the word's error once, here the drift's whole 86 steps: 653 - 801 + 715 
 where the old logic gave 94.2 ns. The drift rows hold (one lost pulse, no runt, no overlap); the on-time
 under a drift of the word is not a row, and a recalibration restores it.
 
+## Spread spectrum
+
+With `ss_en` high, rivel_ctrl stretches the period of each pulse to T_i = W (1 + depth h(x)) steps, a
+down-spread of at most 31/256 (12.1 %), and the on-time follows it (D T_i / 2048). The reference domain holds
+the modulator:
+
+| Register | Edge | Meaning |
+|---|---|---|
+| sweep (24 bits) | falling | x, set to ss_start / 64 at enable, then advanced by ss_rate once a period |
+| spread | falling | off, on, or leaving |
+| offset (22 bits) | rising | phase W / 2048 with 11 fraction bits, the set-edge offset |
+| position (25 bits) | rising | the ideal set of the next pulse, moved by the plan's decision |
+| extra (19 bits), landing | rising | T_i - W in 1/2048 steps for the next plan, and whether it lands on the offset |
+| plan_first, plan_advance, plan_defer | falling | the plan's decision, which the rising edge applies to position |
+
+The level h comes in 1/1024 from the top bits of x: the triangle and the sawtooth from x itself, the table as
+base plus slope times the offset in the segment, rounded toward zero, so a table of the triangle or of the
+sawtooth gives exactly the computed profile. extra is W depth h / 2^18 steps with 11 fraction bits, so the
+ideal position holds T_i exactly and no error accumulates, while the on-time takes T_i rounded to whole steps,
+which moves it by at most D / 2048 of half a step. Leaving uses the full depth with h = 1 until the
+distance from the position to the offset, taken modulo W, is within that depth, and then that distance, so the
+sets return exactly to the offset and no period is shorter than T_CLK. extra is loaded at the rising edge before
+each plan, half a period ahead, because leaving needs the position that the previous plan left.
+
+Three rules of the schedule changed with it. The on-time limit is T_i - 48 less the cut. A spread on-time can
+exceed W, so the crossing codes end where the carried reset still lands inside the next period's window. After
+a carried reset the room of 16 steps raises the crossing codes (the nearest crossing code under the room used
+to skip the pulse), so a set that moves early out of its stretch at full duty keeps its pulse.
+
+The logic through the flow took three attempts (flow/run.sh on the working tree, slow corner; the last is
+the logic of commit b11228e, whose clean-clone CI run gave the same slacks):
+
+| Logic | Slack at CTS, reference domain | After routing |
+|---|---|---|
+| Before spread spectrum (commit 479c427) | 5.0 ns | met (1.57 ns on this path in the earlier record) |
+| The modulator as first written | -1.07 ns on position | global routing stopped on congestion after the repair left -5.2 ns |
+| position moved to the rising edge with the plan's decision registered; the crossing codes' ends and the clamp of x compared side by side | 2.07 ns on tcode | -0.47 ns on tcode, the reset code's adder after the clamp |
+| the on-time's three differences taken from its product, both clamps compared with the product, each candidate's reset code formed side by side, the offset registered | | 0.068 ns slow (DCO domain), 0.101 ns fast, hold 0.195 ns, no violation |
+
+`duty` arrives a fifth of the period after the rising edge, so the path from it to the falling edge holds
+30 ns, and the synthesised plan put the position's adder after the decision. The logic grew from 3689 to
+about 7000 cells. The last version was run in lockstep with the first spread version on the
+real-number model over 400 random sessions (random words, phases, duty changes and spread settings), and no
+output of the logic differed in 1,318,685 comparisons; that testbench was written for the check and is not
+kept.
+
+### Spread-spectrum table
+
+The default table holds a discontinuous profile: h rises from 0 to 1 over the modulation period and falls
+back at once, so the instantaneous frequency has one discontinuity a period, which the reference thesis
+shows avoids the interference between stationary points of a triangle (section 2.2). Its slope is
+(1 + 0.0898 x)^2.125, which sweeps the frequency at a nearly even rate at the 9 % depth (the frequency of a period
+is 1 / (1 + depth h)), times two Gaussian bumps of height 0.5 at x = 0.1225 (width 0.035) and x = 0.896
+(width 0.05), which sweep faster where the discontinuity's Fresnel ripple would raise the peak-detected
+spectrum. tools/spread_table.py integrates it and writes 64 straight segments through its values at the
+segment starts into rtl/rivel_table.sv. The seven numbers were set by a coordinate search that maximised
+the gain at 12 kHz, on ideal edges through the receiver, starting from an even sweep with bumps of 0.5 at
+0.1; the search ran in scripts written for it here and not kept. On ideal edges of the 64 segments the gain
+is 16.09 dB at 12 kHz and 15.51 dB at 10 kHz, against 15.28 and 14.75 dB for the sawtooth. A search over
+the first six Fourier terms of the slope reached 15.86 dB at 12 kHz, and a multiplicative flattening of the
+density at 64 and 256 points 15.5 to 16.1 dB at 12 kHz but no more than 15.6 dB at 10 kHz.
+
+In the clean-clone CI run of commit b11228e the spectrum bench (0.4 minutes) gave 13.94, 15.34 and 16.11 dB
+at 12 kHz (triangular, sawtooth, table) and 13.45, 14.71 and 15.42 dB at 10 kHz, within 0.095 dB of the same
+schedule on ideal edges. The sets on the model lie up to 5.6 ns from their ideal times, where they move out
+of a forbidden stretch. The bench reads each profile's gain at 12 kHz, where the reference thesis measured 16 dB with its
+best profile (section 4.6.4). At 10 kHz the lines of the modulated harmonic lie 10 kHz apart under a 9 kHz
+(-3 dB) filter, which has 0.65 of its height 5 kHz off its centre, so the peak detector sees two neighbours
+add at every midpoint: a spectrum of exactly flat lines would gain about 16.5 dB there, against about 17.0 dB
+at 12 kHz. The 10 kHz gains are printed beside, and loss_db covers both rates.
+
+### Spread bench
+
+The whole circuit at full depth (ss_depth 31), the triangle from its peak (ss_start 32, h = 1023/1024) with
+ss_rate 16384 (f_m 9.77 kHz, so T_i changes by under a step over the bench), 50 % duty, and the word of two
+free DCO periods loaded through cal_set. The phase is computed from that word so that the second ideal set
+lies 16 steps before the end of its forbidden stretch (phase 1732 to 1766 at words 479 to 966): the first
+pulse crosses its reference edge, the second moves to code 0 of the period after, which leaves one period
+without a set, and the third follows. The bench checks that each case happened. In the clean-clone CI run
+of commit b11228e the runs took 7.2, 5.6, 5.1 and 10.3 minutes (tt, ss_cold, ss_hot, ff_cold), with every
+row met: on-time error at most 0.263 ns (ss_cold), set-to-set interval against T_i at most 4.59 ns (ss_cold),
+no runt, dead time at least 0.268 ns, and 0.605 mW at tt over the first reference period of the pulses,
+where the ring runs about nine tenths of it.
+
+### Logic bench with spread
+
+The bench's schedule follows the modulator in its own arithmetic (the sweep, each profile's level, the
+spread state, extra at the rising edge, T_i, the limit, the crossing codes' new end and the room), and
+checks ctrl's spread, sweep, extra and period every period and its level at every rising edge with spread
+on. 57 units were added (148 in all):
+
+| Case | Units |
+|---|---|
+| whole modulation periods (ss_rate 65535, 257 plans) of each profile at words 333 and 2000, 50 % duty, phase 0 and 1843 | 6 |
+| the table path: TABLE overridden by the triangle's and the sawtooth's segments, built in the bench from base and slope, level checked against the equation every period | 2 |
+| 90 % and full duty at full depth, words 333, 715 and 2000, every profile, phase 0 and 1843: no pulse skipped or lost | 6 |
+| entering and leaving at every phase code, words 333 and 2000, eight shares each: leaving within 9 pulses, no period under T_CLK, sets exactly back at the offset | 16 |
+| depth, profile and rate changes while on, leaving at ss_depth 0, en falling with spread on, en and ss_en falling together | 3 |
+| drift of 5 and 12 % with spread at full depth, phase 0 and 1843, three words, duty 1843 and 2047 | 24 |
+
+Its run in the clean-clone CI run of commit b11228e (4.4 minutes) passed 2,975,586 checks with no failure and
+no unknown output, and 36 listed misses, 23 of them new:
+- Sets beyond the set-error budget (14 cases, worst 175 steps over it at word 2000, 17 at word 715 and duty
+  2047). With the on-time at or near its limit, the room after a carried reset can leave no crossing code in
+  the set's own period, and a deferral judges the next period's first code at its own period's on-time, which
+  the next period's longer T_i can take away. The budget also assumes the period before had the same
+  stretches, which a jump of T_i on entering breaks. The ideal position is kept, so no error accumulates.
+- q_ls pulses under 1 ns at word 2000 (9 cases): a set 16 steps after a carried reset leaves a q_ls pulse of
+  16 steps less two dead times, 0.55 ns at 50 ps steps. At the extracted corners' words it is 1.1 to 2.3 ns.
+
+Both stand in signoff/pending. A room of 1 ns plus two dead times, and a deferral that takes the next period's
+own on-time, would address them.
+
 ## Calibration through the first pulses
 
 The first_pulse bench runs the whole circuit (rivel_core with its logic and loads, the array extracted)
@@ -882,6 +1024,11 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 The cal_window fault draws 2331 failures on the new logic bench, and tcode_crossed, whose patch follows the
 DCO's new ports in rivel_core, gave 3.013 LSB at code 7 at tt on a patched copy of commit 0e41577 of the model
 branch.
+
+- table_index (signoff/rivel.toml): the table's segment index is taken from the sweep one bit low, so the
+  table profile runs through its segments twice a modulation period. The logic bench's table-path units,
+  which load the triangle and the sawtooth into the table, caught it: 167,808 failures in the clean-clone CI
+  run of commit b11228e (set_gate_late 537,744 on the larger bench, cal_window 2331).
 
 Failures met: the first dco_tap closed the ring at code 3. The ring was then two steps short, the line
 bench's restart window (4.65 measured DCO periods) became shorter than the line's activity at the highest
