@@ -52,7 +52,7 @@ def main():
         sys.exit(f"phase: {error}")
 
     # the case needs pulses that end after the next reference edge
-    crossing = sum(1 for rise, fall in found if any(rise < edge < fall for edge in references))
+    crossing = measure.spanning(found, references)
     if crossing == 0:
         sys.exit("phase: no pulse crosses a reference edge")
 

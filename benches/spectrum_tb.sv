@@ -48,10 +48,10 @@ module spectrum_tb;
       else $display("q_hs unknown at %.3f ps", $realtime);
     end
 
-  // a plan in START, ACTIVE or DRAIN that places or skips a pulse advances the ideal by the extra loaded at
-  // the rising edge before it. the falling edge reads the plan ahead of its own nonblocking updates
-  always @(negedge clk_ref)
-    if (watching && int'(ctrl.state) >= 2 && ctrl.wanted && !ctrl.defer) $display("pulse %0d", ctrl.extra);
+  // a plan that places or skips a pulse advances the ideal by the extra it used. the rising edge after it
+  // applies that decision, and reads both ahead of its own nonblocking updates
+  always @(posedge clk_ref)
+    if (watching && ctrl.plan_advance) $display("pulse %0d", ctrl.extra);
 
   int duty_code = 0;
   int depth = 0;

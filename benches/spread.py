@@ -132,7 +132,7 @@ def main():
         sys.exit(f"spread: {error}")
 
     # the cases must happen inside the three pulses
-    crossing = sum(1 for rise, fall in found if any(rise < edge < fall for edge in references))
+    crossing = measure.spanning(found, references)
     empty = sum(1 for n in range(plans[0], plans[-1]) if n not in plans)
     moves = 0
     for ideal, rise, plan in zip(ideals, rises, plans):

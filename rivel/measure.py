@@ -110,6 +110,11 @@ def train(time, value, level, start, count):
     return found[:count]
 
 
+def spanning(found, edges):
+    """How many of the (rise, fall) pulses are high across one of the edges."""
+    return sum(1 for rise, fall in found if any(rise < edge < fall for edge in edges))
+
+
 def interval_error(times, period):
     """Largest |interval - period| between successive times, with the index of the later time."""
     if len(times) < 2:

@@ -342,6 +342,13 @@ def test_train_follows_pulses_across_reference_edges():
     assert measure.train(time, value, 0.9, 0.0, 1) == [pytest.approx((5e-9, 15e-9), abs=1e-12)]
 
 
+def test_spanning_counts_pulses_high_across_an_edge():
+    found = [(10e-9, 60e-9), (95e-9, 140e-9), (190e-9, 200e-9), (250e-9, 310e-9)]
+    assert measure.spanning(found, [100e-9, 200e-9, 300e-9]) == 2
+    assert measure.spanning(list(reversed(found)), [100e-9, 200e-9, 300e-9]) == 2
+    assert measure.spanning(found, []) == 0
+
+
 def test_interval_error_picks_the_worst_in_either_order():
     error, index = measure.interval_error([10e-9, 110e-9, 212e-9, 311e-9], 100e-9)
     assert error == pytest.approx(2e-9, abs=1e-15) and index == 2
