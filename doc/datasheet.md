@@ -6,8 +6,10 @@ places the start of each pulse at an 11-bit phase of the period, so converters o
 interleave. A spread-spectrum mode stretches each period by up to 12.1 % along a triangular, sawtooth or
 table profile to spread the converter's emissions. Both edges of a pulse come from a gated ring DCO that restarts at each reference edge: a coarse
 count of DCO periods and a fine NAND delay line of 16 elements place them, and both are calibrated against
-the reference clock at each enable, so one duty code gives the same on-time at every corner. The fine step
-is 104 to 209 ps over the corners, extracted from the drawn array.
+the reference clock at each enable, so one duty code gives the same on-time at every corner. The word is
+then held, so the on-time follows any change of the fine step with supply or temperature after enable, and
+the on-time figures hold at the supply and temperature of the last enable. A new enable recalibrates. The
+fine step is 104 to 209 ps over the corners, extracted from the drawn array.
 
 The IP is rivel_core (transistor level: DCO, delay line with its driving chain, output latch with its set
 gate) and rivel_ctrl (SystemVerilog: calibration, duty scaling, the schedule of set and reset edges, the DCO
@@ -136,7 +138,7 @@ than T_CLK.
 | Skipped pulse | a set whose reset would share a period with a carried reset | one period without a pulse | happens when the duty code drops across a crossing pulse (90 to 10 % at phase 1024) |
 | Spread spectrum | ss_en high | one pulse a modulated period, D T_i long | the period follows the profile, and one reference period in about 1 / (depth h) has no set |
 | Leaving spread spectrum | ss_en low | one pulse a period of T_CLK (1 + 31/256), then of T_CLK | the full depth runs until the sets reach the phase offset again |
-| Drift limit | the ring still running at a rising reference edge | that period's events are lost | the on-time limit and the end of both windows are cut once by an eighth of the word, so a drift of up to 12 % after the calibration loses one pulse. A reset that the lost period held is placed at code 0 of the next period, and a ring that the restart resumed after its last event is stopped by the line at once. The limit returns only at the next calibration |
+| Drift limit | the ring still running at a rising reference edge | that period's events are lost | the on-time limit and the end of both windows are cut once by an eighth of the word, so a drift of up to 12 % after the calibration loses one pulse. A reset that the lost period held is placed at code 0 of the next period, and a ring that the restart resumed after its last event is stopped by the line at once. The limit returns only at the next calibration. A change of supply or temperature after enable causes such a drift (opening paragraph) |
 
 ## Ports
 
